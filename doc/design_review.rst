@@ -1,0 +1,132 @@
+=====================
+Design review record
+=====================
+
+This table is the project's record of the findings on its plan. It holds the eight findings of the
+design review of the irpec architecture and the five cases of a second review of the plan, each with
+its failing case, its fix and the tests or runs that cover it. The second review gave its cases no
+severity, so they are entered as not graded. A covering test or run that does not exist yet is
+marked "not built yet" and stands in ``signoff/pending`` under an ``irpec-plan:`` key.
+
+1. Findings
+===========
+
+The findings and their state are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Design review, finding 1: driver model has no solution at heavy loads
+     - inv_1 rise at 18.6 ps input. The delay slope asks for Rd = 3.98 kohm, but the table slew at
+       300 fF allows at most 2.91 kohm, and from 65 fF upwards no ramp gives the slew.
+     - high
+     - Rd, t0 and dt are solved at every grid point, Rd from the local delay slope and capped at
+       slew / (ln4·C) (the irpec architecture, section 5, as changed by case 3 below).
+     - A test that the solve succeeds at every grid point of every arc and corner, and the driver
+       bench. Both are not built yet.
+   * - Design review, finding 2: OpenSTA keeps an R_NET pi for rising edges only
+     - inv_1 into 3 mm and o21ai_1 A1 in sta 3.1.0. The falling output sees 3.6 fF of pins and
+       49 ps instead of 562 ps, with no warning.
+     - high
+     - ``sta/time_ring.tcl`` sets every reduced net again with ``sta::set_pi_model`` and
+       ``sta::set_elmore`` for both edges after ``read_spef``.
+     - A test comparing D_NET and R_NET timing per stage and edge. Not built yet.
+   * - Design review, finding 3: the plan's C1 and C2 were the reverse of SPEF's
+     - Written under the plan's names, one net gives Ceff 281 fF instead of 237 fF and a delay 16%
+       too long.
+     - high
+     - The names Cnear and Cfar are used everywhere and written near, R, far.
+     - A hand-made pi whose Cnear and Cfar differ, on both edges, with OpenSTA's Ceff within 1% of
+       irpec's, and the pi_swapped fault. Both are not built yet.
+   * - Design review, finding 4: write_path_spice refuses the kit netlist, and its decks set no
+       temperature
+     - A chain of inv_1, xnor2_1 and buf_8 stops with error 1605. A written deck has no ``.temp``,
+       so ngspice runs at 27 C at every corner.
+     - high
+     - A subcircuit file under ``build`` that the scanner accepts, checked against the kit netlist,
+       a model file per corner with ``.temp`` and the section, and the kit's ``.spiceinit`` beside
+       the decks.
+     - The path_spice bench and a test that each corner's model file sets its temperature. Both
+       are not built yet. The model file with ``.temp`` comes with the sta stage, and only the
+       characterisation decks set ``.temp`` now.
+   * - Design review, finding 5: characterisation cost was five to eight times the plan
+     - At 18.6 ps into 300 fF at the slow corner one two-edge transient took 1.1 s for inv_1 and
+       5.4 s for mux2_1, 62 to 93 minutes on 2 cores for the full set.
+     - high
+     - The step follows the output slew (slew / 50) with the ramp corners as breakpoints, the stop
+       time follows the slews, and the budget comes from a timed mux2_1 session.
+     - The timed run of ``bin/irpec session sg13g2_mux2_1 slow_1p08V_125C`` recorded in
+       ``doc/cost.rst``, the step check at one point per cell and corner, which is part of every
+       characterisation session, and CI's measured time. All three are built.
+   * - Design review, finding 6: the long_nmos fault moves the ring period by only 2% to 3%
+     - Doubling the NMOS length of the inv_1 on 3 mm moved the long-wire period by 2.4% at the
+       typical corner, inside the 10% bound, while its fall delay moved by 13% to 19%.
+     - high
+     - The closed-ring run gives every stage's rise and fall delay, bound at 5% or 2 ps, and
+       long_nmos must fail that stage bench.
+     - The stage bench and the long_nmos ``[[fault]]`` entry. Both are not built yet.
+   * - Design review, finding 7: the pi_swapped fault moves Ceff by less than 5% on short nets
+     - Swapping Cnear and Cfar moved Ceff by 2.4% at 0.5 mm and 5.1% at 1 mm, and by 18% at 3 mm.
+     - high
+     - The ceff bench and the fault use the strongly shielded nets, inv_1 on 3 mm and buf_8 on 5 mm.
+     - The pi_swapped ``[[fault]]`` entry. Not built yet.
+   * - Design review, finding 8: Metal2 capacitance without the edge term
+     - Capacitance per square alone gives 10.9 fF for 3 mm instead of 279 fF, so the long-wire ring
+       shows no shielding.
+     - medium
+     - c = W·CPERSQDIST + 2·EDGECAPACITANCE and r = RPERSQ / W, fixed lengths per ring net, buf_8
+       on 5 mm with its load axis to 600 fF, and no x1 cell beyond its slew index at the slow
+       corner.
+     - A hand calculation of 1 mm (515 ohm, 93 fF) and a check that no lookup of a ring stage
+       leaves its table at any corner. Both are not built yet.
+   * - Second review, case 1: accuracy bounds may be doubled after a miss
+     - The irpec architecture, section 11.2, lets a class of arcs or stages take up to twice the
+       table's bound with a measured reason, so a miss can be turned into a pass.
+     - not graded
+     - No class gets a wider bound. An arc that misses is left out of the library and listed by
+       name with its measured error. The rule stands on the bench rows of ``signoff/pending`` and
+       here.
+     - The six benches. Not built yet.
+   * - Second review, case 2: failed arcs and nets drop out of the worst-error figures
+     - An arc with no driver solution or a net whose Ceff has not converged is left out of the
+       worst error, so the figure passes on what remains.
+     - not graded
+     - The driver, ceff and far_end benches work through a fixed list of every arc and every net of
+       ``tests/cases/heldout``. A missing entry fails the bench unless ``signoff/pending`` names it
+       with its measured error.
+     - The driver, ceff and far_end benches. Not built yet.
+   * - Second review, case 3: the driver fit cannot reproduce the table slew at heavy loads
+     - A ramp fitted to the 50% and 20% crossings gives a 20-80 slew 16% longer than the table's.
+       An ngspice 45 batch run (``ngspice -b``, no kit models, deck not kept in the repository) of
+       a 1.66 ns ramp through 1 kohm into 1 pF gave crossings at 0.942, 1.635 and 2.552 ns and a
+       20-80 slew of 1.609 ns, 16.1% over ln4·Rd·C = 1.386 ns. The case holds.
+     - not graded
+     - dt is solved from the table's 20-80 slew and t0 from its delay. Rd stays the local delay
+       slope, kept at or below slew / (ln4·C).
+     - The driver bench and the test that the solve succeeds at every grid point. Both are not
+       built yet.
+   * - Second review, case 4: nothing checks the written pin capacitances or degradation tables
+       closely
+     - Sign-off compares pin capacitance only within a factor of 1.35, and no check of the plan
+       compares the transition degradation tables with a simulation.
+     - not graded
+     - A second, separate ngspice simulation of one pin's rise and fall capacitance, and a check
+       of one transition degradation point per edge, with its connect_delay, against a separate
+       simulation or a hand calculation.
+     - The capacitance half is built as ``tests/pincap.test``. The degradation half is not built
+       yet.
+   * - Second review, case 5: benches at 90 core seconds each take CI past 60 minutes
+     - Six benches at nine corners and 90 core seconds each are 4860 core seconds, 40.5 minutes on
+       2 cores, on top of characterisation and the other steps.
+     - not graded
+     - The six benches together stay under 120 core seconds per corner (1080 core seconds, 9
+       minutes on 2 cores for nine corners). The ring and stage benches share one closed-ring run,
+       and each planted fault runs at one corner.
+     - CI's measured time, which is built. The bench budget itself is not measured yet, because no
+       bench is built.

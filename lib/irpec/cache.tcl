@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------------------
+# cache.tcl    measurement cache keyed by deck
+# ------------------------------------------------------------------------------
+namespace eval irpec::cache {}
+
+proc irpec::cache::folder {} {
+    file join $irpec::root build cache
+}
+
+proc irpec::cache::hash {text} {
+    lindex [exec sha256sum << $text] 0
+}
+
+# Files named by .lib and .include, followed into the files they name
+proc irpec::cache::includes {text folder {seen {}}} {
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.(lib|include|inc)\s+"?([^"\s]+)"?} $line -> kind name]} {
+            continue
+        }
+        if {[string tolower $kind] eq "lib" && [llength [regexp -all -inline {\S+} $line]] < 3} {
+            continue
+        }
+        set path [file normalize [file join $folder $name]]
+        if {$path in $seen} {
+            continue
+        }
+        if {![file readable $path]} {
+            error "cache: deck includes $path, which cannot be read"
+        }
+        lappend seen $path
+        set stream [open $path]
+        set body [read $stream]
+        close $stream
+        set seen [includes $body [file dirname $path] $seen]
+    }
+    return $seen
+}
+
+# SHA-256 of the deck text followed by the SHA-256 of every included file
+proc irpec::cache::key {deck folder {extra {}}} {
+    set files [concat [includes $deck $folder] $extra]
+    set sums [hash $deck]
+    if {[llength $files]} {
+        foreach {sum path} [exec sha256sum {*}$files] {
+            append sums $sum
+        }
+    }
+    hash $sums
+}
+
+proc irpec::cache::get {key} {
+    set path [file join [folder] $key.meas]
+    if {![file exists $path]} {
+        return ""
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Written under a temporary name and renamed, so a broken write leaves no entry
+proc irpec::cache::put {key text} {
+    file mkdir [folder]
+    set path [file join [folder] $key.meas]
+    set partial $path.[pid].partial
+    set stream [open $partial w]
+    puts -nonewline $stream $text
+    close $stream
+    file rename -force $partial $path
+    return $path
+}

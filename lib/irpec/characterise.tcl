@@ -1,0 +1,427 @@
+# ------------------------------------------------------------------------------
+# characterise.tcl    arc and pin capacitance sessions
+# ------------------------------------------------------------------------------
+namespace eval irpec::characterise {
+    variable arc_names    {in1 mid1 low1 high1 in2 mid2 low2 high2}
+    variable pincap_names {qrise qfall}
+    variable ln4          1.3862943611198906
+    variable fine_limit   0.003
+    variable settle       8
+
+    # Bilinear interpolation from 1 fF to 12.2 fF missed ngspice by up to 8.5%
+    # at 6.6 fF, because delay bends sharply at light loads, so the first load
+    # interval is split twice more (library units).
+    variable extra_loads  {0.0038 0.0066}
+}
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+# The kit's delay template with the midpoint of every interval inserted
+proc irpec::characterise::refine {values} {
+    set refined [list [lindex $values 0]]
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend refined [expr {($low + $high) / 2.0}] $high
+    }
+    return $refined
+}
+
+proc irpec::characterise::grid {attributes} {
+    variable extra_loads
+    set time [dict get $attributes time_scale]
+    set capacitance [dict get $attributes capacitance_scale]
+    set loads [lsort -real -unique [lmap value [concat [refine [dict get $attributes index_2]] $extra_loads] {
+        format %.6g $value
+    }]]
+    dict create \
+        slews [lmap value [refine [dict get $attributes index_1]] {expr {$value * $time}}] \
+        loads [lmap value $loads {expr {$value * $capacitance}}]
+}
+
+# ------------------------------------------------------------------------------
+# Step and stop rules
+# ------------------------------------------------------------------------------
+proc irpec::characterise::fraction {attributes key} {
+    expr {[dict get $attributes $key] / 100.0}
+}
+
+# First estimate of the output slew, Rd*C with a share of the input slew
+proc irpec::characterise::estimate {cell slew load} {
+    variable ln4
+    expr {$ln4 * [dict get $cell drive] * 1e3 * ($load + 2e-15) + 0.1 * $slew}
+}
+
+# Full-swing ramp of a table slew, from the slew thresholds and derate
+proc irpec::characterise::ramp {attributes slew edge} {
+    set span [expr {[fraction $attributes slew_upper_threshold_pct_$edge]
+                    - [fraction $attributes slew_lower_threshold_pct_$edge]}]
+    expr {$slew * [dict get $attributes slew_derate_from_library] / $span}
+}
+
+# Each edge is followed by twice the intrinsic delay and eight expected
+# output slews.
+proc irpec::characterise::times {attributes slew estimate intrinsic {refine 1}} {
+    variable settle
+    set step [expr {max(1e-12, $estimate / 50.0) / $refine}]
+    set rise [ramp $attributes $slew rise]
+    set fall [ramp $attributes $slew fall]
+    set wait [expr {2 * $intrinsic + $settle * $estimate}]
+    set t1 10e-12
+    set t2 [expr {$t1 + $rise + $wait}]
+    dict create t1 $t1 t2 $t2 ramp_rise $rise ramp_fall $fall step $step \
+        stop [expr {$t2 + $fall + $wait}]
+}
+
+# ------------------------------------------------------------------------------
+# Measures
+# ------------------------------------------------------------------------------
+proc irpec::characterise::output_edges {sense} {
+    expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
+}
+
+proc irpec::characterise::arc_measures {cell corner arc times} {
+    set attributes [dict get $corner attributes]
+    set vdd [dict get $corner vdd]
+    set input [irpec::deck::node [dict get $arc pin]]
+    set output [irpec::deck::node [dict get $cell output]]
+    set lines {}
+    foreach k {1 2} in_edge {rise fall} out_edge [output_edges [dict get $arc sense]] {
+        set start [dict get $times t$k]
+        set level [expr {$vdd * [fraction $attributes input_threshold_pct_$in_edge]}]
+        lappend lines [format "meas tran in$k when v(%s)=%.6g %s=1" $input $level $in_edge]
+        foreach name {mid low high} key {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
+            set level [expr {$vdd * [fraction $attributes ${key}_$out_edge]}]
+            lappend lines [format "meas tran $name$k when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $start]
+        }
+    }
+    return $lines
+}
+
+proc irpec::characterise::arc_point {cell corner point} {
+    set arc [dict get $point arc]
+    set times [dict get $point times]
+    set lines [list "echo irpec-point [dict get $point id]"]
+    lappend lines {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] [dict get $arc pin] $times [dict get $point load]]
+    lappend lines [format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]]
+    lappend lines {*}[arc_measures $cell $corner $arc $times] "destroy all"
+    return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------------
+proc irpec::characterise::points {cell corner grid arcs} {
+    set attributes [dict get $corner attributes]
+    set points {}
+    set state 0
+    foreach arc $arcs {
+        set i 0
+        foreach slew [dict get $grid slews] {
+            set j 0
+            foreach load [dict get $grid loads] {
+                set estimate [estimate $cell $slew $load]
+                lappend points [dict create id s${state}_i${i}_j$j state $state i $i j $j arc $arc \
+                    slew $slew load $load estimate $estimate times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
+                incr j
+            }
+            incr i
+        }
+        incr state
+    }
+    return $points
+}
+
+# The middle point of the first state again, at a step four times finer
+proc irpec::characterise::fine_point {cell points grid attributes} {
+    set middle [expr {[llength [dict get $grid slews]] / 2}]
+    set column [expr {[llength [dict get $grid loads]] / 2}]
+    foreach point $points {
+        if {[dict get $point state] == 0 && [dict get $point i] == $middle && [dict get $point j] == $column} {
+            dict set point id fine
+            dict set point times [times $attributes [dict get $point slew] [dict get $point estimate] [dict get $cell intrinsic] 4]
+            return $point
+        }
+    }
+    error "characterise: no middle point for the step check"
+}
+
+proc irpec::characterise::edge_figures {values attributes} {
+    set derate [dict get $attributes slew_derate_from_library]
+    set figures {}
+    foreach k {1 2} {
+        lappend figures \
+            [expr {[dict get $values mid$k] - [dict get $values in$k]}] \
+            [expr {abs([dict get $values high$k] - [dict get $values low$k]) / $derate}]
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# One ngspice run through the cache
+# ------------------------------------------------------------------------------
+proc irpec::characterise::extra_files {} {
+    set init [irpec::kit::path spiceinit]
+    concat [list $init] [lsort [glob -nocomplain [file join [file dirname $init] osdi *.osdi]]]
+}
+
+proc irpec::characterise::run_deck {folder stem deck ids names} {
+    set key [irpec::cache::key $deck $folder [extra_files]]
+    set cached [irpec::cache::get $key]
+    if {$cached ne ""} {
+        return [list [irpec::measure::parse $cached] cached]
+    }
+
+    set deck_path [file join $folder $stem.sp]
+    set log_path [file join $folder $stem.log]
+    set stream [open $deck_path w]
+    puts -nonewline $stream $deck
+    close $stream
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) $irpec::kit::name
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '$stem.sp' > '$stem.log' 2>&1"} message]
+    if {$status} {
+        error "ngspice failed ($message); deck $deck_path, log $log_path"
+    }
+    set stream [open $log_path]
+    set log [read $stream]
+    close $stream
+    if {[catch {irpec::measure::read_log $log $ids $names} table]} {
+        error "$table; deck $deck_path, log $log_path"
+    }
+    irpec::cache::put $key $table
+    return [list [irpec::measure::parse $table] run]
+}
+
+# ------------------------------------------------------------------------------
+# Session of one cell at one corner
+# ------------------------------------------------------------------------------
+proc irpec::characterise::folder {cell corner} {
+    file join $irpec::root build run $cell $corner
+}
+
+proc irpec::characterise::session {cell_name corner_name} {
+    variable arc_names
+    variable pincap_names
+    variable fine_limit
+    set started [clock milliseconds]
+    set folder [folder $cell_name $corner_name]
+    file mkdir $folder
+    file delete -force [file join $folder result.tcl]
+    file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
+
+    set cell [irpec::cells::cell $cell_name]
+    set corner [irpec::kit::corner $corner_name]
+    set attributes [dict get $corner attributes]
+    set grid [grid $attributes]
+    set arcs [irpec::cells::arcs $cell_name]
+    set circuit [irpec::deck::circuit $cell $corner]
+    set how {}
+
+    # Arc tables
+    set points [points $cell $corner $grid $arcs]
+    set fine [fine_point $cell $points $grid $attributes]
+    set all [concat $points [list $fine]]
+    lassign [run_arcs $cell $corner $circuit $folder arc $all] values status
+    lappend how $status
+
+    # Points whose slew came out over twice the estimate run again
+    set again [repeats $cell $points $values $attributes]
+    if {[llength $again]} {
+        lassign [run_arcs $cell $corner $circuit $folder arc_again $again] repeated status
+        lappend how $status
+        set values [dict merge $values $repeated]
+    }
+
+    # Step check
+    set coarse [edge_figures [dict get $values s0_i[dict get $fine i]_j[dict get $fine j]] $attributes]
+    set step_error [step_error $coarse [edge_figures [dict get $values fine] $attributes]]
+    if {![step_passes $step_error]} {
+        error [format "%s %s: delay moved %.3f%% at a step four times finer (limit %.1f%%); deck %s" \
+            $cell_name $corner_name [expr {100 * $step_error}] [expr {100 * $fine_limit}] [file join $folder arc.sp]]
+    }
+
+    # Pin capacitance
+    lassign [run_pincap $cell $corner $circuit $folder $grid] pincap status
+    lappend how $status
+
+    set tables [tables $points $values $arcs $grid $attributes]
+    set result [dict create cell $cell_name corner $corner_name grid $grid arcs $arcs \
+        tables $tables pincap $pincap step_error $step_error repeated [llength $again]]
+    set stream [open [file join $folder result.tcl] w]
+    puts $stream $result
+    close $stream
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set status [expr {"run" in $how ? "run" : "cached"}]
+    return [format "session %-16s %-16s %7.1f s  %s" $cell_name $corner_name $seconds $status]
+}
+
+proc irpec::characterise::repeats {cell points values attributes} {
+    set again {}
+    foreach point $points {
+        lassign [edge_figures [dict get $values [dict get $point id]] $attributes] - first - second
+        set slew [expr {max($first, $second)}]
+        if {$slew > 2 * [dict get $point estimate]} {
+            dict set point estimate $slew
+            dict set point times [times $attributes [dict get $point slew] $slew [dict get $cell intrinsic]]
+            lappend again $point
+        }
+    }
+    return $again
+}
+
+# Largest relative move of either delay between two step sizes
+proc irpec::characterise::step_error {coarse finer} {
+    set worst 0.0
+    foreach index {0 2} {
+        set moved [expr {abs([lindex $coarse $index] - [lindex $finer $index]) / abs([lindex $finer $index])}]
+        set worst [expr {max($worst, $moved)}]
+    }
+    return $worst
+}
+
+proc irpec::characterise::step_passes {step_error} {
+    variable fine_limit
+    expr {$step_error < $fine_limit}
+}
+
+proc irpec::characterise::run_arcs {cell corner circuit folder stem points} {
+    variable arc_names
+    set runs {}
+    foreach point $points {
+        lappend runs {*}[arc_point $cell $corner $point]
+    }
+    set deck [irpec::deck::fill [irpec::deck::template arc] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
+    set ids [lmap point $points {dict get $point id}]
+    run_deck $folder $stem $deck $ids $arc_names
+}
+
+# Output rise and fall tables of each state, in seconds
+proc irpec::characterise::tables {points values arcs grid attributes} {
+    set tables [dict create]
+    foreach point $points {
+        set state [dict get $point state]
+        set sense [dict get [lindex $arcs $state] sense]
+        lassign [edge_figures [dict get $values [dict get $point id]] $attributes] delay1 slew1 delay2 slew2
+        lassign [output_edges $sense] first second
+        dict set tables $state [dict get $point i] [dict get $point j] \
+            [dict create delay_$first $delay1 slew_$first $slew1 delay_$second $delay2 slew_$second $slew2]
+    }
+    set matrices [dict create]
+    dict for {state rows} $tables {
+        foreach kind {delay_rise slew_rise delay_fall slew_fall} {
+            set matrix {}
+            for {set i 0} {$i < [llength [dict get $grid slews]]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength [dict get $grid loads]]} {incr j} {
+                    lappend row [dict get $rows $i $j $kind]
+                }
+                lappend matrix $row
+            }
+            dict set matrices $state $kind $matrix
+        }
+    }
+    return $matrices
+}
+
+# ------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------
+# Charge over each whole edge, until the output has settled, at the smallest
+# slew and load in the first side state that sensitises the pin
+proc irpec::characterise::run_pincap {cell corner circuit folder grid} {
+    variable pincap_names
+    set attributes [dict get $corner attributes]
+    set slew [lindex [dict get $grid slews] 0]
+    set load [lindex [dict get $grid loads] 0]
+    set estimate [estimate $cell $slew $load]
+    set times [times $attributes $slew $estimate [dict get $cell intrinsic]]
+    set runs {}
+    set ids {}
+    foreach pin [dict get $cell inputs] {
+        set arc [lindex [irpec::cells::pin_arcs [dict get $cell name] $pin] 0]
+        lappend ids $pin
+        lappend runs "echo irpec-point $pin"
+        lappend runs {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] $pin $times $load]
+        lappend runs [format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]]
+        set node v[irpec::deck::node $pin]
+        lappend runs [format "meas tran qrise integ i(%s) from=%.6g to=%.6g" $node [dict get $times t1] [dict get $times t2]]
+        lappend runs [format "meas tran qfall integ i(%s) from=%.6g to=%.6g" $node [dict get $times t2] [dict get $times stop]]
+        lappend runs "destroy all"
+    }
+    set deck [irpec::deck::fill [irpec::deck::template pincap] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
+    lassign [run_deck $folder pincap $deck $ids $pincap_names] values status
+    set vdd [dict get $corner vdd]
+    set pincap [dict create]
+    foreach pin $ids {
+        set rise [dict get $values $pin qrise]
+        set fall [dict get $values $pin qfall]
+        if {$rise >= 0 || $fall <= 0} {
+            error "characterise: charge of pin $pin has the wrong sign (rise $rise, fall $fall); deck [file join $folder pincap.sp]"
+        }
+        dict set pincap $pin [dict create rise [expr {-$rise / $vdd}] fall [expr {$fall / $vdd}]]
+    }
+    list $pincap $status
+}
+
+# ------------------------------------------------------------------------------
+# Job list
+# ------------------------------------------------------------------------------
+namespace eval irpec::characterise {
+    variable default_cells {sg13g2_inv_1 sg13g2_nand2_2}
+}
+
+proc irpec::characterise::cores {} {
+    exec nproc
+}
+
+# One line per cell and corner, each a whole shell command, so the same file
+# also runs under GNU parallel or as a Slurm array.
+proc irpec::characterise::job_list {cells corners} {
+    foreach cell $cells {
+        irpec::cells::cell $cell
+    }
+    foreach corner $corners {
+        if {$corner ni [irpec::kit::corner_names]} {
+            error "characterise: unknown corner $corner"
+        }
+    }
+    set folder [file join $irpec::root build jobs]
+    file mkdir $folder
+    set path [file join $folder characterise.jobs]
+    set stream [open $path w]
+    foreach corner $corners {
+        foreach cell $cells {
+            puts $stream "cd '$irpec::root' && tclsh bin/irpec session $cell $corner"
+        }
+    }
+    close $stream
+    return $path
+}
+
+proc irpec::characterise::run {cells corners jobs} {
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "characterise: -jobs takes a positive whole number, not $jobs"
+    }
+    set path [job_list $cells $corners]
+    foreach corner $corners {
+        foreach cell $cells {
+            file delete -force [file join [folder $cell $corner] result.tcl]
+        }
+    }
+    catch {exec xargs -d \n -P $jobs -I JOB sh -c JOB < $path >@ stdout 2>@ stderr}
+
+    set missing {}
+    foreach corner $corners {
+        foreach cell $cells {
+            if {![file exists [file join [folder $cell $corner] result.tcl]]} {
+                lappend missing "$cell/$corner"
+            }
+        }
+    }
+    if {[llength $missing]} {
+        error "characterise: no result for [join $missing {, }]"
+    }
+    foreach corner $corners {
+        puts "liberty [irpec::liberty::write $corner $cells]"
+    }
+}

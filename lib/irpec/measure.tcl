@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# measure.tcl    ngspice log reader
+# ------------------------------------------------------------------------------
+namespace eval irpec::measure {
+    variable errors {^\s*(error|fatal)\M|\merror:|failed!|timestep too small|simulation\(s\) aborted|no such vector|cannot open|unable to open|undefined (parameter|subcircuit)|singular matrix|too (few|many) parameters}
+}
+
+# Point blocks of a log as "POINT NAME VALUE" lines, one per measure.
+# Every point must hold every name, and any error voids the whole log.
+proc irpec::measure::read_log {text points names} {
+    variable errors
+    set found [dict create]
+    set point ""
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[regexp -nocase -- $errors $line]} {
+            error "measure: ngspice reports \"[string trim $line]\" at line $line_number"
+        }
+        if {[regexp {^irpec-point\s+(\S+)\s*$} $line -> point]} {
+            if {[dict exists $found $point]} {
+                error "measure: point $point appears twice"
+            }
+            dict set found $point [dict create]
+            continue
+        }
+        if {$point ne "" && [regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && $name in $names} {
+            if {![string is double -strict $value]} {
+                error "measure: $name of point $point is not a number ($value)"
+            }
+            dict set found $point $name $value
+        }
+    }
+    foreach point $points {
+        if {![dict exists $found $point]} {
+            error "measure: no result for point $point"
+        }
+        foreach name $names {
+            if {![dict exists $found $point $name]} {
+                error "measure: $name missing at point $point"
+            }
+        }
+    }
+    return [format_table $found $points $names]
+}
+
+proc irpec::measure::format_table {found points names} {
+    set lines {}
+    foreach point $points {
+        foreach name $names {
+            lappend lines "$point $name [dict get $found $point $name]"
+        }
+    }
+    join $lines \n
+}
+
+# Cache entry text back into a dict point -> name -> value
+proc irpec::measure::parse {text} {
+    set found [dict create]
+    foreach line [split [string trim $text] \n] {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+            error "measure: garbled measurement line \"$line\""
+        }
+        dict set found {*}$line
+    }
+    return $found
+}

@@ -1,0 +1,111 @@
+# ------------------------------------------------------------------------------
+# pick.test    slowest state, timing groups, step and repeat limits
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib irpec]
+package require irpec
+
+# Two states, each larger at one entry
+set first_state  {{10 40} {20 80}}
+set second_state {{30 20} {20 90}}
+set slowest_state {{30 40} {20 90}}
+
+# ------------------------------------------------------------------------------
+# Slowest state
+# ------------------------------------------------------------------------------
+test pick-slowest-1.0 {entry-wise max with the first matrix larger at one entry} -body {
+    irpec::liberty::slowest [list $first_state $second_state]
+} -result $slowest_state
+
+test pick-slowest-1.1 {entry-wise max with the matrices swapped} -body {
+    irpec::liberty::slowest [list $second_state $first_state]
+} -result $slowest_state
+
+test pick-slowest-2.0 {matrices with unequal row counts are refused} -body {
+    irpec::liberty::slowest [list $first_state {{10 40}}]
+} -returnCodes error -result {liberty: tables of unequal size}
+
+test pick-slowest-2.1 {matrices with unequal row lengths are refused} -body {
+    irpec::liberty::slowest [list $first_state {{10 40} {20}}]
+} -returnCodes error -result {liberty: tables of unequal size}
+
+# ------------------------------------------------------------------------------
+# Timing groups
+# ------------------------------------------------------------------------------
+# xnor2_1 pin A alone, with both senses
+proc two_state_result {} {
+    set tables [dict create]
+    foreach state {0 1} matrix [list $::first_state $::second_state] {
+        foreach kind {delay_rise slew_rise delay_fall slew_fall} {
+            dict set tables $state $kind $matrix
+        }
+    }
+    dict create arcs [irpec::cells::pin_arcs sg13g2_xnor2_1 A] tables $tables
+}
+
+test pick-groups-1.0 {two groups with when and one without, which is non_unate} -body {
+    lmap group [irpec::liberty::groups [two_state_result]] {
+        list [dict get $group pin] [dict get $group when] [dict get $group sense]
+    }
+} -result {{A !B negative_unate} {A B positive_unate} {A {} non_unate}}
+
+test pick-groups-1.1 {the groups with when keep their own tables} -body {
+    lmap group [lrange [irpec::liberty::groups [two_state_result]] 0 1] {
+        dict get $group tables delay_rise
+    }
+} -result [list $first_state $second_state]
+
+test pick-groups-1.2 {the group without when holds the entry-wise max of every table} -body {
+    set merged [dict get [lindex [irpec::liberty::groups [two_state_result]] end] tables]
+    lmap kind {delay_rise slew_rise delay_fall slew_fall} {dict get $merged $kind}
+} -result [lrepeat 4 $slowest_state]
+
+# ------------------------------------------------------------------------------
+# Step check
+# ------------------------------------------------------------------------------
+test pick-step-1.0 {a move just under 0.3% passes and just past it fails} -body {
+    list [irpec::characterise::step_passes 0.00299] [irpec::characterise::step_passes 0.00301]
+} -result {1 0}
+
+test pick-step-1.1 {the larger move of the two delays is taken, in both orders} -body {
+    set finer {100e-12 50e-12 200e-12 60e-12}
+    lmap coarse {
+        {100.29e-12 50e-12 200.58e-12 60e-12}
+        {100.31e-12 50e-12 200.58e-12 60e-12}
+        {100.29e-12 50e-12 200.62e-12 60e-12}
+    } {
+        irpec::characterise::step_passes [irpec::characterise::step_error $coarse $finer]
+    }
+} -result {1 0 0}
+
+# ------------------------------------------------------------------------------
+# Repeats
+# ------------------------------------------------------------------------------
+# Estimate 50 ps, so a measured slew over 100 ps repeats the point.
+set unit_derate {
+    slew_derate_from_library 1
+    slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
+    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
+}
+
+proc slew_crossings {first_span second_span} {
+    dict create in1 0 mid1 20e-12 low1 0 high1 $first_span \
+        in2 500e-12 mid2 520e-12 low2 500e-12 high2 [expr {500e-12 + $second_span}]
+}
+
+test pick-repeats-1.0 {slews just past twice the estimate repeat, on either edge} -body {
+    set points {}
+    set values [dict create]
+    foreach id {under first second} spans {{99.9e-12 80e-12} {100.1e-12 80e-12} {80e-12 100.1e-12}} {
+        lappend points [dict create id $id slew 20e-12 estimate 50e-12]
+        dict set values $id [slew_crossings {*}$spans]
+    }
+    lmap point [irpec::characterise::repeats [irpec::cells::cell sg13g2_inv_1] $points $values $unit_derate] {
+        list [dict get $point id] [format %.6g [dict get $point estimate]]
+    }
+} -result {{first 1.001e-10} {second 1.001e-10}}
+
+cleanupTests

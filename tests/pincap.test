@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# pincap.test    inv_1 pin capacitance against a separate ngspice run
+# ------------------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib irpec]
+package require irpec
+
+set pincap_corner typ_1p20V_25C
+set pincap_folder [file join $root build test pincap]
+
+# Written capacitance of pin A in farads
+proc written_capacitance {text edge} {
+    if {![regexp {pin \(A\) \{([^\}]*)\}} $text -> body]
+        || ![regexp "${edge}_capacitance : (\\S+);" $body -> value]} {
+        error "no ${edge}_capacitance of pin A in the written cell"
+    }
+    expr {$value * 1e-12}
+}
+
+# ------------------------------------------------------------------------------
+# Separate simulation
+# ------------------------------------------------------------------------------
+# The source reaches pin A through a 0 V source used as an ammeter. The ramp
+# is 18.6 ps between 20% and 80%, so 31 ps over the full swing of 1.2 V.
+set pincap_deck {* inv_1 pin A charge over each input edge
+.lib "@MODELS@" mos_tt
+.include "@NETLIST@"
+.temp 25
+
+vvdd vdd 0 1.2
+vvss vss 0 0
+vramp drive 0 pwl(0 0 100p 0 131p 1.2 1100p 1.2 1131p 0)
+vsense drive a 0
+xdut y a vdd vss sg13g2_inv_1
+cload y 0 1f
+
+.control
+set num_threads=1
+tran 0.1p 1.5n 0 0.5p
+meas tran qrise integ i(vsense) from=100p to=131p
+meas tran qfall integ i(vsense) from=1100p to=1131p
+quit
+.endc
+.end
+}
+
+proc separate_capacitance {} {
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    file delete -force $::pincap_folder
+    file mkdir $::pincap_folder
+    file copy [file join $kit libs.tech ngspice .spiceinit] $::pincap_folder
+    set stream [open [file join $::pincap_folder pincap.sp] w]
+    puts -nonewline $stream [string map [list \
+        @MODELS@  [file join $kit libs.tech ngspice models cornerMOSlv.lib] \
+        @NETLIST@ [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] $::pincap_deck]
+    close $stream
+
+    exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        sh -c {cd "$1" && exec ngspice -b pincap.sp > pincap.log 2>&1} sh $::pincap_folder
+    set log [file join $::pincap_folder pincap.log]
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    if {[regexp -line -nocase {^.*(error|failed).*$} $text line]} {
+        error "ngspice reports \"$line\" in $log"
+    }
+    if {![regexp -line {^qrise\s+=\s+(\S+)} $text -> rise] || ![regexp -line {^qfall\s+=\s+(\S+)} $text -> fall]} {
+        error "no qrise or qfall in $log"
+    }
+    dict create rise [expr {$rise / 1.2}] fall [expr {-$fall / 1.2}]
+}
+
+# ------------------------------------------------------------------------------
+# Written and separate values
+# ------------------------------------------------------------------------------
+test pincap-written-1.0 {the session measures pin A at 18.6 ps and 1 fF} -body {
+    irpec::characterise::session sg13g2_inv_1 $pincap_corner
+    set result [irpec::liberty::read_result sg13g2_inv_1 $pincap_corner]
+    set written [irpec::liberty::cell_text $result [irpec::kit::corner $pincap_corner]]
+    set written_rise [written_capacitance $written rise]
+    set written_fall [written_capacitance $written fall]
+    list [format %.6g [lindex [dict get $result grid slews] 0]] [format %.6g [lindex [dict get $result grid loads] 0]]
+} -result {1.86e-11 1e-15}
+
+test pincap-written-1.1 {written rise and fall differ by more than 1%} -body {
+    expr {abs($written_rise - $written_fall) / $written_fall > 0.01}
+} -result 1
+
+test pincap-separate-1.0 {written rise capacitance within 1% of the separate run} -body {
+    set separate [separate_capacitance]
+    set error [expr {abs($written_rise - [dict get $separate rise]) / [dict get $separate rise]}]
+    expr {$error < 0.01 ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
+} -result within
+
+test pincap-separate-1.1 {written fall capacitance within 1% of the separate run} -body {
+    set error [expr {abs($written_fall - [dict get $separate fall]) / [dict get $separate fall]}]
+    expr {$error < 0.01 ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
+} -result within
+
+cleanupTests
