@@ -61,7 +61,7 @@ proc derate_library {attributes} {
 # Input ramp
 # ------------------------------------------------------------------------------
 # A table slew of 0.1 ns is 0.1 * 0.6 / (0.8 - 0.2) = 0.1 ns of full swing.
-test derate-ramp-1.0 {a table slew of 0.1 ns gives a full-swing ramp of 0.1 ns} -body {
+test derate-ramp-swing {a table slew of 0.1 ns gives a full-swing ramp of 0.1 ns} -body {
     list [format %.6g [irpec::characterise::ramp $derate_attributes 0.1e-9 rise]] \
          [format %.6g [irpec::characterise::ramp $derate_attributes 0.1e-9 fall]]
 } -result {1e-10 1e-10}

@@ -8,7 +8,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
 
-set stream [open [file join $root tests cases arc_two_points.log]]
+set stream [open [file join $root tests cases arc_two_points.txt]]
 set log_text [read $stream]
 close $stream
 set log_points {s0_i0_j0 s0_i0_j1}

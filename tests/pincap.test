@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pincap.test    inv_1 pin capacitance against a separate ngspice run
+# pincap.test    nand2_2 pin capacitance against a separate ngspice run
 # ------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import tcltest::*
@@ -10,38 +10,47 @@ package require irpec
 
 set pincap_corner typ_1p20V_25C
 set pincap_folder [file join $root build test pincap]
+set pincap_tolerance 0.005
 
-# Written capacitance of pin A in farads
-proc written_capacitance {text edge} {
-    if {![regexp {pin \(A\) \{([^\}]*)\}} $text -> body]
+# Written capacitance of pin B in farads
+proc written_capacitance {text edge scale} {
+    if {![regexp {pin \(B\) \{([^\}]*)\}} $text -> body]
         || ![regexp "${edge}_capacitance : (\\S+);" $body -> value]} {
-        error "no ${edge}_capacitance of pin A in the written cell"
+        error "no ${edge}_capacitance of pin B in the written cell"
     }
-    expr {$value * 1e-12}
+    expr {$value * $scale}
 }
 
 # ------------------------------------------------------------------------------
 # Separate simulation
 # ------------------------------------------------------------------------------
-# The source reaches pin A through a 0 V source used as an ammeter. The ramp
-# is 18.6 ps between 20% and 80%, so 31 ps over the full swing of 1.2 V.
-set pincap_deck {* inv_1 pin A charge over each input edge
+# The source reaches pin B through a 0 V source used as an ammeter, with A
+# held high. The ramp is 18.6 ps between 20% and 80%, so 31 ps over the full
+# swing of 1.2 V. Each charge runs from the start of the ramp to the output's
+# far slew threshold (0.24 V falling, 0.96 V rising) or the ramp's end,
+# whichever is later.
+set pincap_deck {* nand2_2 pin B charge over each input edge
 .lib "@MODELS@" mos_tt
 .include "@NETLIST@"
 .temp 25
 
 vvdd vdd 0 1.2
 vvss vss 0 0
+va a 0 1.2
 vramp drive 0 pwl(0 0 100p 0 131p 1.2 1100p 1.2 1131p 0)
-vsense drive a 0
-xdut y a vdd vss sg13g2_inv_1
+vsense drive b 0
+xdut y a b vdd vss sg13g2_nand2_2
 cload y 0 1f
 
 .control
 set num_threads=1
-tran 0.1p 1.5n 0 0.5p
-meas tran qrise integ i(vsense) from=100p to=131p
-meas tran qfall integ i(vsense) from=1100p to=1131p
+tran 0.1p 2n 0 0.5p
+meas tran yfall when v(y)=0.24 fall=1 td=100p
+meas tran yrise when v(y)=0.96 rise=1 td=1100p
+meas tran qramprise integ i(vsense) from=100p to=131p
+meas tran qrampfall integ i(vsense) from=1100p to=1131p
+meas tran qoutrise integ i(vsense) from=100p to=$&yfall
+meas tran qoutfall integ i(vsense) from=1100p to=$&yrise
 quit
 .endc
 .end
@@ -67,37 +76,45 @@ proc separate_capacitance {} {
     if {[regexp -line -nocase {^.*(error|failed).*$} $text line]} {
         error "ngspice reports \"$line\" in $log"
     }
-    if {![regexp -line {^qrise\s+=\s+(\S+)} $text -> rise] || ![regexp -line {^qfall\s+=\s+(\S+)} $text -> fall]} {
-        error "no qrise or qfall in $log"
+    foreach name {yfall yrise qramprise qrampfall qoutrise qoutfall} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
+            error "no $name in $log"
+        }
+        set $name $value
     }
+    set rise [expr {$yfall > 131e-12 ? $qoutrise : $qramprise}]
+    set fall [expr {$yrise > 1131e-12 ? $qoutfall : $qrampfall}]
     dict create rise [expr {$rise / 1.2}] fall [expr {-$fall / 1.2}]
 }
 
 # ------------------------------------------------------------------------------
 # Written and separate values
 # ------------------------------------------------------------------------------
-test pincap-written-1.0 {the session measures pin A at 18.6 ps and 1 fF} -body {
-    irpec::characterise::session sg13g2_inv_1 $pincap_corner
-    set result [irpec::liberty::read_result sg13g2_inv_1 $pincap_corner]
-    set written [irpec::liberty::cell_text $result [irpec::kit::corner $pincap_corner]]
-    set written_rise [written_capacitance $written rise]
-    set written_fall [written_capacitance $written fall]
+test pincap-written-1.0 {the session measures pin B at 18.6 ps and 1 fF} -body {
+    irpec::characterise::session sg13g2_nand2_2 $pincap_corner
+    set result [irpec::liberty::read_result sg13g2_nand2_2 $pincap_corner]
+    set corner [irpec::kit::corner $pincap_corner]
+    set scale [dict get $corner attributes capacitance_scale]
+    set written [irpec::liberty::cell_text $result $corner]
+    set written_rise [written_capacitance $written rise $scale]
+    set written_fall [written_capacitance $written fall $scale]
     list [format %.6g [lindex [dict get $result grid slews] 0]] [format %.6g [lindex [dict get $result grid loads] 0]]
 } -result {1.86e-11 1e-15}
 
-test pincap-written-1.1 {written rise and fall differ by more than 1%} -body {
-    expr {abs($written_rise - $written_fall) / $written_fall > 0.01}
-} -result 1
+test pincap-written-1.1 {written rise and fall differ by more than twice the tolerance} -body {
+    set difference [expr {abs($written_rise - $written_fall) / $written_fall}]
+    expr {$difference > 2 * $pincap_tolerance ? "apart" : "only [format %.3f%% [expr {100 * $difference}]] apart"}
+} -result apart
 
-test pincap-separate-1.0 {written rise capacitance within 1% of the separate run} -body {
+test pincap-separate-1.0 {written rise capacitance within tolerance of the separate run} -body {
     set separate [separate_capacitance]
     set error [expr {abs($written_rise - [dict get $separate rise]) / [dict get $separate rise]}]
-    expr {$error < 0.01 ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
+    expr {$error < $pincap_tolerance ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
 } -result within
 
-test pincap-separate-1.1 {written fall capacitance within 1% of the separate run} -body {
+test pincap-separate-1.1 {written fall capacitance within tolerance of the separate run} -body {
     set error [expr {abs($written_fall - [dict get $separate fall]) / [dict get $separate fall]}]
-    expr {$error < 0.01 ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
+    expr {$error < $pincap_tolerance ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
 } -result within
 
 cleanupTests

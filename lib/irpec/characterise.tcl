@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 namespace eval irpec::characterise {
     variable arc_names    {in1 mid1 low1 high1 in2 mid2 low2 high2}
-    variable pincap_names {qrise qfall}
+    variable pincap_names {tout_rise qramp_rise qout_rise tout_fall qramp_fall qout_fall}
     variable ln4          1.3862943611198906
     variable fine_limit   0.003
     variable settle       8
@@ -326,8 +326,41 @@ proc irpec::characterise::tables {points values arcs grid attributes} {
 # ------------------------------------------------------------------------------
 # Pin capacitance
 # ------------------------------------------------------------------------------
-# Charge over each whole edge, until the output has settled, at the smallest
-# slew and load in the first side state that sensitises the pin
+# Charge from the start of each input edge until the later of the ramp's end
+# and the output's far slew threshold, at the smallest slew and load, in the
+# first side state that sensitises the pin. Over the ramp alone the Miller
+# charge of a slow corner is missed, and over the whole settled edge rise and
+# fall carry the same charge.
+proc irpec::characterise::pincap_measures {cell corner pin arc times} {
+    set attributes [dict get $corner attributes]
+    set vdd [dict get $corner vdd]
+    set source v[irpec::deck::node $pin]
+    set output [irpec::deck::node [dict get $cell output]]
+    set lines {}
+    foreach in_edge {rise fall} start {t1 t2} out_edge [output_edges [dict get $arc sense]] {
+        set from [dict get $times $start]
+        set far [expr {$out_edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]
+        set level [expr {$vdd * [fraction $attributes $far]}]
+        lappend lines [format "meas tran tout_$in_edge when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $from]
+        lappend lines [format "meas tran qramp_$in_edge integ i(%s) from=%.6g to=%.6g" \
+            $source $from [expr {$from + [dict get $times ramp_$in_edge]}]]
+        lappend lines [format "meas tran qout_$in_edge integ i(%s) from=%.6g to=\$&tout_$in_edge" $source $from]
+    }
+    return $lines
+}
+
+# Capacitance of one edge from its measures, charge over swing
+proc irpec::characterise::pin_capacitance {values edge times vdd} {
+    set start [dict get $times [expr {$edge eq "rise" ? "t1" : "t2"}]]
+    set ramp_end [expr {$start + [dict get $times ramp_$edge]}]
+    set charge [dict get $values [expr {[dict get $values tout_$edge] > $ramp_end ? "qout_$edge" : "qramp_$edge"}]]
+    set sign [expr {$edge eq "rise" ? -1 : 1}]
+    if {$sign * $charge <= 0} {
+        error "characterise: the $edge charge has the wrong sign ($charge)"
+    }
+    expr {$sign * $charge / $vdd}
+}
+
 proc irpec::characterise::run_pincap {cell corner circuit folder grid} {
     variable pincap_names
     set attributes [dict get $corner attributes]
@@ -343,22 +376,18 @@ proc irpec::characterise::run_pincap {cell corner circuit folder grid} {
         lappend runs "echo irpec-point $pin"
         lappend runs {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] $pin $times $load]
         lappend runs [format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]]
-        set node v[irpec::deck::node $pin]
-        lappend runs [format "meas tran qrise integ i(%s) from=%.6g to=%.6g" $node [dict get $times t1] [dict get $times t2]]
-        lappend runs [format "meas tran qfall integ i(%s) from=%.6g to=%.6g" $node [dict get $times t2] [dict get $times stop]]
-        lappend runs "destroy all"
+        lappend runs {*}[pincap_measures $cell $corner $pin $arc $times] "destroy all"
     }
     set deck [irpec::deck::fill [irpec::deck::template pincap] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
     lassign [run_deck $folder pincap $deck $ids $pincap_names] values status
-    set vdd [dict get $corner vdd]
     set pincap [dict create]
     foreach pin $ids {
-        set rise [dict get $values $pin qrise]
-        set fall [dict get $values $pin qfall]
-        if {$rise >= 0 || $fall <= 0} {
-            error "characterise: charge of pin $pin has the wrong sign (rise $rise, fall $fall); deck [file join $folder pincap.sp]"
+        foreach edge {rise fall} {
+            if {[catch {pin_capacitance [dict get $values $pin] $edge $times [dict get $corner vdd]} farads]} {
+                error "$farads at pin $pin; deck [file join $folder pincap.sp]"
+            }
+            dict set pincap $pin $edge $farads
         }
-        dict set pincap $pin [dict create rise [expr {-$rise / $vdd}] fall [expr {$fall / $vdd}]]
     }
     list $pincap $status
 }
