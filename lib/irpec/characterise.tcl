@@ -12,6 +12,10 @@ namespace eval irpec::characterise {
     # at 6.6 fF, because delay bends sharply at light loads, so the first load
     # interval is split twice more (library units).
     variable extra_loads  {0.0038 0.0066}
+
+    # The cell table's first estimates hold at the slow corner. Typical and
+    # fast transistors take these shares of them.
+    variable speed        {mos_ss 1.0 mos_tt 0.65 mos_ff 0.45}
 }
 
 # ------------------------------------------------------------------------------
@@ -45,10 +49,18 @@ proc irpec::characterise::fraction {attributes key} {
     expr {[dict get $attributes $key] / 100.0}
 }
 
-# First estimate of the output slew, Rd*C with a share of the input slew
+# First estimates of the output slew (Rd*C with a share of the input slew)
+# and of the intrinsic delay at a corner
 proc irpec::characterise::estimate {cell slew load} {
     variable ln4
     expr {$ln4 * [dict get $cell drive] * 1e3 * ($load + 2e-15) + 0.1 * $slew}
+}
+
+proc irpec::characterise::at_corner {cell corner} {
+    variable speed
+    set share [dict get $speed [dict get $corner section]]
+    dict set cell drive [expr {$share * [dict get $cell drive]}]
+    dict set cell intrinsic [expr {$share * [dict get $cell intrinsic]}]
 }
 
 # Full-swing ramp of a table slew, from the slew thresholds and derate
@@ -209,8 +221,8 @@ proc irpec::characterise::session {cell_name corner_name} {
     file delete -force [file join $folder result.tcl]
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
 
-    set cell [irpec::cells::cell $cell_name]
     set corner [irpec::kit::corner $corner_name]
+    set cell [at_corner [irpec::cells::cell $cell_name] $corner]
     set attributes [dict get $corner attributes]
     set grid [grid $attributes]
     set arcs [irpec::cells::arcs $cell_name]
