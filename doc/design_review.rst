@@ -62,7 +62,7 @@ The findings and their state are listed in the table below.
      - The step follows the output slew (slew / 50) with the ramp corners as breakpoints, the stop
        time follows the slews, and the budget comes from a timed mux2_1 session.
      - The timed run of ``bin/irpec session sg13g2_mux2_1 slow_1p08V_125C`` recorded in
-       ``doc/cost.rst``, the step check at one point per cell and corner, which is part of every
+       ``doc/characterisation.rst``, the step check at one point per cell and corner, which is part of every
        characterisation session, and CI's measured time. All three are built.
    * - Design review, finding 6: the long_nmos fault moves the ring period by only 2% to 3%
      - Doubling the NMOS length of the inv_1 on 3 mm moved the long-wire period by 2.4% at the
@@ -130,3 +130,56 @@ The findings and their state are listed in the table below.
        and each planted fault runs at one corner.
      - CI's measured time, which is built. The bench budget itself is not measured yet, because no
        bench is built.
+
+2. Changes made while building
+==============================
+
+Four faults of the plan showed up in the first characterisation runs. Each changed the method of
+the irpec architecture, section 3, and is entered in the table below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - change
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - Pin capacitance window
+     - inv_1 at slow_1p08V_125C. The charge over the 31 ps input ramp alone gave 2.583 fF, and
+       sign-off's charge over the whole settled edge gave 3.555 fF, 1.38 times as much and outside
+       its factor of 1.35. Over the whole settled edge the rise and fall charges are equal (3.748 fF
+       each for inv_1 at typ_1p20V_25C), so the two attributes would say nothing.
+     - medium
+     - The charge runs from the start of each input edge to the later of the ramp's end and the
+       output's crossing of its far slew threshold. inv_1 at slow_1p08V_125C now gives 3.334 fF
+       rising and 3.315 fF falling.
+     - The capacitance items of ``signoff run signoff/irpec.toml``, ``tests/pincap.test`` (nand2_2
+       pin B against a separate deck within 0.5%) and the ``pick-pincap`` tests of
+       ``tests/pick.test``. All are built.
+   * - Light loads of the 13x13 grid
+     - On the 7x7 index with every midpoint, sign-off's between-point items missed at 6.6 fF, the
+       middle of the first load interval: inv_1 rise delay at fast_1p32V_m40C was 8.5% under
+       ngspice at 1107 ps, and nand2_2 rise delay at typ_1p20V_25C 5.1% under at 155 ps.
+     - high
+     - 3.8 fF and 6.6 fF are inserted into the load axis, which gives 13 slews by 15 loads. The
+       refinement command that places such points from simulation is not built yet.
+     - The between-point items of every ``signoff run signoff/irpec.toml`` in CI, and
+       ``pick-grid-1.0``. Built.
+   * - Stop time of two-stage cells
+     - mux2_1 at slow_1p08V_125C. A stop at eight expected output slews after each edge ended before
+       the falling output reached 20% at the first point, so the measure failed and the session
+       with it.
+     - high
+     - Each edge is followed by twice a first estimate of the intrinsic delay as well as eight
+       expected output slews. The estimate is given per cell in the cell table.
+     - The timed mux2_1 session of ``doc/characterisation.rst`` and ``pick-times-1.0``. Built.
+   * - First estimates of the output slew
+     - nand2_2 at slow_1p08V_125C. With a drive estimate taken from the typical corner, 89 of its
+       390 points measured a slew over twice the estimate and ran again.
+     - low
+     - The drive and intrinsic estimates of the cell table hold at the slow corner, and typical and
+       fast corners take 0.65 and 0.45 of them. No point of inv_1 or nand2_2 runs again at the
+       three shipped corners.
+     - The repeat count on every session line, and ``pick-repeats-1.0``. Built.

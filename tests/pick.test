@@ -108,4 +108,53 @@ test pick-repeats-1.0 {slews just past twice the estimate repeat, on either edge
     }
 } -result {{first 1.001e-10} {second 1.001e-10}}
 
+# ------------------------------------------------------------------------------
+# Pin capacitance window
+# ------------------------------------------------------------------------------
+# The rising input starts at 10 ps and its ramp ends at 41 ps. The charge
+# runs to the output's far threshold when that comes later, else to the end
+# of the ramp.
+set pincap_times {t1 10e-12 t2 500e-12 ramp_rise 31e-12 ramp_fall 31e-12}
+
+proc pincap_values {tout_rise tout_fall} {
+    dict create tout_rise $tout_rise qramp_rise -2.4e-15 qout_rise -3.6e-15 \
+        tout_fall $tout_fall qramp_fall 2.3e-15 qout_fall 3.3e-15
+}
+
+test pick-pincap-1.0 {the output crossing after the ramp ends the charge} -body {
+    set values [pincap_values 41.1e-12 531.1e-12]
+    lmap edge {rise fall} {format %.4g [irpec::characterise::pin_capacitance $values $edge $pincap_times 1.2]}
+} -result {3e-15 2.75e-15}
+
+test pick-pincap-1.1 {the ramp's end closes the charge when the output crosses first} -body {
+    set values [pincap_values 40.9e-12 530.9e-12]
+    lmap edge {rise fall} {format %.4g [irpec::characterise::pin_capacitance $values $edge $pincap_times 1.2]}
+} -result {2e-15 1.917e-15}
+
+test pick-pincap-2.0 {a charge of the wrong sign is refused} -body {
+    set values [dict replace [pincap_values 60e-12 560e-12] qout_rise 3.6e-15]
+    irpec::characterise::pin_capacitance $values rise $pincap_times 1.2
+} -returnCodes error -result {characterise: the rise charge has the wrong sign (3.6e-15)}
+
+test pick-pincap-2.1 {a missing measure is refused} -body {
+    irpec::characterise::pin_capacitance [dict remove [pincap_values 60e-12 560e-12] qout_fall] fall $pincap_times 1.2
+} -returnCodes error -match glob -result {*qout_fall*}
+
+# ------------------------------------------------------------------------------
+# Grid
+# ------------------------------------------------------------------------------
+test pick-grid-1.0 {the kit template gains every midpoint and two light loads} -body {
+    set attributes [dict get [irpec::kit::corner typ_1p20V_25C] attributes]
+    set grid [irpec::characterise::grid $attributes]
+    list [llength [dict get $grid slews]] [llength [dict get $grid loads]] \
+        [lmap value [lrange [dict get $grid loads] 0 4] {format %.3g [expr {$value * 1e15}]}] \
+        [format %.4g [expr {[lindex [dict get $grid slews] 1] * 1e12}]]
+} -result {13 15 {1 3.8 6.6 12.2 23.4} 57.6}
+
+test pick-times-1.0 {edges wait twice the intrinsic delay and eight estimates} -body {
+    set attributes [irpec::kit::read_header [file join $root tests cases header_derate.lib]]
+    set times [irpec::characterise::times $attributes 0.1e-9 20e-12 50e-12]
+    lmap key {t1 t2 stop step ramp_rise} {format %.4g [expr {[dict get $times $key] * 1e12}]}
+} -result {10 370 730 1 100}
+
 cleanupTests

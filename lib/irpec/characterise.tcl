@@ -264,7 +264,8 @@ proc irpec::characterise::session {cell_name corner_name} {
     close $stream
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set status [expr {"run" in $how ? "run" : "cached"}]
-    return [format "session %-16s %-16s %7.1f s  %s" $cell_name $corner_name $seconds $status]
+    return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%" \
+        $cell_name $corner_name $seconds $status [llength $again] [expr {100 * $step_error}]]
 }
 
 proc irpec::characterise::repeats {cell points values attributes} {

@@ -8,11 +8,13 @@ the project's own ngspice runs.
 ## 1. Fresh machine
 
 Two commands are needed on a fresh machine, from the repository's root, with `PDK_ROOT` set.
+A third one runs the corners that CI characterises.
 
-| command     | action                                                                                    |
-|-------------|-------------------------------------------------------------------------------------------|
-| `make`      | characterises at the typical corner (typ_1p20V_25C) and writes `build/liberty/CORNER.lib` |
-| `make test` | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                           |
+| command        | action                                                                                    |
+|----------------|-------------------------------------------------------------------------------------------|
+| `make`         | characterises at the typical corner (typ_1p20V_25C) and writes `build/liberty/CORNER.lib` |
+| `make test`    | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                           |
+| `make shipped` | characterises at the three corners for which the kit ships Liberty                        |
 
 ## 2. Tools
 
