@@ -190,7 +190,7 @@ proc irpec::characterise::run_deck {folder stem deck ids names} {
     close $stream
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) $irpec::kit::name
-    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b '$stem.sp' > '$stem.log' 2>&1"} message]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $stem.sp $stem.log} message]
     if {$status} {
         error "ngspice failed ($message); deck $deck_path, log $log_path"
     }
@@ -212,8 +212,6 @@ proc irpec::characterise::folder {cell corner} {
 }
 
 proc irpec::characterise::session {cell_name corner_name} {
-    variable arc_names
-    variable pincap_names
     variable fine_limit
     set started [clock milliseconds]
     set folder [folder $cell_name $corner_name]

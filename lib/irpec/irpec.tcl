@@ -6,7 +6,7 @@ namespace eval irpec {
     variable root    [file dirname [file dirname $library]]
 }
 
-foreach part {kit cells deck cache measure characterise liberty} {
+foreach part {kit cells deck cache measure characterise liberty pending} {
     source [file join $irpec::library $part.tcl]
 }
 
