@@ -126,4 +126,5 @@ worst arcs item                             -2.3%, inv_1 at fast_1p32V_m40C, ris
                                             71.45 ps)
 =========================================== ==================================================
 
-The whole CI run took 64 s on 8 cores. Its characterisation step took 30 s.
+The whole CI run took 62 s on 8 cores, and its characterisation step 29 s. On 2 cores the same
+sessions take about 110 core seconds, so the step is projected at under 2 minutes there.
