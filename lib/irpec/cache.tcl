@@ -28,10 +28,7 @@ proc irpec::cache::includes {text folder {seen {}}} {
             error "cache: deck includes $path, which cannot be read"
         }
         lappend seen $path
-        set stream [open $path]
-        set body [read $stream]
-        close $stream
-        set seen [includes $body [file dirname $path] $seen]
+        set seen [includes [irpec::read_file $path] [file dirname $path] $seen]
     }
     return $seen
 }
@@ -53,20 +50,10 @@ proc irpec::cache::get {key} {
     if {![file exists $path]} {
         return ""
     }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
+    irpec::read_file $path
 }
 
-# Written under a temporary name and renamed, so a broken write leaves no entry
 proc irpec::cache::put {key text} {
     file mkdir [folder]
-    set path [file join [folder] $key.meas]
-    set partial $path.[pid].partial
-    set stream [open $partial w]
-    puts -nonewline $stream $text
-    close $stream
-    file rename -force $partial $path
-    return $path
+    irpec::write_file [file join [folder] $key.meas] $text
 }

@@ -185,19 +185,14 @@ proc irpec::characterise::run_deck {folder stem deck ids names} {
 
     set deck_path [file join $folder $stem.sp]
     set log_path [file join $folder $stem.log]
-    set stream [open $deck_path w]
-    puts -nonewline $stream $deck
-    close $stream
+    irpec::write_file $deck_path $deck
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) $irpec::kit::name
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $stem.sp $stem.log} message]
     if {$status} {
         error "ngspice failed ($message); deck $deck_path, log $log_path"
     }
-    set stream [open $log_path]
-    set log [read $stream]
-    close $stream
-    if {[catch {irpec::measure::read_log $log $ids $names} table]} {
+    if {[catch {irpec::measure::read_log [irpec::read_file $log_path] $ids $names} table]} {
         error "$table; deck $deck_path, log $log_path"
     }
     irpec::cache::put $key $table
@@ -257,9 +252,7 @@ proc irpec::characterise::session {cell_name corner_name} {
     set tables [tables $points $values $arcs $grid $attributes]
     set result [dict create cell $cell_name corner $corner_name grid $grid arcs $arcs \
         tables $tables pincap $pincap step_error $step_error repeated [llength $again]]
-    set stream [open [file join $folder result.tcl] w]
-    puts $stream $result
-    close $stream
+    irpec::write_file [file join $folder result.tcl] $result\n
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set status [expr {"run" in $how ? "run" : "cached"}]
     return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%" \
@@ -427,15 +420,13 @@ proc irpec::characterise::job_list {cells corners} {
     }
     set folder [file join $irpec::root build jobs]
     file mkdir $folder
-    set path [file join $folder characterise.jobs]
-    set stream [open $path w]
+    set lines {}
     foreach corner $corners {
         foreach cell $cells {
-            puts $stream "cd '$irpec::root' && tclsh bin/irpec session $cell $corner"
+            lappend lines "cd '$irpec::root' && tclsh bin/irpec session $cell $corner"
         }
     }
-    close $stream
-    return $path
+    irpec::write_file [file join $folder characterise.jobs] [join $lines \n]\n
 }
 
 proc irpec::characterise::run {cells corners jobs} {

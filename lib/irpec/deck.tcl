@@ -10,10 +10,7 @@ proc irpec::deck::template {name} {
     if {![file readable $path]} {
         error "deck: no template $path"
     }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
+    irpec::read_file $path
 }
 
 proc irpec::deck::fill {text values} {

@@ -6,6 +6,26 @@ namespace eval irpec {
     variable root    [file dirname [file dirname $library]]
 }
 
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+proc irpec::read_file {path} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# Written under a temporary name and renamed, so a broken write leaves nothing
+proc irpec::write_file {path text} {
+    set partial $path.[pid].partial
+    set stream [open $partial w]
+    puts -nonewline $stream $text
+    close $stream
+    file rename -force $partial $path
+    return $path
+}
+
 foreach part {kit cells deck cache measure characterise liberty pending} {
     source [file join $irpec::library $part.tcl]
 }

@@ -100,9 +100,7 @@ proc irpec::kit::read_header {path} {
     if {![file readable $path]} {
         error "header: cannot read $path"
     }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
+    set text [irpec::read_file $path]
     set end [string first "cell (" $text]
     if {$end < 0} {
         set end [string length $text]
@@ -187,9 +185,7 @@ proc irpec::kit::area {cell {lef ""}} {
     if {$lef eq ""} {
         set lef [path lef]
     }
-    set stream [open $lef]
-    set text [read $stream]
-    close $stream
+    set text [irpec::read_file $lef]
     set pattern "MACRO $cell\\s*\\n(.*?)\\nEND $cell"
     if {![regexp $pattern $text -> body] || ![regexp {SIZE\s+([\d.]+)\s+BY\s+([\d.]+)} $body -> width height]} {
         error "kit: no SIZE of $cell in $lef"

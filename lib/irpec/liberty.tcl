@@ -200,10 +200,7 @@ proc irpec::liberty::read_result {cell corner} {
     if {![file readable $path]} {
         error "liberty: no result of $cell at $corner ($path)"
     }
-    set stream [open $path]
-    set result [string trim [read $stream]]
-    close $stream
-    return $result
+    string trim [irpec::read_file $path]
 }
 
 proc irpec::liberty::write {corner_name cells} {
@@ -212,9 +209,5 @@ proc irpec::liberty::write {corner_name cells} {
     set folder [file join $irpec::root build liberty]
     file mkdir $folder
     set path [file join $folder $corner_name.lib]
-    set stream [open $path.partial w]
-    puts $stream [library_text $corner $results]
-    close $stream
-    file rename -force $path.partial $path
-    return $path
+    irpec::write_file $path [library_text $corner $results]\n
 }

@@ -11,9 +11,7 @@ proc irpec::pending::rows {path} {
     if {![file readable $path]} {
         error "pending: cannot read $path"
     }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
+    set text [irpec::read_file $path]
     set rows {}
     set line_number 0
     foreach line [split $text \n] {
