@@ -41,6 +41,7 @@ The `irpec` command has the subcommands listed in the table below.
 |------------------------------------------------------------|----------------------------------------------------------|
 | `bin/irpec characterise -cells LIST -corners LIST -jobs N` | characterises the cells at the corners with N workers (default `nproc`) and writes one Liberty file per corner |
 | `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
+| `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 
 `irpec characterise` writes one line per cell and corner to `build/jobs/characterise.jobs` and runs
 that list with `xargs -P N`. The same list can also be run by GNU parallel with `--sshloginfile`
@@ -63,7 +64,8 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 
 `signoff/pending` lists what is not met or not built yet, one row each, and CI prints it. Rows under
 `irpec-plan:` keys are parts of the plan that are not built yet, each with its reason and the rules
-that bind it when it is built. A row that names an accuracy gate fails CI.
+that bind it when it is built. A row that leaves one of signoff's accuracy checks (arcs, reference,
+spec or goals) open fails `bin/irpec pending`, and with it CI.
 
 ## 6. CI
 
