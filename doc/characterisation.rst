@@ -6,13 +6,15 @@ irpec characterisation
 =========
 
 Each cell is characterised at each corner by one job, ``irpec session CELL CORNER``, which runs in
-its own folder ``build/run/CELL/CORNER`` with one ngspice thread. The job fills
+its own folder ``build/run/CELL/CORNER`` as one ngspice process with one thread. The job fills
 ``templates/arc.sp`` with the kit's transistor netlist, the MOS section and temperature of the
-corner and one transient per side state, input slew and load. The transient holds a rising and a
-falling input edge, so both output edges come from one run. A second deck from
-``templates/pincap.sp`` measures the input pin capacitances. Every finished deck's measurements are
-kept under ``build/cache`` by the SHA-256 of the deck and of every file that it includes, so an
-unchanged deck is never simulated twice.
+corner, one transient per side state, input slew and load, the step check and one transient per
+input pin for its capacitance, and writes the result as ``session.sp``. Each arc transient holds a
+rising and a falling input edge, so both output edges come from one run. The finished session's
+measurements are kept under ``build/cache`` by the SHA-256 of the deck and of every file that it
+includes, one entry per cell and corner, so an unchanged deck is never simulated twice. The session
+line gives the number of ngspice processes that the job started, which is 1 for a fresh run and 0
+for a cached one, and a session that would start more fails.
 
 ``irpec characterise`` writes the jobs into ``build/jobs/characterise.jobs``, runs them with
 ``xargs -P N`` and writes ``build/liberty/CORNER.lib`` from their results. A job whose ngspice run
@@ -23,17 +25,23 @@ file is written for its corner.
 ==========
 
 The supply of each corner is the ``nom_voltage`` of the kit's Liberty header of the same process,
-and the header's thresholds, derate and units are copied into the written library. The corners
-built so far are listed in the table below. The other six of the irpec architecture, section 2,
-stand in ``signoff/pending``.
+and the header's thresholds, derate and units are copied into the written library. The nine corners
+are listed in the table below. Only the three with a shipped header of their own are compared with
+the kit's tables by sign-off.
 
-================ ======= ======== ========= ==============================
-corner           section VDD (V)  temp (C)  library
-================ ======= ======== ========= ==============================
-typ_1p20V_25C    mos_tt  1.20     25        irpec_sg13g2_typ_1p20V_25C
-fast_1p32V_m40C  mos_ff  1.32     -40       irpec_sg13g2_fast_1p32V_m40C
-slow_1p08V_125C  mos_ss  1.08     125       irpec_sg13g2_slow_1p08V_125C
-================ ======= ======== ========= ==============================
+================ ======= ======== ========= ================ ==============================
+corner           section VDD (V)  temp (C)  header           library
+================ ======= ======== ========= ================ ==============================
+typ_1p20V_m40C   mos_tt  1.20     -40       typ_1p20V_25C    irpec_sg13g2_typ_1p20V_m40C
+typ_1p20V_25C    mos_tt  1.20     25        typ_1p20V_25C    irpec_sg13g2_typ_1p20V_25C
+typ_1p20V_125C   mos_tt  1.20     125       typ_1p20V_25C    irpec_sg13g2_typ_1p20V_125C
+fast_1p32V_m40C  mos_ff  1.32     -40       fast_1p32V_m40C  irpec_sg13g2_fast_1p32V_m40C
+fast_1p32V_25C   mos_ff  1.32     25        fast_1p32V_m40C  irpec_sg13g2_fast_1p32V_25C
+fast_1p32V_125C  mos_ff  1.32     125       fast_1p32V_m40C  irpec_sg13g2_fast_1p32V_125C
+slow_1p08V_m40C  mos_ss  1.08     -40       slow_1p08V_125C  irpec_sg13g2_slow_1p08V_m40C
+slow_1p08V_25C   mos_ss  1.08     25        slow_1p08V_125C  irpec_sg13g2_slow_1p08V_25C
+slow_1p08V_125C  mos_ss  1.08     125       slow_1p08V_125C  irpec_sg13g2_slow_1p08V_125C
+================ ======= ======== ========= ================ ==============================
 
 3. Grid
 =======
@@ -66,9 +74,11 @@ where Rd is the cell's drive estimate. Each edge is followed by twice the cell's
 estimate and eight estimated slews. Both estimates are given for the slow corner in the cell
 table, and the typical and fast corners take 0.65 and 0.45 of them. A point whose measured slew is
 more than twice its estimate runs again with the measured slew as its estimate, so with at least
-half the step. At the middle point of the first side state every session also runs with a step
-four times finer, and both delays must move by less than 0.3%. Each session line prints its repeat
-count and that move.
+half the step. The decision and the repeat are written into the deck in ngspice's control language
+(``let``, ``if`` and ``alterparam``), so a repeat costs no second process. The log marks a repeated
+point, and its second set of measures replaces the first. At the middle point of the first side
+state every session also runs with a step four times finer, and both delays must move by less than
+0.3%. Each session line prints its repeat count and that move.
 
 5. Pin capacitance
 ==================
@@ -84,35 +94,52 @@ where the rising and falling charges are equal.
 6. Cost
 =======
 
-One session of sg13g2_mux2_1 at slow_1p08V_125C, with its six side states on the 13 by 15 grid
-(1170 transients, the step check and the pin capacitance deck), was timed with an empty cache by
-``/usr/bin/time tclsh bin/irpec session sg13g2_mux2_1 slow_1p08V_125C``. It took 225.1 s of wall
-time and 224.2 s of core time, about 0.19 s a transient. The same command for the other five cells,
-run side by side with it, gave the core times listed in the table below.
+Every cell was timed at slow_1p08V_125C with an empty cache by
+``/usr/bin/time tclsh bin/irpec session CELL slow_1p08V_125C`` on an 8-core Intel Xeon at 2.0 GHz.
+inv_1 ran alone, and the other five ran side by side. Core time is the user and system time of the
+session and its ngspice process. The results are listed in the table below.
 
-============== ============ ============== ================
-cell           side states  core time (s)  points repeated
-============== ============ ============== ================
-sg13g2_inv_1   1            7.7            0
-sg13g2_nand2_2 2            26.0           0
-sg13g2_o21ai_1 5            88.1           8
-sg13g2_mux2_1  6            224.2          0
-sg13g2_xnor2_1 4            111.4          2
-sg13g2_buf_8   1            17.1           5
-============== ============ ============== ================
+============== ============ =========== ============== ================
+cell           side states  transients  core time (s)  points repeated
+============== ============ =========== ============== ================
+sg13g2_inv_1   1            197         20.6           0
+sg13g2_nand2_2 2            393         77.8           0
+sg13g2_o21ai_1 5            979         274.1          8
+sg13g2_mux2_1  6            1174        658.9          0
+sg13g2_xnor2_1 4            783         353.6          2
+sg13g2_buf_8   1            197         50.3           5
+============== ============ =========== ============== ================
 
-One slow corner of all six cells costs 474 core seconds. The sessions of inv_1 and nand2_2 at the
-typical and fast corners took within 10% of their slow ones, so nine corners are projected at
-4270 core seconds. That is 36 minutes on 2 cores and 9 minutes on 8, before buf_8's load axis is
-extended to 600 fF. The projection for 2 cores is over the 25 minutes that the irpec architecture,
-section 3.5, allows for characterisation in CI.
+One slow corner of all six cells costs 1436 core seconds, about 0.55 s a transient for mux2_1 and
+0.1 s for inv_1. An earlier timing of the same command gave about a third of these figures (224 s
+for mux2_1), and it was not reproduced on this machine. The sessions of inv_1 and nand2_2 at
+typ_1p20V_25C and fast_1p32V_m40C, run by ``make shipped`` with five jobs, took within 20% of their
+slow ones, so every corner is projected at the slow corner's cost.
+
+The rule of the irpec architecture, section 3.5, is applied to the cells that are built. The
+projections are listed in the table below.
+
+================================== ============ ============= =============
+set                                core (s)     2 cores (min) 8 cores (min)
+================================== ============ ============= =============
+inv_1 and nand2_2 at nine corners  886          7.4           1.8
+six cells at nine corners          12920        107.7         26.9
+================================== ============ ============= =============
+
+The built set projects under 25 minutes on 2 cores, so CI characterises every built cell at every
+corner. It signs off the three shipped corners with ``signoff/irpec.toml`` and the six others with
+``signoff/irpec-corners.toml``, each whole. The six-cell set projects over 25 minutes, so when the
+other four cells are built ``signoff/irpec-corners.toml`` narrows to inv_1 and buf_8, and the full
+set is signed off by ``make release`` alone.
 
 7. Sign-off
 ===========
 
-``bash .ci/run`` on a clean clone characterised inv_1 and nand2_2 at the three shipped corners and
-ran ``signoff run signoff/irpec.toml`` whole, which ended SIGNOFF PASS. Its figures are listed in
-the table below.
+``make release`` characterised inv_1 and nand2_2 at all nine corners with eight jobs and ran
+``signoff run signoff/irpec-release.toml --release`` whole, which ended SIGNOFF PASS in 2 minutes
+46 seconds in all. The written tables of the three shipped corners were identical, digit for digit,
+to those written before the session became one ngspice process. The figures of that run are listed
+in the table below.
 
 =========================================== ==================================================
 figure                                      value
@@ -120,11 +147,12 @@ figure                                      value
 kit_median_error_typ_1p20V_25C_plain_pct    6.02%
 kit_median_error_fast_1p32V_m40C_plain_pct  5.83%
 kit_median_error_slow_1p08V_125C_plain_pct  5.68%
-arcs items passed                           81 of 81
-worst arcs item                             -2.3%, inv_1 at fast_1p32V_m40C, rise delay between
-                                            points at 1107 ps and 2.4 fF (69.84 ps against
-                                            71.45 ps)
+liberty, logic items passed                 90 of 90, 18 of 18
+arcs items passed                           243 of 243
+worst arcs item                             +3.8%, nand2_2 at fast_1p32V_125C, rise slew between
+                                            points at 38.1 ps and 17.8 fF (34.37 ps against
+                                            33.12 ps, 1.25 ps apart)
 =========================================== ==================================================
 
-The whole CI run took 62 s on 8 cores, and its characterisation step 29 s. On 2 cores the same
-sessions take about 110 core seconds, so the step is projected at under 2 minutes there.
+The reference check compares only the three shipped corners, because the kit ships no tables at the
+other six.

@@ -3,9 +3,9 @@ Design review record
 =====================
 
 This table is the project's record of the findings on its plan. It holds the eight findings of the
-design review of the irpec architecture and the five cases of a second review of the plan, each with
-its failing case, its fix and the tests or runs that cover it. The second review gave its cases no
-severity, so they are entered as not graded. A covering test or run that does not exist yet is
+design review of the irpec architecture, the five cases of a second review of the plan and the five
+findings of a third review, each with its failing case, its fix and the tests or runs that cover it.
+The second review gave its cases no severity, so they are entered as not graded. A covering test or run that does not exist yet is
 marked "not built yet" and stands in ``signoff/pending`` under an ``irpec-plan:`` key.
 
 1. Findings
@@ -131,11 +131,58 @@ The findings and their state are listed in the table below.
      - CI's measured time, which is built. The bench budget itself is not measured yet, because no
        bench is built.
 
+   * - Third review, finding 14: the CI sample can't pass a whole sign-off run
+     - A configuration that lists six cells at nine corners, with only inv_1 and buf_8 written at
+       typ_1p20V_m40C, fails 24 cell-corner items there, and pending rows for them would break the
+       release run, where nothing fails under them.
+     - high
+     - CI runs ``signoff/irpec.toml`` (the cells at the three shipped corners) and
+       ``signoff/irpec-corners.toml`` (inv_1 and buf_8 at the other six), each whole, and
+       ``make release`` runs ``signoff/irpec-release.toml`` with every cell at every corner. The
+       three share their corners, kit and faults through included files.
+     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 6.
+       Built for inv_1 and nand2_2. buf_8 joins ``signoff/irpec-corners.toml`` with the six-cell
+       characterisation.
+   * - Third review, finding 15: the closed rings alone use up the bench budget
+     - At slow_1p08V_125C with a 2 ps step, 12 periods of the three rings cost about 130 core
+       seconds against 120 for all six benches, and a fault on a spec row reruns it at every
+       corner.
+     - high
+     - 7 periods with the last 4 averaged and a settling check, 240 core seconds per corner for
+       all benches at the three CI corners, and each fault as an own command at one corner.
+     - CI's measured time and the bench seconds in each closing note. Not built yet, because no
+       ring or bench exists.
+   * - Third review, finding 16: interpolating Rd leaves no driver solution between points
+     - inv_1 fall at slow_1p08V_125C, 18.6 ps input. At 5.2 fF the interpolated Rd of 4.79 kohm
+       gives ln4·Rd·C = 34.5 ps, over the interpolated slew of 33.9 ps, so no ramp fits.
+     - medium
+     - tau = Rd·C is stored and interpolated with the delay and slew, and the Rd rule is chosen by
+       a driver study on nets of their own seed.
+     - A lookup test at the middle of a capped interval, the driver study and the driver bench.
+       Not built yet.
+   * - Third review, finding 17: a missed ring arc or net breaks or hides the ring checks
+     - o21ai_1 A1 left out at the slow corner leaves OpenSTA no arc through that stage, and an
+       o21ai_1 net dropped from the reduced SPEF removes 7.1% of the long-wire period, inside the
+       10% bound.
+     - medium
+     - A miss on an arc that a ring switches on fails that corner's ring checks, and a net whose
+       reduction misses keeps its full D_NET and is named.
+     - The ring and stage benches. Not built yet.
+   * - Third review, finding 18: halving Rd passes the driver and ceff benches
+     - At lumped loads dt and t0 absorb any Rd. On inv_1 into 3 mm at the slow corner, Ceff is
+       -2.9% against ngspice with the planned Rd and -1.4% with Rd halved.
+     - medium
+     - The driver bench also drives the full ladder of the held-out nets and compares the
+       near-end delay and slew with the transistor cell.
+     - The driver bench, with the Rd-halved and Rd-doubled figures of the driver study. Not built
+       yet.
+
 2. Changes made while building
 ==============================
 
-Four faults of the plan showed up in the first characterisation runs. Each changed the method of
-the irpec architecture, section 3, and is entered in the table below in the same form.
+Four faults of the plan showed up in the first characterisation runs, and a fifth in the job
+structure that they left. Each changed the method of the irpec architecture, section 3, and is
+entered in the table below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -183,3 +230,17 @@ the irpec architecture, section 3, and is entered in the table below in the same
        fast corners take 0.65 and 0.45 of them. No point of inv_1 or nand2_2 runs again at the
        three shipped corners.
      - The repeat count on every session line, and ``pick-repeats-1.0``. Built.
+   * - One ngspice process per cell and corner
+     - Every cell and corner ran an arc deck and a pin capacitance deck, and a third deck when a
+       point's slew came out over twice its estimate, so two or three ngspice processes and three
+       cache entries, where the irpec architecture, section 3.2, asks for one session.
+     - medium
+     - The pin capacitance transients join the arc deck, and the repeat decision and the repeated
+       point are written into its control script with ``let``, ``if`` and ``alterparam``. The
+       written tables of inv_1 and nand2_2 at the three shipped corners came out identical to the
+       last digit before and after the change.
+     - ``tests/session.test`` (a fresh session starts one process, counted by a wrapper on the
+       path; a low estimate repeats inside that process and stays within 0.1% of a good one; a
+       failed measure in the repeat names the deck and log and caches nothing), the
+       ``pick-repeat`` tests of ``tests/pick.test`` and the process count on every session line.
+       Built.

@@ -20,7 +20,7 @@ cload @OUTPUT@ 0 {cload}
 .option @OPTIONS@
 
 * ------------------------------------------------------------------------------
-* One transient a point
+* Arc points, step check and pin capacitances
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1

@@ -82,31 +82,54 @@ test pick-step-1.1 {the larger move of the two delays is taken, in both orders} 
 } -result {1 0 0}
 
 # ------------------------------------------------------------------------------
-# Repeats
+# Repeat test in ngspice
 # ------------------------------------------------------------------------------
-# Estimate 50 ps, so a measured slew over 100 ps repeats the point.
-set unit_derate {
-    slew_derate_from_library 1
-    slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80
-    slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80
+# The crossings are set by let in a deck with one resistor. The first output
+# edge falls, so its high crossing comes first and the span is negative
+# before abs.
+set repeat_folder [file join $root build test repeat]
+file delete -force $repeat_folder
+file mkdir $repeat_folder
+
+proc repeat_run {name derate estimate first_span second_span {crossings {low1 high1 low2 high2}}} {
+    set values [dict create low1 [expr {10e-12 + $first_span}] high1 10e-12 \
+        low2 500e-12 high2 [expr {500e-12 + $second_span}]]
+    set lines {}
+    foreach crossing $crossings {
+        lappend lines [format "let %s = %.6g" $crossing [dict get $values $crossing]]
+    }
+    lappend lines {*}[irpec::characterise::repeat_test $derate $estimate [list "echo fired"]] "print irpec_slew" quit
+    irpec::write_file [file join $::repeat_folder $name.sp] \
+        "* repeat test $name\nr1 a 0 1k\n.control\n[join $lines \n]\n.endc\n.end\n"
+
+    exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $::repeat_folder $name
+    set log [file join $::repeat_folder $name.log]
+    set text [irpec::read_file $log]
+    if {[regexp -line -nocase {^.*(error|failed).*$} $text line]} {
+        error "ngspice reports \"$line\" in $log"
+    }
+    if {![regexp -line {^irpec_slew\s+=\s+(\S+)$} $text -> slew]} {
+        error "no irpec_slew in $log"
+    }
+    list [expr {[regexp -line {^fired$} $text] ? "fired" : "quiet"}] [format %.4g $slew]
 }
 
-proc slew_crossings {first_span second_span} {
-    dict create in1 0 mid1 20e-12 low1 0 high1 $first_span \
-        in2 500e-12 mid2 520e-12 low2 500e-12 high2 [expr {500e-12 + $second_span}]
-}
+# Estimate 50 ps at derate 1, so a slew over 100 ps fires
+test pick-repeat-1.0 {a slew just under twice the estimate does not fire, on either edge} -body {
+    list [repeat_run under_first 1 50e-12 99.9e-12 80e-12] [repeat_run under_second 1 50e-12 80e-12 99.9e-12]
+} -result {{quiet 9.99e-11} {quiet 9.99e-11}}
 
-test pick-repeats-1.0 {slews just past twice the estimate repeat, on either edge} -body {
-    set points {}
-    set values [dict create]
-    foreach id {under first second} spans {{99.9e-12 80e-12} {100.1e-12 80e-12} {80e-12 100.1e-12}} {
-        lappend points [dict create id $id slew 20e-12 estimate 50e-12]
-        dict set values $id [slew_crossings {*}$spans]
-    }
-    lmap point [irpec::characterise::repeats [irpec::cells::cell sg13g2_inv_1] $points $values $unit_derate] {
-        list [dict get $point id] [format %.6g [dict get $point estimate]]
-    }
-} -result {{first 1.001e-10} {second 1.001e-10}}
+test pick-repeat-1.1 {a slew just over twice the estimate fires, on either edge} -body {
+    list [repeat_run over_first 1 50e-12 100.1e-12 80e-12] [repeat_run over_second 1 50e-12 80e-12 100.1e-12]
+} -result {{fired 1.001e-10} {fired 1.001e-10}}
+
+test pick-repeat-1.2 {spans are divided by the derate before the comparison} -body {
+    list [repeat_run derate_over 0.5 50e-12 50.1e-12 40e-12] [repeat_run derate_under 0.5 50e-12 40e-12 49.9e-12]
+} -result {{fired 1.002e-10} {quiet 9.98e-11}}
+
+test pick-repeat-2.0 {a crossing that was never set makes ngspice report an error} -body {
+    repeat_run no_high2 1 50e-12 100.1e-12 80e-12 {low1 high1 low2}
+} -returnCodes error -match glob -result {ngspice reports "Error: RHS "abs(high2 - low2) / 1" invalid" in *no_high2.log}
 
 # ------------------------------------------------------------------------------
 # Pin capacitance window

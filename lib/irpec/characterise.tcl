@@ -16,6 +16,9 @@ namespace eval irpec::characterise {
     # The cell table's first estimates hold at the slow corner. Typical and
     # fast transistors take these shares of them.
     variable speed        {mos_ss 1.0 mos_tt 0.65 mos_ff 0.45}
+
+    # ngspice processes started by the current session
+    variable processes    0
 }
 
 # ------------------------------------------------------------------------------
@@ -91,22 +94,31 @@ proc irpec::characterise::output_edges {sense} {
     expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
 }
 
-proc irpec::characterise::arc_measures {cell corner arc times} {
+proc irpec::characterise::starts {times} {
+    list [format %.6g [dict get $times t1]] [format %.6g [dict get $times t2]]
+}
+
+# Input and output crossings of both edges. Each output measure starts at its
+# own input edge, given as a number or as a control variable.
+proc irpec::characterise::arc_measures {cell corner arc starts} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set input [irpec::deck::node [dict get $arc pin]]
     set output [irpec::deck::node [dict get $cell output]]
     set lines {}
-    foreach k {1 2} in_edge {rise fall} out_edge [output_edges [dict get $arc sense]] {
-        set start [dict get $times t$k]
+    foreach k {1 2} in_edge {rise fall} out_edge [output_edges [dict get $arc sense]] start $starts {
         set level [expr {$vdd * [fraction $attributes input_threshold_pct_$in_edge]}]
         lappend lines [format "meas tran in$k when v(%s)=%.6g %s=1" $input $level $in_edge]
         foreach name {mid low high} key {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
             set level [expr {$vdd * [fraction $attributes ${key}_$out_edge]}]
-            lappend lines [format "meas tran $name$k when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $start]
+            lappend lines [format "meas tran $name$k when v(%s)=%.6g %s=1 td=%s" $output $level $out_edge $start]
         }
     }
     return $lines
+}
+
+proc irpec::characterise::tran_line {times} {
+    format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]
 }
 
 proc irpec::characterise::arc_point {cell corner point} {
@@ -114,9 +126,45 @@ proc irpec::characterise::arc_point {cell corner point} {
     set times [dict get $point times]
     set lines [list "echo irpec-point [dict get $point id]"]
     lappend lines {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] [dict get $arc pin] $times [dict get $point load]]
-    lappend lines [format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]]
-    lappend lines {*}[arc_measures $cell $corner $arc $times] "destroy all"
+    lappend lines [tran_line $times]
+    lappend lines {*}[arc_measures $cell $corner $arc [starts $times]]
+    if {[dict get $point repeat]} {
+        lappend lines {*}[repeat_branch $cell $corner $point]
+    }
+    lappend lines "destroy all"
     return $lines
+}
+
+# ------------------------------------------------------------------------------
+# Repeat inside the session
+# ------------------------------------------------------------------------------
+# Control lines that run body when the larger derated slew of the two edges
+# is over twice the estimate, with that slew in irpec_slew
+proc irpec::characterise::repeat_test {derate estimate body} {
+    set lines [list \
+        [format "let irpec_slew = abs(high1 - low1) / %.6g" $derate] \
+        [format "let irpec_other = abs(high2 - low2) / %.6g" $derate] \
+        "if irpec_other gt irpec_slew" "let irpec_slew = irpec_other" "end" \
+        [format "if irpec_slew gt %.6g" [expr {2 * $estimate}]]]
+    concat $lines $body [list end]
+}
+
+# The point runs again with the measured slew as its estimate, which sets
+# the step and stop as the times procedure does.
+proc irpec::characterise::repeat_branch {cell corner point} {
+    variable settle
+    set times [dict get $point times]
+    set derate [dict get $corner attributes slew_derate_from_library]
+    set body [list \
+        "echo irpec-repeat [dict get $point id]" \
+        [format "let irpec_wait = %.6g + %d * irpec_slew" [expr {2 * [dict get $cell intrinsic]}] $settle] \
+        "let irpec_step = irpec_slew / 50" "if irpec_step lt 1e-12" "let irpec_step = 1e-12" "end" \
+        [format "let irpec_t2 = %.6g + irpec_wait" [expr {[dict get $times t1] + [dict get $times ramp_rise]}]] \
+        [format "let irpec_stop = irpec_t2 + %.6g + irpec_wait" [dict get $times ramp_fall]] \
+        {set irpec_step = "$&irpec_step"} {set irpec_t2 = "$&irpec_t2"} {set irpec_stop = "$&irpec_stop"} \
+        {alterparam t2=$irpec_t2} reset {tran $irpec_step $irpec_stop 0 $irpec_step}]
+    lappend body {*}[arc_measures $cell $corner [dict get $point arc] [list [lindex [starts $times] 0] {$irpec_t2}]]
+    repeat_test $derate [dict get $point estimate] $body
 }
 
 # ------------------------------------------------------------------------------
@@ -133,7 +181,7 @@ proc irpec::characterise::points {cell corner grid arcs} {
             foreach load [dict get $grid loads] {
                 set estimate [estimate $cell $slew $load]
                 lappend points [dict create id s${state}_i${i}_j$j state $state i $i j $j arc $arc \
-                    slew $slew load $load estimate $estimate times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
+                    slew $slew load $load estimate $estimate repeat 1 times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
                 incr j
             }
             incr i
@@ -150,6 +198,7 @@ proc irpec::characterise::fine_point {cell points grid attributes} {
     foreach point $points {
         if {[dict get $point state] == 0 && [dict get $point i] == $middle && [dict get $point j] == $column} {
             dict set point id fine
+            dict set point repeat 0
             dict set point times [times $attributes [dict get $point slew] [dict get $point estimate] [dict get $cell intrinsic] 4]
             return $point
         }
@@ -176,7 +225,8 @@ proc irpec::characterise::extra_files {} {
     concat [list $init] [lsort [glob -nocomplain [file join [file dirname $init] osdi *.osdi]]]
 }
 
-proc irpec::characterise::run_deck {folder stem deck ids names} {
+proc irpec::characterise::run_deck {folder stem deck expected} {
+    variable processes
     set key [irpec::cache::key $deck $folder [extra_files]]
     set cached [irpec::cache::get $key]
     if {$cached ne ""} {
@@ -188,11 +238,12 @@ proc irpec::characterise::run_deck {folder stem deck ids names} {
     irpec::write_file $deck_path $deck
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) $irpec::kit::name
+    incr processes
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $stem.sp $stem.log} message]
     if {$status} {
         error "ngspice failed ($message); deck $deck_path, log $log_path"
     }
-    if {[catch {irpec::measure::read_log [irpec::read_file $log_path] $ids $names} table]} {
+    if {[catch {irpec::measure::read_log [irpec::read_file $log_path] $expected} table]} {
         error "$table; deck $deck_path, log $log_path"
     }
     irpec::cache::put $key $table
@@ -207,70 +258,80 @@ proc irpec::characterise::folder {cell corner} {
 }
 
 proc irpec::characterise::session {cell_name corner_name} {
+    set corner [irpec::kit::corner $corner_name]
+    simulate [irpec::cells::cell $cell_name] $corner [grid [dict get $corner attributes]] \
+        [folder $cell_name $corner_name]
+}
+
+# Arc points, the step check and the pin capacitances run as one deck in one
+# ngspice process, and repeated points run again inside it.
+proc irpec::characterise::simulate {cell corner grid folder} {
     variable fine_limit
+    variable processes
+    variable arc_names
+    variable pincap_names
+    set processes 0
     set started [clock milliseconds]
-    set folder [folder $cell_name $corner_name]
+    set cell_name [dict get $cell name]
+    set corner_name [dict get $corner name]
     file mkdir $folder
     file delete -force [file join $folder result.tcl]
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
 
-    set corner [irpec::kit::corner $corner_name]
-    set cell [at_corner [irpec::cells::cell $cell_name] $corner]
+    set cell [at_corner $cell $corner]
     set attributes [dict get $corner attributes]
-    set grid [grid $attributes]
     set arcs [irpec::cells::arcs $cell_name]
     set circuit [irpec::deck::circuit $cell $corner]
-    set how {}
 
-    # Arc tables
+    # Deck
     set points [points $cell $corner $grid $arcs]
     set fine [fine_point $cell $points $grid $attributes]
-    set all [concat $points [list $fine]]
-    lassign [run_arcs $cell $corner $circuit $folder arc $all] values status
-    lappend how $status
-
-    # Points whose slew came out over twice the estimate run again
-    set again [repeats $cell $points $values $attributes]
-    if {[llength $again]} {
-        lassign [run_arcs $cell $corner $circuit $folder arc_again $again] repeated status
-        lappend how $status
-        set values [dict merge $values $repeated]
+    set pincap_times [pincap_times $cell $corner $grid]
+    set runs {}
+    set expected [dict create]
+    foreach point [concat $points [list $fine]] {
+        lappend runs {*}[arc_point $cell $corner $point]
+        dict set expected [dict get $point id] $arc_names
     }
+    foreach pin [dict get $cell inputs] {
+        lappend runs {*}[pincap_point $cell $corner $pin $pincap_times [lindex [dict get $grid loads] 0]]
+        dict set expected $pin $pincap_names
+    }
+    set deck [irpec::deck::fill [irpec::deck::template arc] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
+    lassign [run_deck $folder session $deck $expected] values status
+    if {$processes > 1} {
+        error "$cell_name $corner_name: the session started $processes ngspice processes"
+    }
+    set repeated [llength [lmap point $points {
+        expr {[dict exists $values [dict get $point id] repeated] ? 1 : [continue]}
+    }]]
 
     # Step check
     set coarse [edge_figures [dict get $values s0_i[dict get $fine i]_j[dict get $fine j]] $attributes]
     set step_error [step_error $coarse [edge_figures [dict get $values fine] $attributes]]
     if {![step_passes $step_error]} {
         error [format "%s %s: delay moved %.3f%% at a step four times finer (limit %.1f%%); deck %s" \
-            $cell_name $corner_name [expr {100 * $step_error}] [expr {100 * $fine_limit}] [file join $folder arc.sp]]
+            $cell_name $corner_name [expr {100 * $step_error}] [expr {100 * $fine_limit}] [file join $folder session.sp]]
     }
 
     # Pin capacitance
-    lassign [run_pincap $cell $corner $circuit $folder $grid] pincap status
-    lappend how $status
+    set pincap [dict create]
+    foreach pin [dict get $cell inputs] {
+        foreach edge {rise fall} {
+            if {[catch {pin_capacitance [dict get $values $pin] $edge $pincap_times [dict get $corner vdd]} farads]} {
+                error "$farads at pin $pin; deck [file join $folder session.sp]"
+            }
+            dict set pincap $pin $edge $farads
+        }
+    }
 
     set tables [tables $points $values $arcs $grid $attributes]
     set result [dict create cell $cell_name corner $corner_name grid $grid arcs $arcs \
-        tables $tables pincap $pincap step_error $step_error repeated [llength $again]]
+        tables $tables pincap $pincap step_error $step_error repeated $repeated]
     irpec::write_file [file join $folder result.tcl] $result\n
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set status [expr {"run" in $how ? "run" : "cached"}]
-    return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%" \
-        $cell_name $corner_name $seconds $status [llength $again] [expr {100 * $step_error}]]
-}
-
-proc irpec::characterise::repeats {cell points values attributes} {
-    set again {}
-    foreach point $points {
-        lassign [edge_figures [dict get $values [dict get $point id]] $attributes] - first - second
-        set slew [expr {max($first, $second)}]
-        if {$slew > 2 * [dict get $point estimate]} {
-            dict set point estimate $slew
-            dict set point times [times $attributes [dict get $point slew] $slew [dict get $cell intrinsic]]
-            lappend again $point
-        }
-    }
-    return $again
+    return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%  %d ngspice" \
+        $cell_name $corner_name $seconds $status $repeated [expr {100 * $step_error}] $processes]
 }
 
 # Largest relative move of either delay between two step sizes
@@ -286,17 +347,6 @@ proc irpec::characterise::step_error {coarse finer} {
 proc irpec::characterise::step_passes {step_error} {
     variable fine_limit
     expr {$step_error < $fine_limit}
-}
-
-proc irpec::characterise::run_arcs {cell corner circuit folder stem points} {
-    variable arc_names
-    set runs {}
-    foreach point $points {
-        lappend runs {*}[arc_point $cell $corner $point]
-    }
-    set deck [irpec::deck::fill [irpec::deck::template arc] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
-    set ids [lmap point $points {dict get $point id}]
-    run_deck $folder $stem $deck $ids $arc_names
 }
 
 # Output rise and fall tables of each state, in seconds
@@ -365,35 +415,20 @@ proc irpec::characterise::pin_capacitance {values edge times vdd} {
     expr {$sign * $charge / $vdd}
 }
 
-proc irpec::characterise::run_pincap {cell corner circuit folder grid} {
-    variable pincap_names
-    set attributes [dict get $corner attributes]
+# Smallest index slew and load for every pin
+proc irpec::characterise::pincap_times {cell corner grid} {
     set slew [lindex [dict get $grid slews] 0]
     set load [lindex [dict get $grid loads] 0]
-    set estimate [estimate $cell $slew $load]
-    set times [times $attributes $slew $estimate [dict get $cell intrinsic]]
-    set runs {}
-    set ids {}
-    foreach pin [dict get $cell inputs] {
-        set arc [lindex [irpec::cells::pin_arcs [dict get $cell name] $pin] 0]
-        lappend ids $pin
-        lappend runs "echo irpec-point $pin"
-        lappend runs {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] $pin $times $load]
-        lappend runs [format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]]
-        lappend runs {*}[pincap_measures $cell $corner $pin $arc $times] "destroy all"
-    }
-    set deck [irpec::deck::fill [irpec::deck::template pincap] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
-    lassign [run_deck $folder pincap $deck $ids $pincap_names] values status
-    set pincap [dict create]
-    foreach pin $ids {
-        foreach edge {rise fall} {
-            if {[catch {pin_capacitance [dict get $values $pin] $edge $times [dict get $corner vdd]} farads]} {
-                error "$farads at pin $pin; deck [file join $folder pincap.sp]"
-            }
-            dict set pincap $pin $edge $farads
-        }
-    }
-    list $pincap $status
+    times [dict get $corner attributes] $slew [estimate $cell $slew $load] [dict get $cell intrinsic]
+}
+
+proc irpec::characterise::pincap_point {cell corner pin times load} {
+    set arc [lindex [irpec::cells::pin_arcs [dict get $cell name] $pin] 0]
+    set lines [list "echo irpec-point $pin"]
+    lappend lines {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] $pin $times $load]
+    lappend lines [tran_line $times]
+    lappend lines {*}[pincap_measures $cell $corner $pin $arc $times] "destroy all"
+    return $lines
 }
 
 # ------------------------------------------------------------------------------

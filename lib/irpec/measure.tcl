@@ -5,11 +5,13 @@ namespace eval irpec::measure {
     variable errors {^\s*(error|fatal)\M|\merror:|failed!|timestep too small|simulation\(s\) aborted|no such vector|cannot open|unable to open|undefined (parameter|subcircuit)|singular matrix|too (few|many) parameters}
 }
 
-# Point blocks of a log as "POINT NAME VALUE" lines, one per measure.
-# Every point must hold every name, and any error voids the whole log.
-proc irpec::measure::read_log {text points names} {
+# Point blocks of a log as "POINT NAME VALUE" lines, one per measure. A
+# point's repeat block replaces its first values and adds "POINT repeated 1".
+# Every point must hold every name it expects, and any error voids the log.
+proc irpec::measure::read_log {text expected} {
     variable errors
     set found [dict create]
+    set repeated {}
     set point ""
     set line_number 0
     foreach line [split $text \n] {
@@ -21,17 +23,32 @@ proc irpec::measure::read_log {text points names} {
             if {[dict exists $found $point]} {
                 error "measure: point $point appears twice"
             }
+            if {![dict exists $expected $point]} {
+                error "measure: point $point is not in the deck's list"
+            }
             dict set found $point [dict create]
             continue
         }
-        if {$point ne "" && [regexp {^(\w+)\s+=\s+(\S+)} $line -> name value] && $name in $names} {
+        if {[regexp {^irpec-repeat\s+(\S+)\s*$} $line -> again]} {
+            if {$again ne $point} {
+                error "measure: repeat of point $again outside its own block at line $line_number"
+            }
+            if {$again in $repeated} {
+                error "measure: point $again repeats twice at line $line_number"
+            }
+            lappend repeated $point
+            dict set found $point [dict create]
+            continue
+        }
+        if {$point ne "" && [regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]
+                && $name in [dict get $expected $point]} {
             if {![string is double -strict $value]} {
                 error "measure: $name of point $point is not a number ($value)"
             }
             dict set found $point $name $value
         }
     }
-    foreach point $points {
+    dict for {point names} $expected {
         if {![dict exists $found $point]} {
             error "measure: no result for point $point"
         }
@@ -41,14 +58,17 @@ proc irpec::measure::read_log {text points names} {
             }
         }
     }
-    return [format_table $found $points $names]
+    return [format_table $found $expected $repeated]
 }
 
-proc irpec::measure::format_table {found points names} {
+proc irpec::measure::format_table {found expected repeated} {
     set lines {}
-    foreach point $points {
+    dict for {point names} $expected {
         foreach name $names {
             lappend lines "$point $name [dict get $found $point $name]"
+        }
+        if {$point in $repeated} {
+            lappend lines "$point repeated 1"
         }
     }
     join $lines \n

@@ -1,30 +1,0 @@
-* irpec pin capacitance deck: @CELL@ at @CORNER@
-* ------------------------------------------------------------------------------
-* Models and cell
-* ------------------------------------------------------------------------------
-.lib "@MODELS@" @SECTION@
-.include "@NETLIST@"
-.temp @TEMP@
-
-* ------------------------------------------------------------------------------
-* Stimulus and load
-* ------------------------------------------------------------------------------
-.param vdd=@VDD@ t1=10p t2=1n ramp_rise=10p ramp_fall=10p cload=1f
-@LEVELS@
-vvdd vdd 0 {vdd}
-vvss vss 0 0
-@SOURCES@
-xdut @PORTS@ @CELL@
-cload @OUTPUT@ 0 {cload}
-
-.option @OPTIONS@
-
-* ------------------------------------------------------------------------------
-* Charge from the pin's source over each edge
-* ------------------------------------------------------------------------------
-.control
-set num_threads=1
-@RUNS@
-quit
-.endc
-.end

@@ -8,13 +8,16 @@ the project's own ngspice runs.
 ## 1. Fresh machine
 
 Two commands are needed on a fresh machine, from the repository's root, with `PDK_ROOT` set.
-A third one runs the corners that CI characterises.
+The other targets characterise the corners of CI and of a release, and sign them off.
 
-| command        | action                                                                                    |
-|----------------|-------------------------------------------------------------------------------------------|
-| `make`         | characterises at the typical corner (typ_1p20V_25C) and writes `build/liberty/CORNER.lib` |
-| `make test`    | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                           |
-| `make shipped` | characterises at the three corners for which the kit ships Liberty                        |
+| command        | action                                                                                                |
+|----------------|-------------------------------------------------------------------------------------------------------|
+| `make`         | characterises at the typical corner (typ_1p20V_25C) and writes `build/liberty/CORNER.lib`             |
+| `make test`    | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                                       |
+| `make shipped` | characterises at the three corners for which the kit ships Liberty                                    |
+| `make corners` | characterises the CI sample (`SAMPLE_CELLS`, now every cell) at the six other corners                 |
+| `make signoff` | runs `signoff run` whole on `signoff/irpec.toml` and `signoff/irpec-corners.toml`                     |
+| `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` |
 
 ## 2. Tools
 
@@ -48,17 +51,39 @@ that list with `xargs -P N`. The same list can also be run by GNU parallel with 
 across several machines. GNU parallel is not installed by the project, and that use has not been run
 yet (it stands in `signoff/pending`).
 
+The written libraries are judged by the three sign-off configurations listed in the table below.
+signoff judges every cell of a configuration at every corner of it, so the corners without shipped
+tables have a configuration of their own. The parts that they share (kind and kit, cells, corners,
+and the planted faults with the later benches and specification rows) are written once, in
+`signoff/common-*.toml`, and taken in by signoff's `include`.
+
+| configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
+|------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
+| `signoff/irpec.toml`         | every cell              | the three shipped | planted faults, later benches | CI, `make signoff` |
+| `signoff/irpec-corners.toml` | the sample (every cell) | the six others    | nothing                       | CI, `make signoff` |
+| `signoff/irpec-release.toml` | every cell              | all nine          | planted faults, later benches | `make release`     |
+
+The included parts are listed in the table below.
+
+| file                                    | contents                                               | included by                      |
+|-----------------------------------------|--------------------------------------------------------|----------------------------------|
+| `signoff/common-kit.toml`               | `kind` and `kit`                                       | all three                        |
+| `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | all three                        |
+| `signoff/common-corners-shipped.toml`   | typ_1p20V_25C, fast_1p32V_m40C, slow_1p08V_125C        | `irpec`, `irpec-release`         |
+| `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
+| `signoff/common-checks.toml`            | `[[fault]]`, and later `[[bench]]` and `[[spec]]` rows | `irpec`, `irpec-release`         |
+
 ## 4. Outputs
 
 Every output goes under `build/`, which git ignores. The main files are listed in the table below.
 
-| path                             | contents                                       |
-|----------------------------------|------------------------------------------------|
-| `build/liberty/CORNER.lib`       | Liberty library `irpec_sg13g2_CORNER`          |
-| `build/jobs/characterise.jobs`   | job list, one line per cell and corner         |
-| `build/run/CELL/CORNER/`         | working folder of one session                  |
-| `build/cache/KEY.meas`           | measurements of a finished session             |
-| `build/signoff/irpec/`           | sign-off report and tool logs                  |
+| path                           | contents                                                                     |
+|--------------------------------|------------------------------------------------------------------------------|
+| `build/liberty/CORNER.lib`     | Liberty library `irpec_sg13g2_CORNER`                                        |
+| `build/jobs/characterise.jobs` | job list, one line per cell and corner                                       |
+| `build/run/CELL/CORNER/`       | working folder of one session (`session.sp`, `session.log`, `result.tcl`)    |
+| `build/cache/KEY.meas`         | measurements of a finished session                                           |
+| `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
 
 ## 5. Pending list
 
@@ -69,5 +94,18 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 
 ## 6. CI
 
-CI runs `bash .ci/run`. It installs its packages, checks the tools, runs the unit tests,
-characterises afresh, prints `signoff/pending` and runs `signoff run signoff/irpec.toml` whole.
+CI characterises every cell at every corner while the measured projection for 2 cores stays under
+25 minutes (the irpec architecture, section 3.5). inv_1 and nand2_2 at nine corners project at 7.4
+minutes (`doc/characterisation.rst`, section 6), so the CI sample at the six other corners is every
+cell. When the projection passes 25 minutes, `signoff/irpec-corners.toml` takes a cell list of its
+own (inv_1 and buf_8) and only `make release` characterises the full set.
+
+| step             | CI (`bash .ci/run`)                                               | release (`make release`)                        |
+|------------------|-------------------------------------------------------------------|-------------------------------------------------|
+| characterisation | every cell at the three shipped corners and at the six others     | every cell at all nine corners                  |
+| sign-off         | `signoff/irpec.toml` and `signoff/irpec-corners.toml`, each whole | `signoff/irpec-release.toml` whole, `--release` |
+
+`bash .ci/run` installs its packages, checks the tools, runs the unit tests, characterises afresh
+(`make shipped` and `make corners`) and runs `signoff run` whole on each CI configuration, teed into
+`build/signoff-irpec.txt` and `build/signoff-irpec-corners.txt`. It fails unless each ends with a
+last line of `SIGNOFF PASS`. It then prints `signoff/pending`.
