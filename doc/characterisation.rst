@@ -156,3 +156,9 @@ worst arcs item                             +3.8%, nand2_2 at fast_1p32V_125C, r
 
 The reference check compares only the three shipped corners, because the kit ships no tables at the
 other six.
+
+``bash .ci/run`` on a clean clone of the same change, with an empty ``HOME``, passed in 459 s on
+this machine while an eight-job characterisation ran beside it. Its 99 unit tests passed, and both
+CI configurations ended SIGNOFF PASS (``irpec``: arcs 81 of 81 and reference 3 of 3,
+``irpec-corners``: arcs 162 of 162). On 2 cores its characterisation is projected at 7.4 minutes
+(section 6), and the whole run at about 12 minutes.
