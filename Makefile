@@ -1,29 +1,37 @@
 # ------------------------------------------------------------------------------
 # Makefile    characterisation, tests and sign-off
 # ------------------------------------------------------------------------------
-CELLS        ?= sg13g2_inv_1 sg13g2_nand2_2
+CELLS        ?= sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_8
 CORNERS      ?= typ_1p20V_25C
 SHIPPED      := typ_1p20V_25C fast_1p32V_m40C slow_1p08V_125C
 UNSHIPPED    := typ_1p20V_m40C typ_1p20V_125C fast_1p32V_25C fast_1p32V_125C \
                 slow_1p08V_m40C slow_1p08V_25C
 JOBS         ?= $(shell nproc)
+RUNNER       ?= xargs
 
 # Cells of the CI sample at the six corners without shipped tables, the same
-# list as the [library] cells that signoff/irpec-corners.toml takes in
-SAMPLE_CELLS := $(CELLS)
+# list as the [library] cells of signoff/irpec-corners.toml
+SAMPLE_CELLS := sg13g2_inv_1 sg13g2_buf_8
 
-.PHONY: all liberty shipped corners test signoff release clean
+# The adder maps only onto libraries of every cell: inv_1 and buf_8 alone
+# cannot build it, so the CI sample's six corners are left out there.
+MAPPED       ?= $(SHIPPED)
+
+.PHONY: all liberty shipped corners map test signoff release clean
 
 all: liberty
 
 liberty:
-	tclsh bin/irpec characterise -cells "$(CELLS)" -corners "$(CORNERS)" -jobs $(JOBS)
+	tclsh bin/irpec characterise -cells "$(CELLS)" -corners "$(CORNERS)" -jobs $(JOBS) -runner $(RUNNER)
 
 shipped:
 	$(MAKE) liberty CORNERS="$(SHIPPED)"
 
 corners:
 	$(MAKE) liberty CELLS="$(SAMPLE_CELLS)" CORNERS="$(UNSHIPPED)"
+
+map:
+	tclsh bin/irpec map -corners "$(MAPPED)"
 
 test:
 	tclsh tests/all.tcl
@@ -32,10 +40,14 @@ signoff:
 	signoff run signoff/irpec.toml
 	signoff run signoff/irpec-corners.toml
 
-# --release fails on any open row keyed irpec-release; signoff reads no irpec-plan row
+# --release fails on any open row keyed irpec-release; signoff reads no irpec-plan
+# row. The six corners then get the CI sample back from the cache, because a
+# library may hold only the cells of the configuration that judges it.
 release:
 	$(MAKE) liberty CORNERS="$(SHIPPED) $(UNSHIPPED)"
+	$(MAKE) map MAPPED="$(SHIPPED) $(UNSHIPPED)"
 	signoff run signoff/irpec-release.toml --release
+	$(MAKE) corners
 
 clean:
 	rm -rf build

@@ -8,20 +8,53 @@ irpec characterisation
 Each cell is characterised at each corner by one job, ``irpec session CELL CORNER``, which runs in
 its own folder ``build/run/CELL/CORNER`` as one ngspice process with one thread. The job fills
 ``templates/arc.sp`` with the kit's transistor netlist, the MOS section and temperature of the
-corner, one transient per side state, input slew and load, the step check and one transient per
-input pin for its capacitance, and writes the result as ``session.sp``. Each arc transient holds a
-rising and a falling input edge, so both output edges come from one run. The finished session's
+corner, two transients per side state, input slew and load, the step check and two transients per
+input pin for its capacitance, and writes the result as ``session.sp``. Each input edge has a
+transient of its own that starts from the operating point, with the switching pin at the edge's
+first level, so no edge sees the history of another. The side pins and the load of a point are set
+by ``alterparam`` and a ``reset``, and the switching source by ``alter`` for each of its edges. The finished session's
 measurements are kept under ``build/cache`` by the SHA-256 of the deck and of every file that it
 includes, one entry per cell and corner, so an unchanged deck is never simulated twice. The session
 line gives the number of ngspice processes that the job started, which is 1 for a fresh run and 0
 for a cached one, and a session that would start more fails.
 
-``irpec characterise`` writes the jobs into ``build/jobs/characterise.jobs``, runs them with
-``xargs -P N`` and writes ``build/liberty/CORNER.lib`` from their results. A job whose ngspice run
-fails, reports an error or lacks a measure stops with the paths of its deck and log, and no Liberty
-file is written for its corner.
+``irpec characterise`` writes the jobs into ``build/jobs/characterise.jobs``, the cells with more
+side states first so that the longest sessions start early, runs them with ``xargs -P N`` or GNU
+parallel and writes ``build/liberty/CORNER.lib`` from their results. A job whose ngspice run fails,
+reports an error or lacks a measure stops with the paths of its deck and log and caches nothing.
+Its cell is left out of that corner's library, and the run fails unless ``signoff/pending`` holds
+the row ``irpec:liberty:CELL/CORNER/present`` with the measured error. The same row leaves out a cell
+whose tables miss in sign-off, and ``irpec:liberty:CORNER/present`` leaves out a whole corner. These
+paths are run by ``tests/jobs.test`` on a copy of the project whose nand2_2 deck is broken on
+purpose.
 
-2. Corners
+2. Arcs and timing groups
+=========================
+
+Arcs are derived from each cell's function. For every input and every level of the other inputs
+under which the output follows that input, one side state is recorded with its sense, which gives
+the 19 side states listed in the table below. A pin with one side state gets one timing group
+without ``when``. A pin with several gets one group per state with its ``when`` and one group
+without ``when`` that holds, entry by entry, the largest value of its states in each of the four
+tables. That group is ``non_unate`` where the states have both senses.
+
+============== ==== ==================================== ======================
+cell           pin  ``when`` of each state               group without ``when``
+============== ==== ==================================== ======================
+sg13g2_inv_1   A    (one state)                          negative_unate
+sg13g2_nand2_2 A, B (one state each)                     negative_unate
+sg13g2_o21ai_1 A1   (one state, A2 low and B1 high)      negative_unate
+sg13g2_o21ai_1 A2   (one state, A1 low and B1 high)      negative_unate
+sg13g2_o21ai_1 B1   !A1&A2, A1&!A2, A1&A2                negative_unate
+sg13g2_mux2_1  A0   !A1&!S, A1&!S                        positive_unate
+sg13g2_mux2_1  A1   !A0&S, A0&S                          positive_unate
+sg13g2_mux2_1  S    !A0&A1 (positive), A0&!A1 (negative) non_unate
+sg13g2_xnor2_1 A    !B (negative), B (positive)          non_unate
+sg13g2_xnor2_1 B    !A (negative), A (positive)          non_unate
+sg13g2_buf_8   A    (one state)                          positive_unate
+============== ==== ==================================== ======================
+
+3. Corners
 ==========
 
 The supply of each corner is the ``nom_voltage`` of the kit's Liberty header of the same process,
@@ -43,12 +76,14 @@ slow_1p08V_25C   mos_ss  1.08     25        slow_1p08V_125C  irpec_sg13g2_slow_1
 slow_1p08V_125C  mos_ss  1.08     125       slow_1p08V_125C  irpec_sg13g2_slow_1p08V_125C
 ================ ======= ======== ========= ================ ==============================
 
-3. Grid
+4. Grid
 =======
 
 The index starts from the kit's ``TIMING_DELAY_7x7ds1`` template with the midpoint of every
 interval inserted. The load axis also holds 3.8 fF and 6.6 fF, because delay and slew bend sharply
-between 1 fF and 12.2 fF and bilinear interpolation there missed ngspice by up to 8.5%. The axes
+between 1 fF and 12.2 fF and bilinear interpolation there missed ngspice by up to 8.5%. sg13g2_buf_8
+drives 5 mm of Metal2 (465 fF) in the long-wire ring, so its load axis goes on to 600 fF with 375,
+450, 525 and 600 fF, which gives it 19 loads and a ``max_capacitance`` of 600 fF. The axes
 are listed in the table below.
 
 ============================ ===== ==========================================================
@@ -57,10 +92,10 @@ axis                         count values
 input_net_transition         13    18.6, 57.6, 96.6, 135.3, 174, 251.7, 329.4, 485.1, 640.8,
                                    951.9, 1263, 1885.2, 2507.4 ps
 total_output_net_capacitance 15    1, 3.8, 6.6, 12.2, 23.4, 31.2, 39, 51.9, 64.8, 86.4, 108,
-                                   144, 180, 240, 300 fF
+                                   144, 180, 240, 300 fF (buf_8: 19, with 375, 450, 525, 600)
 ============================ ===== ==========================================================
 
-4. Step and stop
+5. Step and stop
 ================
 
 The input is a straight ramp whose full swing lasts the table slew times
@@ -80,7 +115,7 @@ point, and its second set of measures replaces the first. At the middle point of
 state every session also runs with a step four times finer, and both delays must move by less than
 0.3%. Each session line prints its repeat count and that move.
 
-5. Pin capacitance
+6. Pin capacitance
 ==================
 
 Each input is driven by a ramp of the smallest index slew into the smallest index load, with the
@@ -91,74 +126,71 @@ the edge to the later of the ramp's end and the output's crossing of its far sle
 swing draws, which the ramp alone misses at the slow corner, and stops short of the settled state,
 where the rising and falling charges are equal.
 
-6. Cost
+7. Cost
 =======
 
-Every cell was timed at slow_1p08V_125C with an empty cache by
-``/usr/bin/time tclsh bin/irpec session CELL slow_1p08V_125C`` on an 8-core Intel Xeon at 2.0 GHz.
-inv_1 ran alone, and the other five ran side by side. Core time is the user and system time of the
-session and its ngspice process. The results are listed in the table below.
+The six cells were characterised at all nine corners with an empty cache by
+``tclsh bin/irpec characterise -cells "..." -corners "..." -jobs 7`` on an 8-core Intel Xeon at
+2.0 GHz. The run took 33 minutes 1 second and 13530 core seconds, and the session lines add up to
+13640 s, so with one job a core a session's seconds are its core time. They are listed in the table
+below.
 
-============== ============ =========== ============== ================
-cell           side states  transients  core time (s)  points repeated
-============== ============ =========== ============== ================
-sg13g2_inv_1   1            197         20.6           0
-sg13g2_nand2_2 2            393         77.8           0
-sg13g2_o21ai_1 5            979         274.1          8
-sg13g2_mux2_1  6            1174        658.9          0
-sg13g2_xnor2_1 4            783         353.6          2
-sg13g2_buf_8   1            197         50.3           5
-============== ============ =========== ============== ================
+============== ============ =========== =================== ================ ================
+cell           side states  transients  mean per corner (s) slow_1p08V_125C  points repeated
+============== ============ =========== =================== ================ ================
+sg13g2_inv_1   1            394         23.9                24.9             0
+sg13g2_nand2_2 2            786         83.0                79.9             0
+sg13g2_o21ai_1 5            1958        276.4               264.2            2 to 22
+sg13g2_mux2_1  6            2348        719.2               705.6            0 or 1
+sg13g2_xnor2_1 4            1566        352.2               344.9            0 to 2
+sg13g2_buf_8   1            498         60.3                59.8             3 to 5
+============== ============ =========== =================== ================ ================
 
-One slow corner of all six cells costs 1436 core seconds, about 0.55 s a transient for mux2_1 and
-0.1 s for inv_1. An earlier timing of the same command gave about a third of these figures (224 s
-for mux2_1), and it was not reproduced on this machine. The sessions of inv_1 and nand2_2 at
-typ_1p20V_25C and fast_1p32V_m40C, run by ``make shipped`` with five jobs, took within 20% of their
-slow ones, so every corner is projected at the slow corner's cost.
+One corner of all six cells costs about 1515 core seconds, 0.3 s a transient for mux2_1 and 0.06 s
+for inv_1. Each point runs two transients, one per input edge (section 1), as long together as the
+two-edge transient was. An earlier timing of ``/usr/bin/time tclsh bin/irpec session CELL
+slow_1p08V_125C`` gave about a third of these figures (224 s for mux2_1), and it was not reproduced
+on this machine, where the same command took 659 s for mux2_1 with one transient per point.
 
-The rule of the irpec architecture, section 3.5, is applied to the cells that are built. The
-projections are listed in the table below.
+The rule of the irpec architecture, section 3.5, is applied to the six cells. The projections are
+listed in the table below.
 
-================================== ============ ============= =============
-set                                core (s)     2 cores (min) 8 cores (min)
-================================== ============ ============= =============
-inv_1 and nand2_2 at nine corners  886          7.4           1.8
-six cells at nine corners          12920        107.7         26.9
-================================== ============ ============= =============
+================================================== ======== ============= =============
+set                                                core (s) 2 cores (min) 8 cores (min)
+================================================== ======== ============= =============
+six cells at nine corners                          13640    113.7         28.4
+six cells at three corners, inv_1 and buf_8 at six 5050     42.1          10.5
+================================================== ======== ============= =============
 
-The built set projects under 25 minutes on 2 cores, so CI characterises every built cell at every
-corner. It signs off the three shipped corners with ``signoff/irpec.toml`` and the six others with
-``signoff/irpec-corners.toml``, each whole. The six-cell set projects over 25 minutes, so when the
-other four cells are built ``signoff/irpec-corners.toml`` narrows to inv_1 and buf_8, and the full
-set is signed off by ``make release`` alone.
+The full set projects over 25 minutes on 2 cores, so CI characterises the sample of the second row.
+It signs off the three shipped corners with ``signoff/irpec.toml`` and the six others with
+``signoff/irpec-corners.toml``, each whole, and the full set is signed off by ``make release``
+alone. The sample itself is over the 24 minutes that the budget table of the irpec architecture,
+section 12, gives this step, and it stands in ``signoff/pending`` until ``irpec grid`` brings the
+point count down.
 
-7. Sign-off
+8. Sign-off
 ===========
 
-``make release`` characterised inv_1 and nand2_2 at all nine corners with eight jobs and ran
-``signoff run signoff/irpec-release.toml --release`` whole, which ended SIGNOFF PASS in 2 minutes
-46 seconds in all. The written tables of the three shipped corners were identical, digit for digit,
-to those written before the session became one ngspice process. The figures of that run are listed
-in the table below.
+``make release`` ran on the cache of the nine-corner run of section 7, mapped the adder of
+``tests/cases`` onto all nine libraries with Yosys (24 or 25 cells each, of inv_1, nand2_2, o21ai_1
+and xnor2_1) and ran ``signoff run signoff/irpec-release.toml --release`` whole, which ended SIGNOFF
+PASS for the six cells at nine corners. The figures of that run are listed in the table below.
 
 =========================================== ==================================================
 figure                                      value
 =========================================== ==================================================
-kit_median_error_typ_1p20V_25C_plain_pct    6.02%
-kit_median_error_fast_1p32V_m40C_plain_pct  5.83%
-kit_median_error_slow_1p08V_125C_plain_pct  5.68%
-liberty, logic items passed                 90 of 90, 18 of 18
-arcs items passed                           243 of 243
-worst arcs item                             +3.8%, nand2_2 at fast_1p32V_125C, rise slew between
-                                            points at 38.1 ps and 17.8 fF (34.37 ps against
-                                            33.12 ps, 1.25 ps apart)
+kit_median_error_typ_1p20V_25C_plain_pct    2.41%
+kit_median_error_fast_1p32V_m40C_plain_pct  2.71%
+kit_median_error_slow_1p08V_125C_plain_pct  2.02%
+liberty, logic items passed                 198 of 198, 54 of 54
+arcs items passed                           1908 of 1908
+worst arcs item                             o21ai_1 at fast_1p32V_125C, A2 to Y fall delay
+                                            between points at 2196 ps and 2.4 fF, 7.69 ps in
+                                            the table against 9.26 ps from ngspice (1.57 ps,
+                                            3.9% of the 40 ps floor of the 5% or 2 ps bound)
 =========================================== ==================================================
 
 The reference check compares only the three shipped corners, because the kit ships no tables at the
-other six.
-
-``bash .ci/run`` on a clean clone of the same change, with an empty ``HOME``, passed in 459 s on
-this machine while an eight-job characterisation ran beside it. Its 99 unit tests passed, and both
-CI configurations ended SIGNOFF PASS (``irpec``: arcs 81 of 81 and reference 3 of 3,
-``irpec-corners``: arcs 162 of 162). On 2 cores its characterisation is projected at 7.4 minutes
-(section 6), and the whole run at about 12 minutes.
+other six. Against the run before each edge had a transient of its own, the tables and pin
+capacitances of inv_1 and nand2_2 at the three shipped corners moved by 0.026% at most.

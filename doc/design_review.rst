@@ -140,7 +140,7 @@ The findings and their state are listed in the table below.
        ``signoff/irpec-corners.toml`` (inv_1 and buf_8 at the other six), each whole, and
        ``make release`` runs ``signoff/irpec-release.toml`` with every cell at every corner. The
        three share their corners, kit and faults through included files.
-     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 6.
+     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 7.
        Built for inv_1 and nand2_2. buf_8 joins ``signoff/irpec-corners.toml`` with the six-cell
        characterisation.
    * - Third review, finding 15: the closed rings alone use up the bench budget
@@ -180,9 +180,9 @@ The findings and their state are listed in the table below.
 2. Changes made while building
 ==============================
 
-Four faults of the plan showed up in the first characterisation runs, and a fifth in the job
-structure that they left. Each changed the method of the irpec architecture, section 3, and is
-entered in the table below in the same form.
+Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
+that they left and a sixth with the cells that have internal nodes. Each changed the method of the
+irpec architecture, section 3, and is entered in the table below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -244,3 +244,21 @@ entered in the table below in the same form.
        failed measure in the repeat names the deck and log and caches nothing), the
        ``pick-repeat`` tests of ``tests/pick.test`` and the process count on every session line.
        Built.
+   * - Each input edge from the settled state
+     - mux2_1 A0 falling with A1 and S low at fast_1p32V_m40C, 951.9 ps and 1 fF. With the falling
+       edge 1.1 ns after the rising one in the same transient, an internal node had not settled,
+       and the written slew was 43.06 ps against 46.17 ps from the operating point (-6.7%) and
+       46.24 ps in sign-off's run. Sign-off passed it, because in a group without ``when`` it
+       accepts the value of any state. Over the 195 points of that corner, five points of each of
+       mux2_1 A0 and A1 and four of o21ai_1 B1 were more than 5% off the operating-point run, and
+       xnor2_1 delays up to 4.2%. inv_1, nand2_2 and buf_8 moved by less than 0.1%.
+     - high
+     - Every input edge, of the arcs and of the pin capacitance, runs in a transient of its own
+       that starts from the operating point with the switching pin at the edge's first level. A
+       point's stimulus is set once with a ``reset``, and the switching source is changed with
+       ``alter`` for each edge, because a second ``reset`` per point cost about 50 ms for mux2_1.
+       The two transients together are as long as the two-edge one was. The irpec architecture,
+       section 3.2, still says that one transient holds both edges.
+     - ``session-settle-1.0`` in ``tests/session.test`` (that mux2_1 point against a separate deck
+       within 0.5%), the separate deck of ``tests/pincap.test``, which now also starts each edge
+       from its operating point, and the arcs items of every sign-off run. Built.

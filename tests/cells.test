@@ -52,6 +52,51 @@ test cells-when-1.1 {the two states of mux2_1 S have opposite senses} -body {
     when_summary sg13g2_mux2_1 S
 } -result {{!A0&A1 positive_unate} {A0&!A1 negative_unate}}
 
+set number 1
+foreach {cell pin expected} {
+    sg13g2_mux2_1  A0 {{!A1&!S positive_unate} {A1&!S positive_unate}}
+    sg13g2_mux2_1  A1 {{!A0&S positive_unate} {A0&S positive_unate}}
+    sg13g2_o21ai_1 A1 {{!A2&B1 negative_unate}}
+    sg13g2_o21ai_1 A2 {{!A1&B1 negative_unate}}
+    sg13g2_xnor2_1 A  {{!B negative_unate} {B positive_unate}}
+    sg13g2_xnor2_1 B  {{!A negative_unate} {A positive_unate}}
+} {
+    test cells-when-1.[incr number] "the states of $cell $pin" -body {
+        when_summary $cell $pin
+    } -result $expected
+}
+
+# ------------------------------------------------------------------------------
+# Pins the function ignores
+# ------------------------------------------------------------------------------
+# B is left out of the first function and cancels in the second. The entries
+# are added for one test each and the table is put back afterwards.
+set number 0
+foreach {cell function} {
+    sg13g2_nokit_1 {!A}
+    sg13g2_nokit_2 {!(A&(B|!B))}
+} {
+    test cells-ignored-1.[incr number] "no arc for B in $function" -setup {
+        set saved_table $irpec::cells::table
+        lappend irpec::cells::table $cell {Y A B VDD VSS} Y $function 4.5 40
+    } -body {
+        list [arc_summary $cell] [irpec::cells::pin_arcs $cell B]
+    } -cleanup {
+        set irpec::cells::table $saved_table
+    } -result {{{A negative_unate} {A negative_unate}} {}}
+}
+
+# ------------------------------------------------------------------------------
+# Unknown cell
+# ------------------------------------------------------------------------------
+test cells-unknown-1.0 {arcs of an unknown cell are refused} -body {
+    irpec::cells::arcs sg13g2_nokit_1
+} -returnCodes error -result {cells: unknown cell sg13g2_nokit_1}
+
+test cells-unknown-1.1 {arcs of one pin of an unknown cell are refused} -body {
+    irpec::cells::pin_arcs sg13g2_nokit_1 A
+} -returnCodes error -result {cells: unknown cell sg13g2_nokit_1}
+
 # ------------------------------------------------------------------------------
 # Pin order
 # ------------------------------------------------------------------------------

@@ -32,6 +32,20 @@ test pending-accuracy-1.2 {a row for every configuration fails} -body {
     irpec::pending::accuracy_rows [irpec::pending::rows [case wildcard]] irpec
 } -result {*:goals}
 
+test pending-left-1.0 {cell and corner rows of this configuration and its variants leave parts out} -body {
+    irpec::pending::left_out [irpec::pending::rows [case left_out]] irpec
+} -result {{sg13g2_mux2_1 slow_1p08V_125C {left out; its session fails at one point.}} {sg13g2_buf_8 typ_1p20V_m40C {left out; slew 5.4% over ngspice.}} {{} fast_1p32V_125C {the whole corner is left out here.}}}
+
+test pending-left-1.1 {a cell row leaves out that cell at that corner alone} -body {
+    set left_out [irpec::pending::left_out [irpec::pending::rows [case left_out]] irpec]
+    lmap pair {
+        {sg13g2_mux2_1 slow_1p08V_125C} {sg13g2_mux2_1 typ_1p20V_25C}
+        {sg13g2_inv_1 slow_1p08V_125C} {sg13g2_inv_1 fast_1p32V_125C}
+    } {
+        expr {[irpec::characterise::left_out_reason $left_out {*}$pair] ne ""}
+    }
+} -result {1 0 0 1}
+
 test pending-garbled-1.0 {a reason of two words is refused} -body {
     irpec::pending::rows [case short_reason]
 } -returnCodes error -result "pending: line 1 of [case short_reason] has no reason of three words or more"

@@ -26,9 +26,10 @@ proc written_capacitance {text edge scale} {
 # ------------------------------------------------------------------------------
 # The source reaches pin B through a 0 V source used as an ammeter, with A
 # held high. The ramp is 18.6 ps between 20% and 80%, so 31 ps over the full
-# swing of 1.2 V. Each charge runs from the start of the ramp to the output's
-# far slew threshold (0.24 V falling, 0.96 V rising) or the ramp's end,
-# whichever is later.
+# swing of 1.2 V, and each edge starts at 100 ps from the operating point in a
+# transient of its own. Each charge runs from the start of the ramp to the
+# output's far slew threshold (0.24 V falling, 0.96 V rising) or the ramp's
+# end, whichever is later.
 set pincap_deck {* nand2_2 pin B charge over each input edge
 .lib "@MODELS@" mos_tt
 .include "@NETLIST@"
@@ -37,20 +38,25 @@ set pincap_deck {* nand2_2 pin B charge over each input edge
 vvdd vdd 0 1.2
 vvss vss 0 0
 va a 0 1.2
-vramp drive 0 pwl(0 0 100p 0 131p 1.2 1100p 1.2 1131p 0)
+.param first=0 second=1.2
+vramp drive 0 pwl(0 {first} 100p {first} 131p {second})
 vsense drive b 0
 xdut y a b vdd vss sg13g2_nand2_2
 cload y 0 1f
 
 .control
 set num_threads=1
-tran 0.1p 2n 0 0.5p
+tran 0.1p 1n 0 0.5p
 meas tran yfall when v(y)=0.24 fall=1 td=100p
-meas tran yrise when v(y)=0.96 rise=1 td=1100p
 meas tran qramprise integ i(vsense) from=100p to=131p
-meas tran qrampfall integ i(vsense) from=1100p to=1131p
 meas tran qoutrise integ i(vsense) from=100p to=$&yfall
-meas tran qoutfall integ i(vsense) from=1100p to=$&yrise
+alterparam first=1.2
+alterparam second=0
+reset
+tran 0.1p 1n 0 0.5p
+meas tran yrise when v(y)=0.96 rise=1 td=100p
+meas tran qrampfall integ i(vsense) from=100p to=131p
+meas tran qoutfall integ i(vsense) from=100p to=$&yrise
 quit
 .endc
 .end
@@ -83,7 +89,7 @@ proc separate_capacitance {} {
         set $name $value
     }
     set rise [expr {$yfall > 131e-12 ? $qoutrise : $qramprise}]
-    set fall [expr {$yrise > 1131e-12 ? $qoutfall : $qrampfall}]
+    set fall [expr {$yrise > 131e-12 ? $qoutfall : $qrampfall}]
     dict create rise [expr {$rise / 1.2}] fall [expr {-$fall / 1.2}]
 }
 

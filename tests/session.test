@@ -143,7 +143,7 @@ test session-failure-1.0 {a failed repeat measure names the deck and log and lea
     rename irpec::characterise::repeat_branch irpec::characterise::repeat_branch_unchanged
     proc irpec::characterise::repeat_branch {cell corner point} {
         lreplace [repeat_branch_unchanged $cell $corner $point] end end \
-            {meas tran never when v(y)=5 rise=1 td=$irpec_t2} end
+            {meas tran never when v(y)=5 rise=1} end
     }
     set entries_before [cache_entries]
 } -body {
@@ -157,6 +157,74 @@ test session-failure-1.0 {a failed repeat measure names the deck and log and lea
     rename irpec::characterise::repeat_branch {}
     rename irpec::characterise::repeat_branch_unchanged irpec::characterise::repeat_branch
 } -result {1 1 1 1 0 0}
+
+# ------------------------------------------------------------------------------
+# Settled start of each edge
+# ------------------------------------------------------------------------------
+# mux2_1 A0 falling with A1 and S low, at 951.9 ps and 1 fF at the fast
+# corner. With the falling edge 1.1 ns after a rising one in the same
+# transient, an internal node had not settled and the slew read 43.06 ps.
+# The separate deck starts the edge from its operating point: a 1586.5 ps
+# ramp, the 20-80 slew between 1.056 V and 0.264 V.
+set settle_deck {* mux2_1 A0 falling edge from the operating point
+.lib "@MODELS@" mos_ff
+.include "@NETLIST@"
+.temp -40
+
+vvdd vdd 0 1.32
+vvss vss 0 0
+va1 a1 0 0
+vs s 0 0
+va0 a0 0 pwl(0 1.32 10p 1.32 1596.5p 0)
+xdut x a0 a1 s vdd vss sg13g2_mux2_1
+cload x 0 1f
+
+.control
+set num_threads=1
+tran 1p 3n 0 1p
+meas tran input when v(a0)=0.66 fall=1
+meas tran middle when v(x)=0.66 fall=1
+meas tran upper when v(x)=1.056 fall=1
+meas tran lower when v(x)=0.264 fall=1
+quit
+.endc
+.end
+}
+
+proc settle_separate {} {
+    set folder [file join $::session_folder settle_separate]
+    file mkdir $folder
+    file copy -force [irpec::kit::path spiceinit] $folder
+    irpec::write_file [file join $folder settle.sp] [string map [list \
+        @MODELS@ [irpec::kit::path models] @NETLIST@ [irpec::kit::path netlist]] $::settle_deck]
+    exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        sh -c {cd "$1" && exec ngspice -b settle.sp > settle.log 2>&1} sh $folder
+    set log [file join $folder settle.log]
+    set text [irpec::read_file $log]
+    if {[regexp -line -nocase {^.*(error|failed).*$} $text line]} {
+        error "ngspice reports \"$line\" in $log"
+    }
+    foreach name {input middle upper lower} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
+            error "no $name in $log"
+        }
+        set $name $value
+    }
+    list [expr {$middle - $input}] [expr {$lower - $upper}]
+}
+
+test session-settle-1.0 {a falling edge starts from the settled state, as in a separate deck} -body {
+    set corner [irpec::kit::corner fast_1p32V_m40C]
+    irpec::characterise::simulate [irpec::cells::cell sg13g2_mux2_1] $corner \
+        {slews {951.9e-12} loads {1e-15}} [file join $session_folder settle]
+    set tables [dict get [session_result settle] tables 0]
+    lassign [settle_separate] delay slew
+    lmap written [list [lindex [dict get $tables delay_fall] 0 0] [lindex [dict get $tables slew_fall] 0 0]] \
+            separate [list $delay $slew] {
+        set error [expr {abs($written - $separate) / $separate}]
+        expr {$error < 0.005 ? "within" : "off by [format %.2f%% [expr {100 * $error}]]"}
+    }
+} -result {within within}
 
 proc irpec::cache::folder {} $session_cache_body
 file delete -force $session_cache

@@ -13,12 +13,19 @@ namespace eval irpec::characterise {
     # interval is split twice more (library units).
     variable extra_loads  {0.0038 0.0066}
 
+    # buf_8 drives 5 mm of Metal2 (465 fF) in the long-wire ring, so its load
+    # axis runs on to 600 fF in steps of 75 fF.
+    variable long_loads   {sg13g2_buf_8 {0.375 0.45 0.525 0.6}}
+
     # The cell table's first estimates hold at the slow corner. Typical and
     # fast transistors take these shares of them.
     variable speed        {mos_ss 1.0 mos_tt 0.65 mos_ff 0.45}
 
     # ngspice processes started by the current session
     variable processes    0
+
+    # Second edge time of a transient that holds one edge, past any stop (s)
+    variable never        1.0
 }
 
 # ------------------------------------------------------------------------------
@@ -33,11 +40,16 @@ proc irpec::characterise::refine {values} {
     return $refined
 }
 
-proc irpec::characterise::grid {attributes} {
+proc irpec::characterise::grid {attributes {cell ""}} {
     variable extra_loads
+    variable long_loads
     set time [dict get $attributes time_scale]
     set capacitance [dict get $attributes capacitance_scale]
-    set loads [lsort -real -unique [lmap value [concat [refine [dict get $attributes index_2]] $extra_loads] {
+    set added $extra_loads
+    if {[dict exists $long_loads $cell]} {
+        lappend added {*}[dict get $long_loads $cell]
+    }
+    set loads [lsort -real -unique [lmap value [concat [refine [dict get $attributes index_2]] $added] {
         format %.6g $value
     }]]
     dict create \
@@ -73,8 +85,8 @@ proc irpec::characterise::ramp {attributes slew edge} {
     expr {$slew * [dict get $attributes slew_derate_from_library] / $span}
 }
 
-# Each edge is followed by twice the intrinsic delay and eight expected
-# output slews.
+# Each edge starts at t1 in a transient of its own and is followed by twice
+# the intrinsic delay and eight expected output slews.
 proc irpec::characterise::times {attributes slew estimate intrinsic {refine 1}} {
     variable settle
     set step [expr {max(1e-12, $estimate / 50.0) / $refine}]
@@ -82,9 +94,8 @@ proc irpec::characterise::times {attributes slew estimate intrinsic {refine 1}} 
     set fall [ramp $attributes $slew fall]
     set wait [expr {2 * $intrinsic + $settle * $estimate}]
     set t1 10e-12
-    set t2 [expr {$t1 + $rise + $wait}]
-    dict create t1 $t1 t2 $t2 ramp_rise $rise ramp_fall $fall step $step \
-        stop [expr {$t2 + $fall + $wait}]
+    dict create t1 $t1 ramp_rise $rise ramp_fall $fall step $step \
+        stop_rise [expr {$t1 + $rise + $wait}] stop_fall [expr {$t1 + $fall + $wait}]
 }
 
 # ------------------------------------------------------------------------------
@@ -94,40 +105,69 @@ proc irpec::characterise::output_edges {sense} {
     expr {$sense eq "positive_unate" ? {rise fall} : {fall rise}}
 }
 
-proc irpec::characterise::starts {times} {
-    list [format %.6g [dict get $times t1]] [format %.6g [dict get $times t2]]
-}
-
-# Input and output crossings of both edges. Each output measure starts at its
-# own input edge, given as a number or as a control variable.
-proc irpec::characterise::arc_measures {cell corner arc starts} {
+# Input and output crossings of one input edge, the output's measured from
+# the start of the input edge
+proc irpec::characterise::arc_measures {cell corner arc edge start} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set input [irpec::deck::node [dict get $arc pin]]
     set output [irpec::deck::node [dict get $cell output]]
-    set lines {}
-    foreach k {1 2} in_edge {rise fall} out_edge [output_edges [dict get $arc sense]] start $starts {
-        set level [expr {$vdd * [fraction $attributes input_threshold_pct_$in_edge]}]
-        lappend lines [format "meas tran in$k when v(%s)=%.6g %s=1" $input $level $in_edge]
-        foreach name {mid low high} key {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
-            set level [expr {$vdd * [fraction $attributes ${key}_$out_edge]}]
-            lappend lines [format "meas tran $name$k when v(%s)=%.6g %s=1 td=%s" $output $level $out_edge $start]
-        }
+    set k [expr {$edge eq "rise" ? 1 : 2}]
+    set out_edge [lindex [output_edges [dict get $arc sense]] $k-1]
+    set level [expr {$vdd * [fraction $attributes input_threshold_pct_$edge]}]
+    set lines [list [format "meas tran in$k when v(%s)=%.6g %s=1" $input $level $edge]]
+    foreach name {mid low high} key {output_threshold_pct slew_lower_threshold_pct slew_upper_threshold_pct} {
+        set level [expr {$vdd * [fraction $attributes ${key}_$out_edge]}]
+        lappend lines [format "meas tran $name$k when v(%s)=%.6g %s=1 td=%s" $output $level $out_edge $start]
     }
     return $lines
 }
 
-proc irpec::characterise::tran_line {times} {
-    format "tran %.6g %.6g 0 %.6g" [dict get $times step] [dict get $times stop] [dict get $times step]
+# Each input edge runs in a transient of its own that starts from the
+# settled state. A second edge after the first one sees internal nodes that
+# have not settled, which moved mux2_1 and o21ai_1 slews by up to 7%. The
+# point's stimulus sets the side pins and the load with a reset, and the
+# switching source is then altered for each edge, which costs no reset.
+proc irpec::characterise::point_stimulus {cell corner point} {
+    variable never
+    set ramp [dict get $point times ramp_rise]
+    set timing [dict create t1 [dict get $point times t1] ramp1 $ramp t2 $never ramp2 $ramp]
+    irpec::deck::stimulus $cell $corner [dict get $point arc side] [dict get $point arc pin] \
+        [list 0 [dict get $corner vdd]] $timing [dict get $point load]
+}
+
+proc irpec::characterise::edge_source {corner point edge} {
+    variable never
+    set vdd [dict get $corner vdd]
+    set t1 [dict get $point times t1]
+    set ramp [dict get $point times ramp_$edge]
+    lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
+    format "alter @v%s\[pwl\] = \[ 0 %s %.6g %s %.6g %s %.10g %s %.10g %s \]" \
+        [irpec::deck::node [dict get $point arc pin]] $from $t1 $from [expr {$t1 + $ramp}] $to \
+        $never $to [expr {$never + $ramp}] $from
+}
+
+proc irpec::characterise::tran_line {step stop} {
+    format "tran %s %s 0 %s" $step $stop $step
+}
+
+proc irpec::characterise::number {value} {
+    format %.6g $value
 }
 
 proc irpec::characterise::arc_point {cell corner point} {
-    set arc [dict get $point arc]
     set times [dict get $point times]
+    set step [number [dict get $times step]]
     set lines [list "echo irpec-point [dict get $point id]"]
-    lappend lines {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] [dict get $arc pin] $times [dict get $point load]]
-    lappend lines [tran_line $times]
-    lappend lines {*}[arc_measures $cell $corner $arc [starts $times]]
+    lappend lines {*}[point_stimulus $cell $corner $point]
+    foreach edge {rise fall} {
+        lappend lines [edge_source $corner $point $edge]
+        lappend lines [tran_line $step [number [dict get $times stop_$edge]]]
+        lappend lines {*}[arc_measures $cell $corner [dict get $point arc] $edge [number [dict get $times t1]]]
+        if {$edge eq "rise" && [dict get $point repeat]} {
+            lappend lines {*}[first_slew]
+        }
+    }
     if {[dict get $point repeat]} {
         lappend lines {*}[repeat_branch $cell $corner $point]
     }
@@ -138,19 +178,25 @@ proc irpec::characterise::arc_point {cell corner point} {
 # ------------------------------------------------------------------------------
 # Repeat inside the session
 # ------------------------------------------------------------------------------
+# The first edge's slew is kept in a control variable, because its measures
+# stay behind in the plot of its own transient.
+proc irpec::characterise::first_slew {} {
+    list "let irpec_first = abs(high1 - low1)" {set irpec_first = "$&irpec_first"}
+}
+
 # Control lines that run body when the larger derated slew of the two edges
 # is over twice the estimate, with that slew in irpec_slew
 proc irpec::characterise::repeat_test {derate estimate body} {
     set lines [list \
-        [format "let irpec_slew = abs(high1 - low1) / %.6g" $derate] \
-        [format "let irpec_other = abs(high2 - low2) / %.6g" $derate] \
+        [format "let irpec_slew = abs(high2 - low2) / %.6g" $derate] \
+        [format "let irpec_other = \$irpec_first / %.6g" $derate] \
         "if irpec_other gt irpec_slew" "let irpec_slew = irpec_other" "end" \
         [format "if irpec_slew gt %.6g" [expr {2 * $estimate}]]]
     concat $lines $body [list end]
 }
 
 # The point runs again with the measured slew as its estimate, which sets
-# the step and stop as the times procedure does.
+# the step and stops as the times procedure does.
 proc irpec::characterise::repeat_branch {cell corner point} {
     variable settle
     set times [dict get $point times]
@@ -158,12 +204,18 @@ proc irpec::characterise::repeat_branch {cell corner point} {
     set body [list \
         "echo irpec-repeat [dict get $point id]" \
         [format "let irpec_wait = %.6g + %d * irpec_slew" [expr {2 * [dict get $cell intrinsic]}] $settle] \
-        "let irpec_step = irpec_slew / 50" "if irpec_step lt 1e-12" "let irpec_step = 1e-12" "end" \
-        [format "let irpec_t2 = %.6g + irpec_wait" [expr {[dict get $times t1] + [dict get $times ramp_rise]}]] \
-        [format "let irpec_stop = irpec_t2 + %.6g + irpec_wait" [dict get $times ramp_fall]] \
-        {set irpec_step = "$&irpec_step"} {set irpec_t2 = "$&irpec_t2"} {set irpec_stop = "$&irpec_stop"} \
-        {alterparam t2=$irpec_t2} reset {tran $irpec_step $irpec_stop 0 $irpec_step}]
-    lappend body {*}[arc_measures $cell $corner [dict get $point arc] [list [lindex [starts $times] 0] {$irpec_t2}]]
+        "let irpec_step = irpec_slew / 50" "if irpec_step lt 1e-12" "let irpec_step = 1e-12" "end"]
+    foreach edge {rise fall} {
+        lappend body [format "let irpec_stop_$edge = %.6g + irpec_wait" \
+            [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]]
+    }
+    lappend body {set irpec_step = "$&irpec_step"} \
+        {set irpec_stop_rise = "$&irpec_stop_rise"} {set irpec_stop_fall = "$&irpec_stop_fall"}
+    foreach edge {rise fall} {
+        lappend body [edge_source $corner $point $edge]
+        lappend body [tran_line {$irpec_step} "\$irpec_stop_$edge"]
+        lappend body {*}[arc_measures $cell $corner [dict get $point arc] $edge [number [dict get $times t1]]]
+    }
     repeat_test $derate [dict get $point estimate] $body
 }
 
@@ -259,7 +311,7 @@ proc irpec::characterise::folder {cell corner} {
 
 proc irpec::characterise::session {cell_name corner_name} {
     set corner [irpec::kit::corner $corner_name]
-    simulate [irpec::cells::cell $cell_name] $corner [grid [dict get $corner attributes]] \
+    simulate [irpec::cells::cell $cell_name] $corner [grid [dict get $corner attributes] $cell_name] \
         [folder $cell_name $corner_name]
 }
 
@@ -385,28 +437,25 @@ proc irpec::characterise::tables {points values arcs grid attributes} {
 # first side state that sensitises the pin. Over the ramp alone the Miller
 # charge of a slow corner is missed, and over the whole settled edge rise and
 # fall carry the same charge.
-proc irpec::characterise::pincap_measures {cell corner pin arc times} {
+proc irpec::characterise::pincap_measures {cell corner pin arc edge times} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set source v[irpec::deck::node $pin]
     set output [irpec::deck::node [dict get $cell output]]
-    set lines {}
-    foreach in_edge {rise fall} start {t1 t2} out_edge [output_edges [dict get $arc sense]] {
-        set from [dict get $times $start]
-        set far [expr {$out_edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]
-        set level [expr {$vdd * [fraction $attributes $far]}]
-        lappend lines [format "meas tran tout_$in_edge when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $from]
-        lappend lines [format "meas tran qramp_$in_edge integ i(%s) from=%.6g to=%.6g" \
-            $source $from [expr {$from + [dict get $times ramp_$in_edge]}]]
-        lappend lines [format "meas tran qout_$in_edge integ i(%s) from=%.6g to=\$&tout_$in_edge" $source $from]
-    }
-    return $lines
+    set out_edge [lindex [output_edges [dict get $arc sense]] [expr {$edge eq "rise" ? 0 : 1}]]
+    set from [dict get $times t1]
+    set far [expr {$out_edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]
+    set level [expr {$vdd * [fraction $attributes $far]}]
+    list \
+        [format "meas tran tout_$edge when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $from] \
+        [format "meas tran qramp_$edge integ i(%s) from=%.6g to=%.6g" \
+            $source $from [expr {$from + [dict get $times ramp_$edge]}]] \
+        [format "meas tran qout_$edge integ i(%s) from=%.6g to=\$&tout_$edge" $source $from]
 }
 
 # Capacitance of one edge from its measures, charge over swing
 proc irpec::characterise::pin_capacitance {values edge times vdd} {
-    set start [dict get $times [expr {$edge eq "rise" ? "t1" : "t2"}]]
-    set ramp_end [expr {$start + [dict get $times ramp_$edge]}]
+    set ramp_end [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]
     set charge [dict get $values [expr {[dict get $values tout_$edge] > $ramp_end ? "qout_$edge" : "qramp_$edge"}]]
     set sign [expr {$edge eq "rise" ? -1 : 1}]
     if {$sign * $charge <= 0} {
@@ -423,11 +472,20 @@ proc irpec::characterise::pincap_times {cell corner grid} {
 }
 
 proc irpec::characterise::pincap_point {cell corner pin times load} {
-    set arc [lindex [irpec::cells::pin_arcs [dict get $cell name] $pin] 0]
+    set arcs [irpec::cells::pin_arcs [dict get $cell name] $pin]
+    if {![llength $arcs]} {
+        error "characterise: pin $pin of [dict get $cell name] has no arc to sensitise it"
+    }
+    set arc [lindex $arcs 0]
+    set point [dict create arc $arc load $load times $times]
     set lines [list "echo irpec-point $pin"]
-    lappend lines {*}[irpec::deck::stimulus $cell $corner [dict get $arc side] $pin $times $load]
-    lappend lines [tran_line $times]
-    lappend lines {*}[pincap_measures $cell $corner $pin $arc $times] "destroy all"
+    lappend lines {*}[point_stimulus $cell $corner $point]
+    foreach edge {rise fall} {
+        lappend lines [edge_source $corner $point $edge]
+        lappend lines [tran_line [number [dict get $times step]] [number [dict get $times stop_$edge]]]
+        lappend lines {*}[pincap_measures $cell $corner $pin $arc $edge $times]
+    }
+    lappend lines "destroy all"
     return $lines
 }
 
@@ -435,7 +493,7 @@ proc irpec::characterise::pincap_point {cell corner pin times load} {
 # Job list
 # ------------------------------------------------------------------------------
 namespace eval irpec::characterise {
-    variable default_cells {sg13g2_inv_1 sg13g2_nand2_2}
+    variable default_cells {sg13g2_inv_1 sg13g2_nand2_2 sg13g2_o21ai_1 sg13g2_mux2_1 sg13g2_xnor2_1 sg13g2_buf_8}
 }
 
 proc irpec::characterise::cores {} {
@@ -443,10 +501,13 @@ proc irpec::characterise::cores {} {
 }
 
 # One line per cell and corner, each a whole shell command, so the same file
-# also runs under GNU parallel or as a Slurm array.
+# also runs under GNU parallel or as a Slurm array. Cells with more side
+# states come first, so the longest sessions do not start last.
 proc irpec::characterise::job_list {cells corners} {
+    set order {}
     foreach cell $cells {
         irpec::cells::cell $cell
+        lappend order [list $cell [llength [irpec::cells::arcs $cell]]]
     }
     foreach corner $corners {
         if {$corner ni [irpec::kit::corner_names]} {
@@ -456,38 +517,79 @@ proc irpec::characterise::job_list {cells corners} {
     set folder [file join $irpec::root build jobs]
     file mkdir $folder
     set lines {}
-    foreach corner $corners {
-        foreach cell $cells {
-            lappend lines "cd '$irpec::root' && tclsh bin/irpec session $cell $corner"
+    foreach pair [lsort -integer -decreasing -index 1 $order] {
+        foreach corner $corners {
+            lappend lines "cd '$irpec::root' && tclsh bin/irpec session [lindex $pair 0] $corner"
         }
     }
     irpec::write_file [file join $folder characterise.jobs] [join $lines \n]\n
 }
 
-proc irpec::characterise::run {cells corners jobs} {
+proc irpec::characterise::runner {name jobs} {
+    switch -- $name {
+        xargs    { set command [list xargs -d \n -P $jobs -I JOB sh -c JOB] }
+        parallel { set command [list parallel --will-cite --jobs $jobs] }
+        default  { error "characterise: -runner takes xargs or parallel, not $name" }
+    }
+    if {[auto_execok [lindex $command 0]] eq ""} {
+        error "characterise: $name is not installed"
+    }
+    return $command
+}
+
+proc irpec::characterise::run {cells corners jobs {runner xargs}} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "characterise: -jobs takes a positive whole number, not $jobs"
     }
+    set command [runner $runner $jobs]
     set path [job_list $cells $corners]
     foreach corner $corners {
         foreach cell $cells {
             file delete -force [file join [folder $cell $corner] result.tcl]
         }
     }
-    catch {exec xargs -d \n -P $jobs -I JOB sh -c JOB < $path >@ stdout 2>@ stderr}
+    catch {exec {*}$command < $path >@ stdout 2>@ stderr}
+    write_libraries $cells $corners
+}
 
-    set missing {}
-    foreach corner $corners {
-        foreach cell $cells {
-            if {![file exists [file join [folder $cell $corner] result.tcl]]} {
-                lappend missing "$cell/$corner"
-            }
+# Reason of the row that leaves a cell out at a corner, empty when none does.
+# An empty cell asks for the row of the whole corner.
+proc irpec::characterise::left_out_reason {left_out cell corner} {
+    foreach entry $left_out {
+        lassign $entry listed_cell listed_corner reason
+        if {$listed_corner eq $corner && $listed_cell in [list $cell ""]} {
+            return $reason
         }
     }
-    if {[llength $missing]} {
-        error "characterise: no result for [join $missing {, }]"
-    }
+    return ""
+}
+
+# A cell or corner with no result, or one that signoff/pending leaves out, is
+# not written. One with no result fails the run unless a row names it.
+proc irpec::characterise::write_libraries {cells corners} {
+    set rows [irpec::pending::rows [file join $irpec::root signoff pending]]
+    set left_out [irpec::pending::left_out $rows irpec]
+    set unlisted {}
     foreach corner $corners {
-        puts "liberty [irpec::liberty::write $corner $cells]"
+        set present {}
+        foreach cell $cells {
+            set reason [left_out_reason $left_out $cell $corner]
+            if {$reason ne ""} {
+                puts "left out $cell at $corner: $reason"
+            } elseif {[file exists [file join [folder $cell $corner] result.tcl]]} {
+                lappend present $cell
+            } else {
+                lappend unlisted "irpec:liberty:$cell/$corner/present"
+            }
+        }
+        if {[left_out_reason $left_out "" $corner] eq "" && [llength $present]} {
+            puts "liberty [irpec::liberty::write $corner $present]"
+        } else {
+            file delete -force [file join $irpec::root build liberty $corner.lib]
+            puts "liberty $corner not written"
+        }
+    }
+    if {[llength $unlisted]} {
+        error "characterise: no result, and no row in signoff/pending, for [join $unlisted {, }]"
     }
 }

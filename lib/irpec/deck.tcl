@@ -30,15 +30,15 @@ proc irpec::deck::node {pin} {
 }
 
 # Every input is a two-edge source, so a side pin is the same source with
-# equal levels before and after the edge.
+# equal levels before and after each edge.
 proc irpec::deck::circuit {cell corner} {
     set levels {}
     set sources {}
     foreach pin [dict get $cell inputs] {
         set node [node $pin]
-        lappend levels ".param lo_$node=0 hi_$node=0"
-        lappend sources "v$node $node 0 pwl(0 {lo_$node} {t1} {lo_$node} {t1+ramp_rise} {hi_$node}\
-            {t2} {hi_$node} {t2+ramp_fall} {lo_$node})"
+        lappend levels ".param from_$node=0 to_$node=0"
+        lappend sources "v$node $node 0 pwl(0 {from_$node} {t1} {from_$node} {t1+ramp1} {to_$node}\
+            {t2} {to_$node} {t2+ramp2} {from_$node})"
     }
     variable options
     dict create \
@@ -56,21 +56,24 @@ proc irpec::deck::circuit {cell corner} {
         OPTIONS $options
 }
 
-# Control lines that set the stimulus of one point and reset the circuit
-proc irpec::deck::stimulus {cell corner side pin times load} {
+# Control lines that set the stimulus of one transient and reset the
+# circuit. The switching pin goes from the first of its levels to the second
+# at t1 and back at t2, and the side pins hold their levels throughout.
+proc irpec::deck::stimulus {cell corner side pin levels timing load} {
     set vdd [dict get $corner vdd]
     set lines {}
     foreach input [dict get $cell inputs] {
         set node [node $input]
         if {$input eq $pin} {
-            lappend lines "alterparam lo_$node=0" "alterparam hi_$node=$vdd"
+            lassign $levels from to
         } else {
-            set level [expr {[dict get $side $input] ? $vdd : 0}]
-            lappend lines "alterparam lo_$node=$level" "alterparam hi_$node=$level"
+            set from [expr {[dict get $side $input] ? $vdd : 0}]
+            set to $from
         }
+        lappend lines "alterparam from_$node=$from" "alterparam to_$node=$to"
     }
-    foreach key {t1 t2 ramp_rise ramp_fall} {
-        lappend lines [format "alterparam %s=%.6g" $key [dict get $times $key]]
+    foreach key {t1 ramp1 t2 ramp2} {
+        lappend lines [format "alterparam %s=%.6g" $key [dict get $timing $key]]
     }
     lappend lines [format "alterparam cload=%.6g" $load] reset
     return $lines

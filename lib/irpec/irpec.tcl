@@ -26,7 +26,7 @@ proc irpec::write_file {path text} {
     return $path
 }
 
-foreach part {kit cells deck cache measure characterise liberty pending} {
+foreach part {kit cells deck cache measure characterise liberty pending mapping} {
     source [file join $irpec::library $part.tcl]
 }
 

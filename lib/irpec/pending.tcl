@@ -46,6 +46,21 @@ proc irpec::pending::accuracy_rows {rows name} {
     return $found
 }
 
+# Cells and corners that rows of the configuration NAME, or a variant of it,
+# leave out of the written libraries, as {cell corner reason} with an empty
+# cell for a whole corner
+proc irpec::pending::left_out {rows name} {
+    set found {}
+    foreach row $rows {
+        lassign [split [lindex $row 0] :] owner check item
+        if {($owner eq $name || [string match "$name-*" $owner]) && $check eq "liberty"
+                && [regexp {^(?:([^/]+)/)?([^/]+)/present$} $item -> cell corner]} {
+            lappend found [list $cell $corner [lindex $row 1]]
+        }
+    }
+    return $found
+}
+
 proc irpec::pending::report {path name} {
     set rows [rows $path]
     foreach row $rows {

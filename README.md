@@ -15,7 +15,8 @@ The other targets characterise the corners of CI and of a release, and sign them
 | `make`         | characterises at the typical corner (typ_1p20V_25C) and writes `build/liberty/CORNER.lib`             |
 | `make test`    | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                                       |
 | `make shipped` | characterises at the three corners for which the kit ships Liberty                                    |
-| `make corners` | characterises the CI sample (`SAMPLE_CELLS`, now every cell) at the six other corners                 |
+| `make corners` | characterises the CI sample (`SAMPLE_CELLS`, inv_1 and buf_8) at the six other corners                |
+| `make map`     | maps the adder of `tests/cases` with Yosys onto the Liberty of each corner in `MAPPED`                |
 | `make signoff` | runs `signoff run` whole on `signoff/irpec.toml` and `signoff/irpec-corners.toml`                     |
 | `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` |
 
@@ -31,6 +32,8 @@ The project needs the tools listed in the table below, each used as it is instal
 | tclsh           | 8.6, tcltest   | irpec and its unit tests                  |
 | GNU coreutils   | `sha256sum`    | deck cache keys                           |
 | GNU findutils   | `xargs`        | running the job list                      |
+| GNU parallel    | as installed   | running the job list (`-runner parallel`) |
+| GNU patch       | as installed   | test copies with a broken deck            |
 | IHP SG13G2 kit  | via `PDK_ROOT` | netlists, MOS models, Liberty header, LEF |
 | `signoff`       | as installed   | sign-off of the built libraries           |
 
@@ -42,14 +45,22 @@ The `irpec` command has the subcommands listed in the table below.
 
 | command                                                    | action                                                   |
 |------------------------------------------------------------|----------------------------------------------------------|
-| `bin/irpec characterise -cells LIST -corners LIST -jobs N` | characterises the cells at the corners with N workers (default `nproc`) and writes one Liberty file per corner |
+| `bin/irpec characterise -cells LIST -corners LIST -jobs N -runner R` | characterises the cells at the corners with N workers (default `nproc`) under `xargs` or `parallel` and writes one Liberty file per corner |
 | `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
+| `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
 
-`irpec characterise` writes one line per cell and corner to `build/jobs/characterise.jobs` and runs
-that list with `xargs -P N`. The same list can also be run by GNU parallel with `--sshloginfile`
-across several machines. GNU parallel is not installed by the project, and that use has not been run
-yet (it stands in `signoff/pending`).
+`irpec characterise` writes one line per cell and corner to `build/jobs/characterise.jobs`, the cells
+with more side states first, and runs that list with `xargs -P N` or, with `-runner parallel`, with
+GNU parallel. CI runs the six corners without shipped tables through GNU parallel. Across several
+machines GNU parallel takes the same list with `--sshloginfile`, which has not been run (it stands in
+`signoff/pending`). Each session prints one line when it finishes, with its cell, corner, seconds,
+`run` or `cached`, its repeated points, its step check and its ngspice processes.
+
+A session that fails leaves its cell out of that corner's library, and the run fails with the
+session's deck and log named, unless `signoff/pending` holds a row
+`irpec:liberty:CELL/CORNER/present` with the measured error. Such a row also leaves out a cell whose
+tables miss in sign-off, and a row `irpec:liberty:CORNER/present` leaves out the whole corner.
 
 The written libraries are judged by the three sign-off configurations listed in the table below.
 signoff judges every cell of a configuration at every corner of it, so the corners without shipped
@@ -60,7 +71,7 @@ and the planted faults with the later benches and specification rows) are writte
 | configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
 |------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
 | `signoff/irpec.toml`         | every cell              | the three shipped | planted faults, later benches | CI, `make signoff` |
-| `signoff/irpec-corners.toml` | the sample (every cell) | the six others    | nothing                       | CI, `make signoff` |
+| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | nothing                       | CI, `make signoff` |
 | `signoff/irpec-release.toml` | every cell              | all nine          | planted faults, later benches | `make release`     |
 
 The included parts are listed in the table below.
@@ -68,7 +79,7 @@ The included parts are listed in the table below.
 | file                                    | contents                                               | included by                      |
 |-----------------------------------------|--------------------------------------------------------|----------------------------------|
 | `signoff/common-kit.toml`               | `kind` and `kit`                                       | all three                        |
-| `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | all three                        |
+| `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | `irpec`, `irpec-release`         |
 | `signoff/common-corners-shipped.toml`   | typ_1p20V_25C, fast_1p32V_m40C, slow_1p08V_125C        | `irpec`, `irpec-release`         |
 | `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
 | `signoff/common-checks.toml`            | `[[fault]]`, and later `[[bench]]` and `[[spec]]` rows | `irpec`, `irpec-release`         |
@@ -95,17 +106,19 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 ## 6. CI
 
 CI characterises every cell at every corner while the measured projection for 2 cores stays under
-25 minutes (the irpec architecture, section 3.5). inv_1 and nand2_2 at nine corners project at 7.4
-minutes (`doc/characterisation.rst`, section 6), so the CI sample at the six other corners is every
-cell. When the projection passes 25 minutes, `signoff/irpec-corners.toml` takes a cell list of its
-own (inv_1 and buf_8) and only `make release` characterises the full set.
+25 minutes (the irpec architecture, section 3.5). The six cells at nine corners project at 108
+minutes (`doc/characterisation.rst`, section 7), so CI characterises the sample listed in the table
+below, and `make release` the full set.
 
-| step             | CI (`bash .ci/run`)                                               | release (`make release`)                        |
-|------------------|-------------------------------------------------------------------|-------------------------------------------------|
-| characterisation | every cell at the three shipped corners and at the six others     | every cell at all nine corners                  |
-| sign-off         | `signoff/irpec.toml` and `signoff/irpec-corners.toml`, each whole | `signoff/irpec-release.toml` whole, `--release` |
+| step             | CI (`bash .ci/run`)                                                        | release (`make release`)                        |
+|------------------|----------------------------------------------------------------------------|-------------------------------------------------|
+| characterisation | every cell at the three shipped corners, inv_1 and buf_8 at the six others | every cell at all nine corners                  |
+| mapping          | `make map` at the three shipped corners                                    | `make map` at all nine corners                  |
+| sign-off         | `signoff/irpec.toml` and `signoff/irpec-corners.toml`, each whole          | `signoff/irpec-release.toml` whole, `--release` |
 
 `bash .ci/run` installs its packages, checks the tools, runs the unit tests, characterises afresh
-(`make shipped` and `make corners`) and runs `signoff run` whole on each CI configuration, teed into
-`build/signoff-irpec.txt` and `build/signoff-irpec-corners.txt`. It fails unless each ends with a
-last line of `SIGNOFF PASS`. It then prints `signoff/pending`.
+(`make shipped`, and `make corners` under GNU parallel), maps the adder onto the three libraries of
+every cell (the six others hold inv_1 and buf_8, which cannot build it) and runs
+`signoff run` whole on each CI configuration, teed into `build/signoff-irpec.txt` and
+`build/signoff-irpec-corners.txt`. It fails unless each ends with a last line of `SIGNOFF PASS`, or
+of `SIGNOFF OPEN` where every failure stands in `signoff/pending`. It then prints that list.
