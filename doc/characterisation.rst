@@ -194,3 +194,14 @@ worst arcs item                             o21ai_1 at fast_1p32V_125C, A2 to Y 
 The reference check compares only the three shipped corners, because the kit ships no tables at the
 other six. Against the run before each edge had a transient of its own, the tables and pin
 capacitances of inv_1 and nand2_2 at the three shipped corners moved by 0.026% at most.
+
+``bash .ci/run`` on a clean clone of the same change, with an empty ``HOME``, passed in 866 s on this
+machine. Its 158 unit tests passed, every one of its 30 session lines showed one ngspice process,
+the adder mapped onto the three shipped libraries with 25 cells each, and both CI configurations
+ended SIGNOFF PASS (``irpec``: liberty 66 of 66, logic 18 of 18, reference 3 of 3, arcs 636 of 636
+and faults 1 of 1, ``irpec-corners``: liberty 60 of 60, logic 12 of 12 and arcs 108 of 108). The
+kit medians of that run equal those of the release run above.
+
+The same script was run once more on another clean clone under ``taskset -c 0,1``, so that it saw 2
+of the 8 cores (``nproc`` gave 2). It passed in 2457 s, 41.0 minutes, with the same verdicts, and
+its 30 sessions added up to 4577 s, so characterisation took about 38 of those minutes.

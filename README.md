@@ -106,7 +106,7 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 ## 6. CI
 
 CI characterises every cell at every corner while the measured projection for 2 cores stays under
-25 minutes (the irpec architecture, section 3.5). The six cells at nine corners project at 108
+25 minutes (the irpec architecture, section 3.5). The six cells at nine corners project at 114
 minutes (`doc/characterisation.rst`, section 7), so CI characterises the sample listed in the table
 below, and `make release` the full set.
 
