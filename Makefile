@@ -17,7 +17,15 @@ SAMPLE_CELLS := sg13g2_inv_1 sg13g2_buf_8
 # cannot build it, so the CI sample's six corners are left out there.
 MAPPED       ?= $(SHIPPED)
 
-.PHONY: all liberty shipped corners map test signoff release clean
+# Liberty sample of inv_1 at the typical corner. signoff's [[rebuilt]] entry
+# compares the committed one in doc/samples with the one just built.
+SAMPLE_DIR   ?= build/sample
+
+# Sign-off run and folder of the kit histograms
+CONFIG       ?= irpec
+OUT          ?= build/doc
+
+.PHONY: all liberty shipped corners sample map test signoff histograms release clean
 
 all: liberty
 
@@ -30,6 +38,9 @@ shipped:
 corners:
 	$(MAKE) liberty CELLS="$(SAMPLE_CELLS)" CORNERS="$(UNSHIPPED)"
 
+sample:
+	tclsh bin/irpec sample typ_1p20V_25C sg13g2_inv_1 $(SAMPLE_DIR)/typ_1p20V_25C_inv_1.lib
+
 map:
 	tclsh bin/irpec map -corners "$(MAPPED)"
 
@@ -40,11 +51,15 @@ signoff:
 	signoff run signoff/irpec.toml
 	signoff run signoff/irpec-corners.toml
 
+histograms:
+	tclsh bin/irpec histogram -config $(CONFIG) -out $(OUT)
+
 # --release fails on any open row keyed irpec-release; signoff reads no irpec-plan
 # row. The six corners then get the CI sample back from the cache, because a
 # library may hold only the cells of the configuration that judges it.
 release:
 	$(MAKE) liberty CORNERS="$(SHIPPED) $(UNSHIPPED)"
+	$(MAKE) sample
 	$(MAKE) map MAPPED="$(SHIPPED) $(UNSHIPPED)"
 	signoff run signoff/irpec-release.toml --release
 	$(MAKE) corners

@@ -79,21 +79,42 @@ slow_1p08V_125C  mos_ss  1.08     125       slow_1p08V_125C  irpec_sg13g2_slow_1
 4. Grid
 =======
 
-The index starts from the kit's ``TIMING_DELAY_7x7ds1`` template with the midpoint of every
-interval inserted. The load axis also holds 3.8 fF and 6.6 fF, because delay and slew bend sharply
-between 1 fF and 12.2 fF and bilinear interpolation there missed ngspice by up to 8.5%. sg13g2_buf_8
-drives 5 mm of Metal2 (465 fF) in the long-wire ring, so its load axis goes on to 600 fF with 375,
-450, 525 and 600 fF, which gives it 19 loads and a ``max_capacitance`` of 600 fF. The axes
-are listed in the table below.
+Each cell has an index of its own, which ``irpec grid`` writes into ``lib/irpec/grids.tcl``.
+Refinement starts from the kit's ``TIMING_DELAY_7x7ds1`` template, 7 slews from 18.6 ps to
+2507.4 ps and 7 loads from 1 fF to 300 fF. sg13g2_buf_8 also gets 600 fF, because it drives 5 mm of
+Metal2 (465 fF) in the long-wire ring. Each round simulates every cell at the three shipped corners,
+at its grid points and at the midpoint of every interval on every grid line of the other axis. A
+midpoint is inserted wherever linear interpolation between the ends of its interval misses ngspice by
+more than 1.5% of the larger of the value and 40 ps, which is 1.5% or 0.6 ps, in any table of any
+side state or of the slowest state of a pin. The worst intervals are inserted first while an axis
+holds fewer than 16 points. Refinement stops after three rounds or when nothing is inserted, and a
+last round measures the midpoints of the final index. Each round runs only the points that no
+earlier round simulated, as one ngspice process per cell and corner (``irpec points``), and the
+union of the three corners' insertions is used at all nine. The line of section 7 is refined in
+the same run, on its slew and ``connect_delay`` axes.
 
-============================ ===== ==========================================================
-axis                         count values
-============================ ===== ==========================================================
-input_net_transition         13    18.6, 57.6, 96.6, 135.3, 174, 251.7, 329.4, 485.1, 640.8,
-                                   951.9, 1263, 1885.2, 2507.4 ps
-total_output_net_capacitance 15    1, 3.8, 6.6, 12.2, 23.4, 31.2, 39, 51.9, 64.8, 86.4, 108,
-                                   144, 180, 240, 300 fF (buf_8: 19, with 375, 450, 525, 600)
-============================ ===== ==========================================================
+``tclsh bin/irpec grid -jobs 7`` (2026-12-20) took 22 minutes and 6436 core seconds on the 8-core
+machine of section 8 and gave the index in the table below. The worst midpoint error is given on
+the kit's template and on the final index, as a share of the larger of the value and 40 ps.
+
+============== ===== ===== ====== ============ =========== ======================================================
+cell           slews loads points worst before worst after where, after
+============== ===== ===== ====== ============ =========== ======================================================
+sg13g2_inv_1   14    10    140    13.15%       2.37%       cell_rise at 2507 ps, 2.4 fF, fast_1p32V_m40C
+sg13g2_nand2_2 14    11    154    14.59%       1.86%       cell_rise at 2507 ps, 2.4 fF, fast_1p32V_m40C
+sg13g2_o21ai_1 16    10    160    13.69%       2.46%       A2 cell_fall at 2507 ps, 2.4 fF, fast_1p32V_m40C
+sg13g2_mux2_1  12    10    120    5.82%        1.71%       A1 fall_transition at 174 ps, 2.4 fF, slow_1p08V_125C
+sg13g2_xnor2_1 16    12    192    9.98%        2.81%       B fall_transition at 116 ps, 9.4 fF, fast_1p32V_m40C
+sg13g2_buf_8   12    8     96     4.09%        1.38%       cell_fall at 18.6 ps, 12.2 fF, slow_1p08V_125C
+line           14    13    182    6.50%        1.42%       fall degradation at 485.1 ps, 299.4 ps, typ_1p20V_25C
+============== ===== ===== ====== ============ =========== ======================================================
+
+Delay bends sharply at light loads, so the first load interval of the kit, 1 fF to 23.4 fF, is split
+at 12.2, 6.6 and 3.8 fF in the three rounds. Four cells end above 1.5% in the interval from 1 fF to
+3.8 fF at the largest slew, where the rounds run out, and a fourth round would insert 2.4 fF. All
+of them stay under the 5% or 2 ps of sign-off's arcs check. The slew axis gains points from 18.6 ps
+to 174 ps, where the output of the two-stage cells follows the input ramp closely. The 13 by 15 grid
+of the first runs had 195 points a cell, and the refined index has 96 to 192.
 
 5. Step and stop
 ================
@@ -126,7 +147,60 @@ the edge to the later of the ramp's end and the output's crossing of its far sle
 swing draws, which the ramp alone misses at the slow corner, and stops short of the settled state,
 where the rising and falling charges are equal.
 
-7. Cost
+7. Transition degradation
+=========================
+
+The library holds ``rise_transition_degradation`` and ``fall_transition_degradation`` tables at
+library level, on a template of their own whose variables are ``output_pin_transition`` and
+``connect_delay``. They describe a uniform line of the kit's Metal2 at its drawn width of 0.20 um,
+which has 515 ohm and 93.02 fF per mm from the technology LEF (the area capacitance under the width
+and the edge capacitance of both edges). Each corner has one job, ``irpec line CORNER``, which fills
+``templates/line.sp`` with a line of 20 pi segments and runs it in ``build/run/line/CORNER`` as one
+ngspice process. The deck is cached like a cell session. A corner whose line result is missing gets
+no library, and the run fails.
+
+The near end of the line is driven by an ideal straight ramp that follows the rule of section 5, and
+the far end is open. The segment values are set once per length by ``alterparam`` and a ``reset``,
+and each edge has a transient of its own. The far-end slew is the time between the slew thresholds
+divided by the derate. ``connect_delay`` is the Elmore delay of the line, R·C/2, which a ladder of
+pi segments has exactly (23.95 ps for 1 mm), and each index value is reached by the length that
+gives it. The line is linear, the LEF gives no temperature coefficient and the three kit headers
+share their slew thresholds and derate, so every corner holds the same tables to within ngspice's
+tolerance.
+
+The index comes from ``irpec grid`` (section 4), which starts from the kit's 7 slews and the Elmore
+delays of 0.02, 0.5, 1, 2, 3, 4, 5 and 6 mm and applies the same rule as for the cells. The axes are
+listed in the table below.
+
+===================== ===== ==================================================================
+axis                  count values
+===================== ===== ==================================================================
+output_pin_transition 14    18.6, 28.35, 38.1, 57.6, 96.6, 174, 251.7, 329.4, 485.1, 640.8,
+                            951.9, 1263, 1885.2, 2507.4 ps
+connect_delay         13    0.0096, 5.99, 10.48, 14.97, 23.95, 41.92, 59.88, 95.81, 155.7,
+                            215.6, 383.2, 598.8, 862.3 ps (0.02 mm to 6 mm of Metal2)
+===================== ===== ==================================================================
+
+``tests/degradation.test`` runs the line session at typ_1p20V_25C and compares a rising entry (the
+second slew, near 3 mm) and a falling entry (the middle slew, 6 mm) with a separate deck of the same
+line in 40 segments under trapezoidal integration, within 2%. The same deck with the line's R·C
+doubled misses the rising entry by more than 2%. The ``connect_delay`` of two entries is compared
+with the hand calculation.
+
+OpenSTA 3.1.0 and Yosys read the written tables with no warning, but none of OpenSTA's seven delay
+calculators applies them. The test runs ``sta/degradation.tcl`` on an inv_1 that drives a wire to a
+second inv_1, with the wire set by ``sta::set_pi_model`` and ``sta::set_elmore``, once with the
+tables and once without, and every far-end slew is the same in both runs. ``dmp_ceff_elmore`` (the
+default) computes the far-end slew from its own driver waveform and the Elmore delay, and
+``ccs_ceff`` and ``prima`` give the same figures for a pi. ``dmp_ceff_two_pole`` and ``lumped_cap``
+pass the driver slew on unchanged, ``arnoldi`` ignores the pi and times the driver without the
+wire, and ``unit`` gives zero. OpenSTA's source calls the library's degradation lookup only from
+its SimpleRC and SlewDegrade calculators, which 3.1.0 does not register, so the timing stage cannot
+count on OpenSTA for it. The irpec architecture, section 4, calls the pair of variables the one
+that OpenSTA accepts, which holds for reading only, and ``signoff/pending`` keeps the far-end slew
+through OpenSTA open.
+
+8. Cost
 =======
 
 The six cells were characterised at all nine corners with an empty cache by
@@ -169,10 +243,10 @@ alone. The sample itself is over the 24 minutes that the budget table of the irp
 section 12, gives this step, and it stands in ``signoff/pending`` until ``irpec grid`` brings the
 point count down.
 
-8. Sign-off
+9. Sign-off
 ===========
 
-``make release`` ran on the cache of the nine-corner run of section 7, mapped the adder of
+``make release`` ran on the cache of the nine-corner run of section 8, mapped the adder of
 ``tests/cases`` onto all nine libraries with Yosys (24 or 25 cells each, of inv_1, nand2_2, o21ai_1
 and xnor2_1) and ran ``signoff run signoff/irpec-release.toml --release`` whole, which ended SIGNOFF
 PASS for the six cells at nine corners. The figures of that run are listed in the table below.

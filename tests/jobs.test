@@ -45,13 +45,13 @@ proc copy_cache {} {
 # ------------------------------------------------------------------------------
 # Job list
 # ------------------------------------------------------------------------------
-test jobs-list-1.0 {cells with more side states come first, every corner of a cell together} -body {
+test jobs-list-1.0 {cells with more side states come first, every corner of a cell together, lines last} -body {
     set saved $irpec::root
     set irpec::root $copy
     set path [irpec::characterise::job_list {sg13g2_inv_1 sg13g2_mux2_1 sg13g2_nand2_2} {typ_1p20V_25C slow_1p08V_125C}]
     set irpec::root $saved
     lmap line [split [string trim [irpec::read_file $path]] \n] {lrange $line end-1 end}
-} -result {{sg13g2_mux2_1 typ_1p20V_25C} {sg13g2_mux2_1 slow_1p08V_125C} {sg13g2_nand2_2 typ_1p20V_25C} {sg13g2_nand2_2 slow_1p08V_125C} {sg13g2_inv_1 typ_1p20V_25C} {sg13g2_inv_1 slow_1p08V_125C}}
+} -result {{sg13g2_mux2_1 typ_1p20V_25C} {sg13g2_mux2_1 slow_1p08V_125C} {sg13g2_nand2_2 typ_1p20V_25C} {sg13g2_nand2_2 slow_1p08V_125C} {sg13g2_inv_1 typ_1p20V_25C} {sg13g2_inv_1 slow_1p08V_125C} {line typ_1p20V_25C} {line slow_1p08V_125C}}
 
 test jobs-list-1.1 {an unknown corner is refused} -body {
     irpec::characterise::job_list {sg13g2_inv_1} {nokit_corner}
@@ -76,9 +76,9 @@ test jobs-failed-1.1 {the library is written without the failed cell} -body {
     copy_library
 } -result {{cell (sg13g2_inv_1)} sg13g2_inv_1}
 
-test jobs-failed-1.2 {nothing of the failed session is cached} -body {
+test jobs-failed-1.2 {nothing of the failed session is cached, only inv_1 and the line} -body {
     copy_cache
-} -result 1
+} -result 2
 
 test jobs-failed-1.3 {a row in signoff/pending leaves the cell out and the run passes} -setup {
     set pending [file join $copy signoff pending]
@@ -90,7 +90,7 @@ test jobs-failed-1.3 {a row in signoff/pending leaves the cell out and the run p
         [copy_library] [copy_cache]
 } -cleanup {
     irpec::write_file $pending $saved_pending
-} -result {0 1 {{cell (sg13g2_inv_1)} sg13g2_inv_1} 1}
+} -result {0 1 {{cell (sg13g2_inv_1)} sg13g2_inv_1} 2}
 
 test jobs-failed-1.4 {a row for the whole corner writes no library} -setup {
     irpec::write_file $pending "$saved_pending\nirpec:liberty:$jobs_corner/present  the corner is left out here\n"
@@ -100,5 +100,18 @@ test jobs-failed-1.4 {a row for the whole corner writes no library} -setup {
 } -cleanup {
     irpec::write_file $pending $saved_pending
 } -result {0 1 {}}
+
+test jobs-failed-1.5 {a corner without its line result fails and writes no library} -setup {
+    set saved $irpec::root
+    set irpec::root $copy
+    set line_result [file join [irpec::degradation::folder $jobs_corner] result.tcl]
+    file rename -force $line_result $line_result.saved
+    irpec::write_file [file join $copy build liberty $jobs_corner.lib] "library (stale) \{\n  cell (stale) \{\n  \}\n\}\n"
+} -body {
+    list [catch {irpec::characterise::write_libraries sg13g2_inv_1 $jobs_corner} message] $message [copy_library]
+} -cleanup {
+    file rename -force $line_result.saved $line_result
+    set irpec::root $saved
+} -output "liberty $jobs_corner not written\n" -result [list 1 "characterise: no line result at $jobs_corner" {}]
 
 cleanupTests

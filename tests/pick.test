@@ -341,13 +341,17 @@ test pick-pincap-2.1 {a missing measure is refused} -body {
 # ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
-test pick-grid-1.0 {the kit template gains every midpoint and two light loads} -body {
+test pick-grid-1.0 {the cell's index comes from the generated grids} -body {
     set attributes [dict get [irpec::kit::corner typ_1p20V_25C] attributes]
-    set grid [irpec::characterise::grid $attributes]
-    list [llength [dict get $grid slews]] [llength [dict get $grid loads]] \
-        [lmap value [lrange [dict get $grid loads] 0 4] {format %.3g [expr {$value * 1e15}]}] \
-        [format %.4g [expr {[lindex [dict get $grid slews] 1] * 1e12}]]
-} -result {13 15 {1 3.8 6.6 12.2 23.4} 57.6}
+    set grid [irpec::characterise::grid $attributes sg13g2_inv_1]
+    set index [dict get $::irpec::grids::index sg13g2_inv_1]
+    expr {[lmap value [dict get $grid loads] {format %.6g [expr {$value * 1e15}]}] eq [dict get $index loads_ff]
+          && [lmap value [dict get $grid slews] {format %.6g [expr {$value * 1e12}]}] eq [dict get $index slews_ps]}
+} -result 1
+
+test pick-grid-2.0 {a cell that the grids do not hold is refused} -body {
+    irpec::characterise::grid [dict get [irpec::kit::corner typ_1p20V_25C] attributes] sg13g2_nokit_1
+} -returnCodes error -match glob -result {*holds no index for sg13g2_nokit_1*}
 
 test pick-times-1.0 {each edge waits twice the intrinsic delay and eight estimates} -body {
     set attributes [irpec::kit::read_header [file join $root tests cases header_derate.lib]]

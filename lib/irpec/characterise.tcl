@@ -8,15 +8,6 @@ namespace eval irpec::characterise {
     variable fine_limit   0.003
     variable settle       8
 
-    # Bilinear interpolation from 1 fF to 12.2 fF missed ngspice by up to 8.5%
-    # at 6.6 fF, because delay bends sharply at light loads, so the first load
-    # interval is split twice more (library units).
-    variable extra_loads  {0.0038 0.0066}
-
-    # buf_8 drives 5 mm of Metal2 (465 fF) in the long-wire ring, so its load
-    # axis runs on to 600 fF in steps of 75 fF.
-    variable long_loads   {sg13g2_buf_8 {0.375 0.45 0.525 0.6}}
-
     # The cell table's first estimates hold at the slow corner. Typical and
     # fast transistors take these shares of them.
     variable speed        {mos_ss 1.0 mos_tt 0.65 mos_ff 0.45}
@@ -31,7 +22,7 @@ namespace eval irpec::characterise {
 # ------------------------------------------------------------------------------
 # Grid
 # ------------------------------------------------------------------------------
-# The kit's delay template with the midpoint of every interval inserted
+# An axis with the midpoint of every interval inserted
 proc irpec::characterise::refine {values} {
     set refined [list [lindex $values 0]]
     foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
@@ -40,21 +31,15 @@ proc irpec::characterise::refine {values} {
     return $refined
 }
 
-proc irpec::characterise::grid {attributes {cell ""}} {
-    variable extra_loads
-    variable long_loads
-    set time [dict get $attributes time_scale]
-    set capacitance [dict get $attributes capacitance_scale]
-    set added $extra_loads
-    if {[dict exists $long_loads $cell]} {
-        lappend added {*}[dict get $long_loads $cell]
+# Index of a cell from lib/irpec/grids.tcl, which irpec grid writes
+proc irpec::characterise::grid {attributes cell} {
+    if {![info exists ::irpec::grids::index] || ![dict exists $::irpec::grids::index $cell]} {
+        error "characterise: lib/irpec/grids.tcl holds no index for $cell; run irpec grid"
     }
-    set loads [lsort -real -unique [lmap value [concat [refine [dict get $attributes index_2]] $added] {
-        format %.6g $value
-    }]]
+    set index [dict get $::irpec::grids::index $cell]
     dict create \
-        slews [lmap value [refine [dict get $attributes index_1]] {expr {$value * $time}}] \
-        loads [lmap value $loads {expr {$value * $capacitance}}]
+        slews [lmap value [dict get $index slews_ps] {expr {$value * 1e-12}}] \
+        loads [lmap value [dict get $index loads_ff] {expr {$value * 1e-15}}]
 }
 
 # ------------------------------------------------------------------------------
@@ -222,25 +207,39 @@ proc irpec::characterise::repeat_branch {cell corner point} {
 # ------------------------------------------------------------------------------
 # Points
 # ------------------------------------------------------------------------------
-proc irpec::characterise::points {cell corner grid arcs} {
+# One point a side state and tagged pair of slew and load
+proc irpec::characterise::arc_points {cell corner arcs pairs} {
     set attributes [dict get $corner attributes]
     set points {}
     set state 0
     foreach arc $arcs {
-        set i 0
-        foreach slew [dict get $grid slews] {
-            set j 0
-            foreach load [dict get $grid loads] {
-                set estimate [estimate $cell $slew $load]
-                lappend points [dict create id s${state}_i${i}_j$j state $state i $i j $j arc $arc \
-                    slew $slew load $load estimate $estimate repeat 1 times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
-                incr j
-            }
-            incr i
+        foreach pair $pairs {
+            lassign $pair tag slew load
+            set estimate [estimate $cell $slew $load]
+            lappend points [dict create id s${state}_$tag state $state tag $tag arc $arc \
+                slew $slew load $load estimate $estimate repeat 1 \
+                times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
         }
         incr state
     }
     return $points
+}
+
+proc irpec::characterise::points {cell corner grid arcs} {
+    set pairs {}
+    set i 0
+    foreach slew [dict get $grid slews] {
+        set j 0
+        foreach load [dict get $grid loads] {
+            lappend pairs [list i${i}_j$j $slew $load]
+            incr j
+        }
+        incr i
+    }
+    lmap point [arc_points $cell $corner $arcs $pairs] {
+        regexp {^i(\d+)_j(\d+)$} [dict get $point tag] -> i j
+        dict merge $point [dict create i $i j $j]
+    }
 }
 
 # The middle point of the first state again, at a step four times finer
@@ -430,6 +429,86 @@ proc irpec::characterise::tables {points values arcs grid attributes} {
 }
 
 # ------------------------------------------------------------------------------
+# Points of irpec grid
+# ------------------------------------------------------------------------------
+# Every table of every side state at a list of slew and load pairs, with the
+# slowest state of each pin that has several, keyed by irpec::grid::key
+proc irpec::characterise::point_session {cell_name corner_name pairs folder} {
+    variable processes
+    variable arc_names
+    set processes 0
+    set started [clock milliseconds]
+    set corner [irpec::kit::corner $corner_name]
+    set cell [at_corner [irpec::cells::cell $cell_name] $corner]
+    set attributes [dict get $corner attributes]
+    set arcs [irpec::cells::arcs $cell_name]
+    file mkdir $folder
+    file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
+
+    # Deck
+    set tagged {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]]} {
+            error "characterise: a point is a slew and a load in seconds and farads, not {$pair}"
+        }
+        lappend tagged [list p[llength $tagged] {*}$pair]
+    }
+    if {![llength $tagged]} {
+        error "characterise: no points for $cell_name at $corner_name"
+    }
+    set points [arc_points $cell $corner $arcs $tagged]
+    set runs {}
+    set expected [dict create]
+    foreach point $points {
+        lappend runs {*}[arc_point $cell $corner $point]
+        dict set expected [dict get $point id] $arc_names
+    }
+    set circuit [irpec::deck::circuit $cell $corner]
+    set deck [irpec::deck::fill [irpec::deck::template arc] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
+    lassign [run_deck $folder points $deck $expected] values status
+    if {$processes > 1} {
+        error "$cell_name $corner_name: the point session started $processes ngspice processes"
+    }
+
+    # Tables by state, then the slowest state of each pin
+    set result [dict create]
+    set repeated 0
+    foreach point $points {
+        set measured [dict get $values [dict get $point id]]
+        incr repeated [dict exists $measured repeated]
+        lassign [edge_figures $measured $attributes] delay1 slew1 delay2 slew2
+        lassign [output_edges [dict get $point arc sense]] first second
+        set key [irpec::grid::key [dict get $point slew] [dict get $point load]]
+        set state s[dict get $point state]
+        dict set result $key $state/delay_$first $delay1
+        dict set result $key $state/slew_$first $slew1
+        dict set result $key $state/delay_$second $delay2
+        dict set result $key $state/slew_$second $slew2
+    }
+    set states_of [dict create]
+    set state 0
+    foreach arc $arcs {
+        dict lappend states_of [dict get $arc pin] s$state
+        incr state
+    }
+    dict for {key tables} $result {
+        dict for {pin states} $states_of {
+            if {[llength $states] < 2} {
+                continue
+            }
+            foreach kind {delay_rise slew_rise delay_fall slew_fall} {
+                dict set result $key $pin/slowest/$kind \
+                    [tcl::mathfunc::max {*}[lmap state $states {dict get $tables $state/$kind}]]
+            }
+        }
+    }
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    list $result [format "points  %-16s %-16s %7.1f s  %-6s  %5d points  %4d repeated  %d ngspice" \
+        $cell_name $corner_name $seconds $status [llength $points] $repeated $processes]
+}
+
+# ------------------------------------------------------------------------------
 # Pin capacitance
 # ------------------------------------------------------------------------------
 # Charge from the start of each input edge until the later of the ramp's end
@@ -502,7 +581,8 @@ proc irpec::characterise::cores {} {
 
 # One line per cell and corner, each a whole shell command, so the same file
 # also runs under GNU parallel or as a Slurm array. Cells with more side
-# states come first, so the longest sessions do not start last.
+# states come first, so the longest sessions do not start last, and the short
+# line session of each corner comes after them.
 proc irpec::characterise::job_list {cells corners} {
     set order {}
     foreach cell $cells {
@@ -521,6 +601,9 @@ proc irpec::characterise::job_list {cells corners} {
         foreach corner $corners {
             lappend lines "cd '$irpec::root' && tclsh bin/irpec session [lindex $pair 0] $corner"
         }
+    }
+    foreach corner $corners {
+        lappend lines "cd '$irpec::root' && tclsh bin/irpec line $corner"
     }
     irpec::write_file [file join $folder characterise.jobs] [join $lines \n]\n
 }
@@ -547,6 +630,7 @@ proc irpec::characterise::run {cells corners jobs {runner xargs}} {
         foreach cell $cells {
             file delete -force [file join [folder $cell $corner] result.tcl]
         }
+        file delete -force [file join [irpec::degradation::folder $corner] result.tcl]
     }
     catch {exec {*}$command < $path >@ stdout 2>@ stderr}
     write_libraries $cells $corners
@@ -565,11 +649,13 @@ proc irpec::characterise::left_out_reason {left_out cell corner} {
 }
 
 # A cell or corner with no result, or one that signoff/pending leaves out, is
-# not written. One with no result fails the run unless a row names it.
+# not written. One with no result fails the run unless a row names it, and so
+# does a written corner without its line result.
 proc irpec::characterise::write_libraries {cells corners} {
     set rows [irpec::pending::rows [file join $irpec::root signoff pending]]
     set left_out [irpec::pending::left_out $rows irpec]
     set unlisted {}
+    set lineless {}
     foreach corner $corners {
         set present {}
         foreach cell $cells {
@@ -582,14 +668,26 @@ proc irpec::characterise::write_libraries {cells corners} {
                 lappend unlisted "irpec:liberty:$cell/$corner/present"
             }
         }
-        if {[left_out_reason $left_out "" $corner] eq "" && [llength $present]} {
+        set written [expr {[left_out_reason $left_out "" $corner] eq "" && [llength $present]}]
+        if {$written && ![file exists [file join [irpec::degradation::folder $corner] result.tcl]]} {
+            lappend lineless $corner
+            set written 0
+        }
+        if {$written} {
             puts "liberty [irpec::liberty::write $corner $present]"
         } else {
             file delete -force [file join $irpec::root build liberty $corner.lib]
             puts "liberty $corner not written"
         }
     }
+    set problems {}
     if {[llength $unlisted]} {
-        error "characterise: no result, and no row in signoff/pending, for [join $unlisted {, }]"
+        lappend problems "no result, and no row in signoff/pending, for [join $unlisted {, }]"
+    }
+    if {[llength $lineless]} {
+        lappend problems "no line result at [join $lineless {, }]"
+    }
+    if {[llength $problems]} {
+        error "characterise: [join $problems {; }]"
     }
 }

@@ -26,8 +26,13 @@ proc irpec::write_file {path text} {
     return $path
 }
 
-foreach part {kit cells deck cache measure characterise liberty pending mapping} {
+foreach part {kit cells deck cache measure table wire characterise grid degradation liberty pending mapping histogram} {
     source [file join $irpec::library $part.tcl]
+}
+
+# Refined index of each cell, written by irpec grid
+if {[file exists [file join $irpec::library grids.tcl]]} {
+    source [file join $irpec::library grids.tcl]
 }
 
 package provide irpec 0.1

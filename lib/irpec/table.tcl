@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# table.tcl    bilinear lookup in two-axis tables
+# ------------------------------------------------------------------------------
+namespace eval irpec::table {}
+
+# Index of the interval that holds value, the last one for the upper end
+proc irpec::table::interval {axis value} {
+    set count [llength $axis]
+    if {$count < 2} {
+        error "table: an axis needs two values or more, not {$axis}"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set entry [lindex $axis $k]
+        if {![string is double -strict $entry]} {
+            error "table: axis value $entry is not a number"
+        }
+        if {$k > 0 && $entry <= [lindex $axis $k-1]} {
+            error "table: axis {$axis} does not rise"
+        }
+    }
+    if {![string is double -strict $value]} {
+        error "table: $value is not a number"
+    }
+
+    # A lookup never leaves the table, because a model that extrapolates has
+    # not been compared with ngspice there.
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error "table: $value lies outside [lindex $axis 0] to [lindex $axis end]"
+    }
+    for {set k 0} {$k < $count - 2} {incr k} {
+        if {$value <= [lindex $axis $k+1]} {
+            return $k
+        }
+    }
+    return [expr {$count - 2}]
+}
+
+proc irpec::table::linear {x0 x1 y0 y1 x} {
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
+}
+
+# Value at (first, second) of a table whose rows follow the first axis and
+# whose columns follow the second
+proc irpec::table::lookup {first_axis second_axis values first second} {
+    if {[llength $values] != [llength $first_axis]} {
+        error "table: [llength $values] rows for [llength $first_axis] index values"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $second_axis]} {
+            error "table: a row of [llength $row] values for [llength $second_axis] index values"
+        }
+        foreach entry $row {
+            if {![string is double -strict $entry]} {
+                error "table: entry $entry is not a number"
+            }
+        }
+    }
+    set i [interval $first_axis $first]
+    set j [interval $second_axis $second]
+    lassign [lrange $first_axis $i $i+1] x0 x1
+    lassign [lrange $second_axis $j $j+1] y0 y1
+    set low  [linear $y0 $y1 [lindex $values $i $j] [lindex $values $i $j+1] $second]
+    set high [linear $y0 $y1 [lindex $values $i+1 $j] [lindex $values $i+1 $j+1] $second]
+    linear $x0 $x1 $low $high $first
+}

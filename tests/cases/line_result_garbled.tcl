@@ -1,0 +1,1 @@
+corner typ_1p20V_25C layer Metal2 segments 20 lengths {1e-3 2e-3} slews {1.86e-11 5.76e-11} delays {2.395265e-11 9.58106e-11} tables {rise {{3.115e-11 1.088e-10} {6.067e-11 1.172e-10}} fall {{3.115e-11 1.088e-10} {6.067e-11 1.17z-10}}}
