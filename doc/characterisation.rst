@@ -203,79 +203,77 @@ through OpenSTA open.
 8. Cost
 =======
 
-The six cells were characterised at all nine corners with an empty cache by
-``tclsh bin/irpec characterise -cells "..." -corners "..." -jobs 7`` on an 8-core Intel Xeon at
-2.0 GHz. The run took 33 minutes 1 second and 13530 core seconds, and the session lines add up to
-13640 s, so with one job a core a session's seconds are its core time. They are listed in the table
-below.
+The six cells and the line were characterised at all nine corners on the refined index of section 4
+by ``make liberty CORNERS="..." JOBS=7`` (2026-12-20) on an 8-core Intel Xeon at 2.0 GHz, in about
+18 minutes. Every session ran afresh except nand2_2 at typ_1p20V_25C, whose identical deck the unit
+tests had just run. The session lines add up to 6896 s, and with one job a core a session's seconds
+are its core time. They are listed in the table below.
 
-============== ============ =========== =================== ================ ================
-cell           side states  transients  mean per corner (s) slow_1p08V_125C  points repeated
-============== ============ =========== =================== ================ ================
-sg13g2_inv_1   1            394         23.9                24.9             0
-sg13g2_nand2_2 2            786         83.0                79.9             0
-sg13g2_o21ai_1 5            1958        276.4               264.2            2 to 22
-sg13g2_mux2_1  6            2348        719.2               705.6            0 or 1
-sg13g2_xnor2_1 4            1566        352.2               344.9            0 to 2
-sg13g2_buf_8   1            498         60.3                59.8             3 to 5
-============== ============ =========== =================== ================ ================
+============== ============ ============ =================== ================ ================
+cell           side states  grid points  mean per corner (s) slow_1p08V_125C  points repeated
+============== ============ ============ =================== ================ ================
+sg13g2_inv_1   1            14 x 10      12.9                12.4             0
+sg13g2_nand2_2 2            14 x 11      41.7                35.3             0
+sg13g2_o21ai_1 5            16 x 10      153.6               137.2            6 to 37
+sg13g2_mux2_1  6            12 x 10      302.4               298.3            0 or 1
+sg13g2_xnor2_1 4            16 x 12      240.0               243.3            0 to 6
+sg13g2_buf_8   1            12 x 8       18.2                18.1             1 or 2
+line           (2 edges)    14 x 13      2.1                 2.0              none
+============== ============ ============ =================== ================ ================
 
-One corner of all six cells costs about 1515 core seconds, 0.3 s a transient for mux2_1 and 0.06 s
-for inv_1. Each point runs two transients, one per input edge (section 1), as long together as the
-two-edge transient was. An earlier timing of ``/usr/bin/time tclsh bin/irpec session CELL
-slow_1p08V_125C`` gave about a third of these figures (224 s for mux2_1), and it was not reproduced
-on this machine, where the same command took 659 s for mux2_1 with one transient per point.
+One corner of all six cells and the line costs about 770 core seconds. The last run on the 13 by 15
+grid (195 points a cell, 19 loads for buf_8) cost 1515 core seconds a corner on the same machine,
+with mux2_1 at 719 s. The step check moved a delay by 0.026% at most.
 
-The rule of the irpec architecture, section 3.5, is applied to the six cells. The projections are
-listed in the table below.
+The rule of the irpec architecture, section 3.5, is applied to this run. The projections are listed
+in the table below.
 
-================================================== ======== ============= =============
-set                                                core (s) 2 cores (min) 8 cores (min)
-================================================== ======== ============= =============
-six cells at nine corners                          13640    113.7         28.4
-six cells at three corners, inv_1 and buf_8 at six 5050     42.1          10.5
-================================================== ======== ============= =============
+==================================================== ======== ============= =============
+set                                                  core (s) 2 cores (min) 8 cores (min)
+==================================================== ======== ============= =============
+six cells at nine corners                            6896     57.5          14.4
+six cells at three corners, inv_1 and buf_8 at six   2468     20.6          5.1
+==================================================== ======== ============= =============
 
 The full set projects over 25 minutes on 2 cores, so CI characterises the sample of the second row.
 It signs off the three shipped corners with ``signoff/irpec.toml`` and the six others with
 ``signoff/irpec-corners.toml``, each whole, and the full set is signed off by ``make release``
-alone. The sample itself is over the 24 minutes that the budget table of the irpec architecture,
-section 12, gives this step, and it stands in ``signoff/pending`` until ``irpec grid`` brings the
-point count down.
+alone. The sample projects under the 24 minutes that the budget table of the irpec architecture,
+section 12, gives this step. ``irpec grid`` itself took 6436 core seconds at the three shipped
+corners (section 4), and it is not part of CI.
 
 9. Sign-off
 ===========
 
-``make release`` ran on the cache of the nine-corner run of section 8, mapped the adder of
-``tests/cases`` onto all nine libraries with Yosys (24 or 25 cells each, of inv_1, nand2_2, o21ai_1
-and xnor2_1) and ran ``signoff run signoff/irpec-release.toml --release`` whole, which ended SIGNOFF
-PASS for the six cells at nine corners. The figures of that run are listed in the table below.
+After the run of section 8, ``make sample``, ``make map`` at all nine corners (25 cells each, of
+inv_1, nand2_2, o21ai_1 and xnor2_1) and ``signoff run signoff/irpec-release.toml --release`` were
+run (2026-12-20), the steps of ``make release``. Sign-off ended SIGNOFF PASS for the six cells at
+nine corners on the refined index. The figures of that run are listed in the table below.
 
 =========================================== ==================================================
 figure                                      value
 =========================================== ==================================================
-kit_median_error_typ_1p20V_25C_plain_pct    2.41%
-kit_median_error_fast_1p32V_m40C_plain_pct  2.71%
-kit_median_error_slow_1p08V_125C_plain_pct  2.02%
+kit_median_error_typ_1p20V_25C_plain_pct    2.67%
+kit_median_error_fast_1p32V_m40C_plain_pct  3.07%
+kit_median_error_slow_1p08V_125C_plain_pct  2.23%
 liberty, logic items passed                 198 of 198, 54 of 54
 arcs items passed                           1908 of 1908
-worst arcs item                             o21ai_1 at fast_1p32V_125C, A2 to Y fall delay
-                                            between points at 2196 ps and 2.4 fF, 7.69 ps in
-                                            the table against 9.26 ps from ngspice (1.57 ps,
-                                            3.9% of the 40 ps floor of the 5% or 2 ps bound)
+rebuilt items passed                        1 of 1
+worst arcs item                             inv_1 at fast_1p32V_m40C, A to Y rise delay between
+                                            points at 796.4 ps and 2.4 fF, 64.8 ps in the table
+                                            against 66.42 ps from ngspice (1.62 ps, 2.43% of
+                                            the 66.42 ps against a bound of 5%)
 =========================================== ==================================================
 
 The reference check compares only the three shipped corners, because the kit ships no tables at the
-other six. Against the run before each edge had a transient of its own, the tables and pin
-capacitances of inv_1 and nand2_2 at the three shipped corners moved by 0.026% at most.
+other six. On the 13 by 15 grid the kit medians were 2.41%, 2.71% and 2.02%, and they moved because
+the compared entries are the grid points of our index that lie inside the kit's tables.
 
-``bash .ci/run`` on a clean clone of the same change, with an empty ``HOME``, passed in 866 s on this
-machine. Its 158 unit tests passed, every one of its 30 session lines showed one ngspice process,
-the adder mapped onto the three shipped libraries with 25 cells each, and both CI configurations
-ended SIGNOFF PASS (``irpec``: liberty 66 of 66, logic 18 of 18, reference 3 of 3, arcs 636 of 636
-and faults 1 of 1, ``irpec-corners``: liberty 60 of 60, logic 12 of 12 and arcs 108 of 108). The
-kit medians of that run equal those of the release run above.
+``make histograms CONFIG=irpec-release OUT=doc`` binned the relative error of every compared entry
+of that run per table at each shipped corner into ``doc/kit_histograms.txt`` and
+``doc/kit_histograms.png``. Each corner has 3736 entries a table, and the median over the four tables
+equals sign-off's kit median above. Most entries lie within 2% of the kit, and the tails beyond 20%
+are led by o21ai_1 B1 with A1 high and A2 low. The kit has no B1 group for that state, so sign-off
+compares ours with the kit's B1 group without ``when``, and cell_fall at the largest slew differs by
+up to 64%.
 
-The same script was run once more on another clean clone under ``taskset -c 0,1``, so that it saw 2
-of the 8 cores (``nproc`` gave 2). It passed in 2457 s, 41.0 minutes, with the same verdicts, and
-its 30 sessions added up to 4577 s, so characterisation took about 38 of those minutes.

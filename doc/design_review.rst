@@ -119,8 +119,10 @@ The findings and their state are listed in the table below.
      - A second, separate ngspice simulation of one pin's rise and fall capacitance, and a check
        of one transition degradation point per edge, with its connect_delay, against a separate
        simulation or a hand calculation.
-     - The capacitance half is built as ``tests/pincap.test``. The degradation half is not built
-       yet.
+     - The capacitance half is built as ``tests/pincap.test``. The degradation half is built as
+       the ``degradation-check`` tests of ``tests/degradation.test``, which compare a rising and a
+       falling entry with a separate 40-segment deck within 2% and the connect_delay with the hand
+       calculation.
    * - Second review, case 5: benches at 90 core seconds each take CI past 60 minutes
      - Six benches at nine corners and 90 core seconds each are 4860 core seconds, 40.5 minutes on
        2 cores, on top of characterisation and the other steps.
@@ -140,7 +142,7 @@ The findings and their state are listed in the table below.
        ``signoff/irpec-corners.toml`` (inv_1 and buf_8 at the other six), each whole, and
        ``make release`` runs ``signoff/irpec-release.toml`` with every cell at every corner. The
        three share their corners, kit and faults through included files.
-     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 7.
+     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 9.
        Built for inv_1 and nand2_2. buf_8 joins ``signoff/irpec-corners.toml`` with the six-cell
        characterisation.
    * - Third review, finding 15: the closed rings alone use up the bench budget
@@ -181,8 +183,10 @@ The findings and their state are listed in the table below.
 ==============================
 
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
-that they left and a sixth with the cells that have internal nodes. Each changed the method of the
-irpec architecture, section 3, and is entered in the table below in the same form.
+that they left and a sixth with the cells that have internal nodes. Grid refinement and the
+transition degradation tables brought three more. Each changed the method of the irpec
+architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
+below in the same form.
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +214,11 @@ irpec architecture, section 3, and is entered in the table below in the same for
        middle of the first load interval: inv_1 rise delay at fast_1p32V_m40C was 8.5% under
        ngspice at 1107 ps, and nand2_2 rise delay at typ_1p20V_25C 5.1% under at 155 ps.
      - high
-     - 3.8 fF and 6.6 fF are inserted into the load axis, which gives 13 slews by 15 loads. The
-       refinement command that places such points from simulation is not built yet.
+     - 3.8 fF and 6.6 fF were inserted into the load axis, which gave 13 slews by 15 loads. The
+       index of each cell now comes from ``irpec grid`` (the change below), which inserts the same
+       two loads by simulation.
      - The between-point items of every ``signoff run signoff/irpec.toml`` in CI, and
-       ``pick-grid-1.0``. Built.
+       ``tests/grid.test``. Built.
    * - Stop time of two-stage cells
      - mux2_1 at slow_1p08V_125C. A stop at eight expected output slews after each edge ended before
        the falling output reached 20% at the first point, so the measure failed and the session
@@ -262,3 +267,40 @@ irpec architecture, section 3, and is entered in the table below in the same for
      - ``session-settle-1.0`` in ``tests/session.test`` (that mux2_1 point against a separate deck
        within 0.5%), the separate deck of ``tests/pincap.test``, which now also starts each edge
        from its operating point, and the arcs items of every sign-off run. Built.
+   * - Index of each cell by refinement
+     - On the kit's 7x7 template, linear interpolation at the midpoint of the first load interval
+       (12.2 fF) missed ngspice by up to 14.59% of the larger of the value and 40 ps (nand2_2 rise
+       delay at 2507 ps, fast_1p32V_m40C). The hand-placed 13 by 15 grid gave every cell 195
+       points, most of them where the tables are nearly linear.
+     - medium
+     - ``irpec grid`` inserts midpoints by simulation at the three shipped corners, as the irpec
+       architecture, section 3.3, asks, and writes ``lib/irpec/grids.tcl``. Each cell has a
+       template of its own, because two cells with the same table size may have different
+       indices. After three rounds, four cells still miss by 1.86% to 2.81% in the interval from 1
+       fF to 3.8 fF or 9.4 fF, over the 1.5% of the rule and under the 5% of sign-off. A fourth
+       round is not run, because the architecture sets three.
+     - ``tests/grid.test`` (a synthetic bend gains a point and flat intervals none, a table that
+       needs a fourth round stops after three, an axis of 15 points gains only the worse of two
+       intervals, the 1.5% limit just past), ``tests/table.test``, the grid run of
+       ``doc/characterisation.rst``, section 4, and the arcs items of every sign-off run. Built.
+   * - Slew axis of the degradation tables
+     - With the 13 slews of the cell tables and 16 hand-placed lengths, lookups halfway between the
+       first three slews missed ngspice by up to 5.15% (2.49 ps at 38.1 ps and 30.69 ps of
+       connect_delay).
+     - low
+     - The line is refined by ``irpec grid`` with the cells, on its slew and connect_delay axes,
+       which gives 14 slews by 13 delays and a worst midpoint miss of 1.42%.
+     - The grid run of ``doc/characterisation.rst``, section 4, and the ``degradation-check``
+       tests. Built.
+   * - OpenSTA does not apply the degradation tables
+     - An inv_1 driving a wire to a second inv_1 in sta 3.1.0, with the wire set by
+       ``sta::set_pi_model`` and ``sta::set_elmore``. Under each of the seven registered delay
+       calculators the far-end slew is the same with the tables and without them. On the test's
+       library the tables would give 0.2087 ns rising where ``dmp_ceff_elmore`` gives 0.2845 ns.
+     - medium
+     - None in irpec. The tables are written as the irpec architecture, section 4, asks, and read
+       by OpenSTA and Yosys with no warning. The timing stage cannot count on them, and the row
+       ``irpec-plan:sta/degradation_slew`` in ``signoff/pending`` keeps the far-end slew through
+       OpenSTA open.
+     - ``degradation-sta-1.0`` to ``degradation-sta-1.2`` in ``tests/degradation.test``, which
+       fail once a calculator applies the tables. Built.

@@ -279,12 +279,8 @@ proc irpec::degradation::read_result {path} {
         }
     }
     foreach key {slews delays} {
-        set previous -1
-        foreach value [dict get $result $key] {
-            if {![string is double -strict $value] || $value <= $previous} {
-                error "degradation: garbled line result in $path ($key is not a rising list of numbers)"
-            }
-            set previous $value
+        if {![irpec::table::rises [dict get $result $key]] || [lindex [dict get $result $key] 0] <= 0} {
+            error "degradation: garbled line result in $path ($key is not a rising list of numbers)"
         }
         if {[llength [dict get $result $key]] < 2} {
             error "degradation: garbled line result in $path ($key has fewer than two values)"

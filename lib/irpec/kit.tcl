@@ -156,12 +156,8 @@ proc irpec::kit::read_header {path} {
         }
     }
     foreach key {index_1 index_2} {
-        set previous -1
-        foreach value [dict get $attributes $key] {
-            if {![string is double -strict $value] || $value <= $previous} {
-                error "header: $key of $template in $path is not a rising list of numbers"
-            }
-            set previous $value
+        if {![irpec::table::rises [dict get $attributes $key]] || [lindex [dict get $attributes $key] 0] < 0} {
+            error "header: $key of $template in $path is not a rising list of numbers"
         }
     }
     dict set attributes time_scale [unit_scale [dict get $attributes time_unit] s]

@@ -3,20 +3,26 @@
 # ------------------------------------------------------------------------------
 namespace eval irpec::table {}
 
+# True for a list of numbers that rises strictly
+proc irpec::table::rises {values} {
+    set previous ""
+    foreach value $values {
+        if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+            return 0
+        }
+        set previous $value
+    }
+    return 1
+}
+
 # Index of the interval that holds value, the last one for the upper end
 proc irpec::table::interval {axis value} {
     set count [llength $axis]
     if {$count < 2} {
         error "table: an axis needs two values or more, not {$axis}"
     }
-    for {set k 0} {$k < $count} {incr k} {
-        set entry [lindex $axis $k]
-        if {![string is double -strict $entry]} {
-            error "table: axis value $entry is not a number"
-        }
-        if {$k > 0 && $entry <= [lindex $axis $k-1]} {
-            error "table: axis {$axis} does not rise"
-        }
+    if {![rises $axis]} {
+        error "table: axis {$axis} does not rise"
     }
     if {![string is double -strict $value]} {
         error "table: $value is not a number"

@@ -16,8 +16,10 @@ The other targets characterise the corners of CI and of a release, and sign them
 | `make test`    | runs the unit tests that `.ci/run` runs (`tclsh tests/all.tcl`)                                       |
 | `make shipped` | characterises at the three corners for which the kit ships Liberty                                    |
 | `make corners` | characterises the CI sample (`SAMPLE_CELLS`, inv_1 and buf_8) at the six other corners                |
+| `make sample`  | writes the Liberty sample of inv_1 at typ_1p20V_25C into `SAMPLE_DIR` (default `build/sample`)        |
 | `make map`     | maps the adder of `tests/cases` with Yosys onto the Liberty of each corner in `MAPPED`                |
 | `make signoff` | runs `signoff run` whole on `signoff/irpec.toml` and `signoff/irpec-corners.toml`                     |
+| `make histograms` | writes the kit histograms of sign-off run `CONFIG` (default `irpec`) into `OUT` (default `build/doc`) |
 | `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` |
 
 ## 2. Tools
@@ -30,6 +32,8 @@ The project needs the tools listed in the table below, each used as it is instal
 | OpenSTA (`sta`) | 3.1.0          | static timing                             |
 | Yosys           | as installed   | mapping to the written Liberty            |
 | tclsh           | 8.6, tcltest   | irpec and its unit tests                  |
+| tcllib          | as installed   | `json`, for sign-off's report             |
+| gnuplot         | as installed   | kit histograms as PNG                     |
 | GNU coreutils   | `sha256sum`    | deck cache keys                           |
 | GNU findutils   | `xargs`        | running the job list                      |
 | GNU parallel    | as installed   | running the job list (`-runner parallel`) |
@@ -47,6 +51,11 @@ The `irpec` command has the subcommands listed in the table below.
 |------------------------------------------------------------|----------------------------------------------------------|
 | `bin/irpec characterise -cells LIST -corners LIST -jobs N -runner R` | characterises the cells at the corners with N workers (default `nproc`) under `xargs` or `parallel` and writes one Liberty file per corner |
 | `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
+| `bin/irpec line CORNER`                                    | runs the ngspice session of the Metal2 line at one corner for the transition degradation tables |
+| `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) and writes `lib/irpec/grids.tcl` |
+| `bin/irpec points CELL\|line CORNER PAIRS RESULT`           | simulates one cell, or the line, at the slew and load pairs of a file, a job of `irpec grid` |
+| `bin/irpec sample CORNER CELLS PATH`                       | writes a Liberty file of the cells at the corner to PATH |
+| `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
 
@@ -82,7 +91,7 @@ The included parts are listed in the table below.
 | `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | `irpec`, `irpec-release`         |
 | `signoff/common-corners-shipped.toml`   | typ_1p20V_25C, fast_1p32V_m40C, slow_1p08V_125C        | `irpec`, `irpec-release`         |
 | `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
-| `signoff/common-checks.toml`            | `[[fault]]`, and later `[[bench]]` and `[[spec]]` rows | `irpec`, `irpec-release`         |
+| `signoff/common-checks.toml`            | `[[fault]]`, `[[rebuilt]]`, later `[[bench]]` and `[[spec]]` rows | `irpec`, `irpec-release`  |
 
 ## 4. Outputs
 
@@ -91,8 +100,12 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | path                           | contents                                                                     |
 |--------------------------------|------------------------------------------------------------------------------|
 | `build/liberty/CORNER.lib`     | Liberty library `irpec_sg13g2_CORNER`                                        |
-| `build/jobs/characterise.jobs` | job list, one line per cell and corner                                       |
+| `build/jobs/characterise.jobs` | job list, one line per cell and corner and one per corner for the line       |
 | `build/run/CELL/CORNER/`       | working folder of one session (`session.sp`, `session.log`, `result.tcl`)    |
+| `build/run/line/CORNER/`       | working folder of the line session                                           |
+| `build/grid/`                  | job lists, point files and `report.txt` of `irpec grid`                      |
+| `build/sample/`                | Liberty sample that `[[rebuilt]]` compares with `doc/samples`                |
+| `build/doc/`                   | kit histograms of CI's sign-off run                                          |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
 | `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
 
@@ -106,9 +119,9 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 ## 6. CI
 
 CI characterises every cell at every corner while the measured projection for 2 cores stays under
-25 minutes (the irpec architecture, section 3.5). The six cells at nine corners project at 114
-minutes (`doc/characterisation.rst`, section 7), so CI characterises the sample listed in the table
-below, and `make release` the full set.
+25 minutes (the irpec architecture, section 3.5). On the refined index the six cells at nine corners
+project at 57.5 minutes (`doc/characterisation.rst`, section 8), so CI characterises the sample
+listed in the table below, and `make release` the full set.
 
 | step             | CI (`bash .ci/run`)                                                        | release (`make release`)                        |
 |------------------|----------------------------------------------------------------------------|-------------------------------------------------|
@@ -117,8 +130,11 @@ below, and `make release` the full set.
 | sign-off         | `signoff/irpec.toml` and `signoff/irpec-corners.toml`, each whole          | `signoff/irpec-release.toml` whole, `--release` |
 
 `bash .ci/run` installs its packages, checks the tools, runs the unit tests, characterises afresh
-(`make shipped`, and `make corners` under GNU parallel), maps the adder onto the three libraries of
-every cell (the six others hold inv_1 and buf_8, which cannot build it) and runs
+(`make shipped`, `make sample`, and `make corners` under GNU parallel), maps the adder onto the three
+libraries of every cell (the six others hold inv_1 and buf_8, which cannot build it) and runs
 `signoff run` whole on each CI configuration, teed into `build/signoff-irpec.txt` and
 `build/signoff-irpec-corners.txt`. It fails unless each ends with a last line of `SIGNOFF PASS`, or
-of `SIGNOFF OPEN` where every failure stands in `signoff/pending`. It then prints that list.
+of `SIGNOFF OPEN` where every failure stands in `signoff/pending`. It then writes the kit histograms
+of the `irpec` run into `build/doc` and prints that list. `irpec grid` is not part of CI, and
+`lib/irpec/grids.tcl` is committed with the run that wrote it named in `doc/characterisation.rst`,
+section 4.
