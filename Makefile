@@ -25,7 +25,7 @@ SAMPLE_DIR   ?= build/sample
 CONFIG       ?= irpec
 OUT          ?= build/doc
 
-.PHONY: all liberty shipped corners sample map test signoff histograms release clean
+.PHONY: all liberty shipped corners sample map driver test signoff histograms release clean
 
 all: liberty
 
@@ -41,6 +41,9 @@ corners:
 sample:
 	tclsh bin/irpec sample typ_1p20V_25C sg13g2_inv_1 $(SAMPLE_DIR)/typ_1p20V_25C_inv_1.lib
 
+driver:
+	tclsh bin/irpec driver
+
 map:
 	tclsh bin/irpec map -corners "$(MAPPED)"
 
@@ -55,14 +58,17 @@ histograms:
 	tclsh bin/irpec histogram -config $(CONFIG) -out $(OUT)
 
 # --release fails on any open row keyed irpec-release; signoff reads no irpec-plan
-# row. The six corners then get the CI sample back from the cache, because a
-# library may hold only the cells of the configuration that judges it.
+# row. The six corners then get the CI sample and its driver models back from
+# the cache, because a library may hold only the cells of the configuration
+# that judges it.
 release:
 	$(MAKE) liberty CORNERS="$(SHIPPED) $(UNSHIPPED)"
 	$(MAKE) sample
+	$(MAKE) driver
 	$(MAKE) map MAPPED="$(SHIPPED) $(UNSHIPPED)"
 	signoff run signoff/irpec-release.toml --release
 	$(MAKE) corners
+	$(MAKE) driver
 
 clean:
 	rm -rf build

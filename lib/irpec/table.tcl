@@ -15,8 +15,9 @@ proc irpec::table::rises {values} {
     return 1
 }
 
-# Index of the interval that holds value, the last one for the upper end
-proc irpec::table::interval {axis value} {
+# Index of the interval that holds value, the last one for the upper end.
+# With extrapolate, a value past either end takes the interval at that end.
+proc irpec::table::interval {axis value {extrapolate 0}} {
     set count [llength $axis]
     if {$count < 2} {
         error "table: an axis needs two values or more, not {$axis}"
@@ -30,7 +31,7 @@ proc irpec::table::interval {axis value} {
 
     # A lookup never leaves the table, because a model that extrapolates has
     # not been compared with ngspice there.
-    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+    if {!$extrapolate && ($value < [lindex $axis 0] || $value > [lindex $axis end])} {
         error "table: $value lies outside [lindex $axis 0] to [lindex $axis end]"
     }
     for {set k 0} {$k < $count - 2} {incr k} {
@@ -47,7 +48,7 @@ proc irpec::table::linear {x0 x1 y0 y1 x} {
 
 # Value at (first, second) of a table whose rows follow the first axis and
 # whose columns follow the second
-proc irpec::table::lookup {first_axis second_axis values first second} {
+proc irpec::table::lookup {first_axis second_axis values first second {extrapolate 0}} {
     if {[llength $values] != [llength $first_axis]} {
         error "table: [llength $values] rows for [llength $first_axis] index values"
     }
@@ -61,11 +62,20 @@ proc irpec::table::lookup {first_axis second_axis values first second} {
             }
         }
     }
-    set i [interval $first_axis $first]
-    set j [interval $second_axis $second]
+    set i [interval $first_axis $first $extrapolate]
+    set j [interval $second_axis $second $extrapolate]
     lassign [lrange $first_axis $i $i+1] x0 x1
     lassign [lrange $second_axis $j $j+1] y0 y1
     set low  [linear $y0 $y1 [lindex $values $i $j] [lindex $values $i $j+1] $second]
     set high [linear $y0 $y1 [lindex $values $i+1 $j] [lindex $values $i+1 $j+1] $second]
     linear $x0 $x1 $low $high $first
+}
+
+# The same, beyond the table from the interval at its end, as OpenSTA's
+# table lookup does. The result is the value and whether it lies outside.
+proc irpec::table::extrapolate {first_axis second_axis values first second} {
+    set value [lookup $first_axis $second_axis $values $first $second 1]
+    set outside [expr {$first < [lindex $first_axis 0] || $first > [lindex $first_axis end]
+                       || $second < [lindex $second_axis 0] || $second > [lindex $second_axis end]}]
+    list $value $outside
 }

@@ -1,0 +1,244 @@
+# ------------------------------------------------------------------------------
+# bench.tcl    driver bench against the transistor cells
+# ------------------------------------------------------------------------------
+namespace eval irpec::bench {
+    # Errors are shares of the larger of the reference and this floor, so a
+    # bound of 5 reads "5% or 2 ps".
+    variable floor 40e-12
+
+    # Unseen points: a third and two thirds into the first, middle and last
+    # interval of each axis
+    variable shares {0.333333 0.666667}
+}
+
+# ------------------------------------------------------------------------------
+# Errors
+# ------------------------------------------------------------------------------
+proc irpec::bench::error_pct {model reference} {
+    variable floor
+    expr {100.0 * ($model - $reference) / max(abs($reference), $floor)}
+}
+
+# The row with the largest magnitude in column, the first of equals
+proc irpec::bench::worst {rows column} {
+    if {![llength $rows]} {
+        error "bench: no rows to pick a worst from"
+    }
+    set found [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {abs([dict get $row $column]) > abs([dict get $found $column])} {
+            set found $row
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------------------
+# Unseen lumped points
+# ------------------------------------------------------------------------------
+proc irpec::bench::chosen_intervals {axis} {
+    set last [expr {[llength $axis] - 2}]
+    lsort -integer -unique [list 0 [expr {$last / 2}] $last]
+}
+
+# Pairs of slew and load, the slew a third into its interval and the load
+# two thirds into its own, then the other way round, alternating
+proc irpec::bench::unseen {grid} {
+    variable shares
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set pairs {}
+    set turn 0
+    foreach i [chosen_intervals $slews] {
+        foreach j [chosen_intervals $loads] {
+            lassign [expr {$turn % 2 ? [lreverse $shares] : $shares}] along across
+            lappend pairs [list \
+                [expr {[lindex $slews $i] + $along * ([lindex $slews $i+1] - [lindex $slews $i])}] \
+                [expr {[lindex $loads $j] + $across * ([lindex $loads $j+1] - [lindex $loads $j])}]]
+            incr turn
+        }
+    }
+    return $pairs
+}
+
+# Delay and slew (library slew) that the driver gives at a lumped load
+proc irpec::bench::predicted {model cell pin when edge slew load} {
+    set found [irpec::driver::lookup $model $cell $pin $when $edge $slew $load]
+    set shares [irpec::driver::shares [dict get $model attributes] $edge]
+    set tau [dict get $found tau]
+    set x [expr {[dict get $found dt] / $tau}]
+    set derate [dict get $model attributes slew_derate_from_library]
+    dict create \
+        delay [expr {[dict get $found t0] + $tau * [irpec::driver::middle $shares $x]}] \
+        slew  [expr {$tau * [irpec::driver::h $shares $x] / $derate}] \
+        extrapolated [dict get $found extrapolated]
+}
+
+# Key of a group's reference tables in a point session's result
+proc irpec::bench::reference_key {cell pin when} {
+    set state 0
+    set states {}
+    foreach arc [irpec::cells::arcs $cell] {
+        if {[dict get $arc pin] eq $pin} {
+            if {$when ne "" && [dict get $arc when] eq $when} {
+                return s$state
+            }
+            lappend states s$state
+        }
+        incr state
+    }
+    if {$when ne ""} {
+        error "bench: $cell has no side state of $pin when $when"
+    }
+    expr {[llength $states] > 1 ? "$pin/slowest" : [lindex $states 0]}
+}
+
+# Rows of every group, edge and unseen point of one cell. The transistor
+# cell runs at the points in one ngspice session.
+proc irpec::bench::lumped_cell {model cell corner folder} {
+    set grid [dict get $model cells $cell grid]
+    set pairs [unseen $grid]
+    lassign [irpec::characterise::point_session $cell $corner $pairs $folder] reference line
+    set rows {}
+    foreach group [dict get $model cells $cell groups] {
+        set pin [dict get $group pin]
+        set when [dict get $group when]
+        set key [reference_key $cell $pin $when]
+        foreach edge {rise fall} {
+            foreach pair $pairs {
+                lassign $pair slew load
+                set measured [dict get $reference [irpec::grid::key $slew $load]]
+                set model_values [predicted $model $cell $pin $when $edge $slew $load]
+                if {[dict get $model_values extrapolated]} {
+                    error "bench: the unseen point $slew, $load of $cell lies outside its table"
+                }
+                set item [format "%s %s%s %s at %.4g ps, %.4g fF" $cell $pin \
+                    [expr {$when eq "" ? "" : " when $when"}] $edge [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+                lappend rows [dict create item $item \
+                    delay [error_pct [dict get $model_values delay] [dict get $measured $key/delay_$edge]] \
+                    slew [error_pct [dict get $model_values slew] [dict get $measured $key/slew_$edge]]]
+            }
+        }
+    }
+    list $rows $line
+}
+
+# ------------------------------------------------------------------------------
+# Held-out nets
+# ------------------------------------------------------------------------------
+# Near-end rows of every held-out net whose driver the corner's models hold:
+# the driver into the full ladder against the transistor cell in it. Until
+# the effective capacitance stage exists, the driver is looked up at the
+# net's total capacitance.
+proc irpec::bench::ladder_rows {model corner folder excused} {
+    set rows {}
+    set failed {}
+    foreach net [irpec::study::nets [file join $irpec::root tests cases heldout]] {
+        set name [dict get $net name]
+        if {![dict exists $model cells [dict get $net driver cell]]} {
+            continue
+        }
+        if {[catch {
+            set reference [irpec::study::reference $corner $net [file join $folder $name]]
+            set figures [irpec::study::model $corner $net [dict create driver $model] [file join $folder $name]]
+            irpec::study::errors $reference [dict get $figures driver]
+        } errors]} {
+            lappend failed "$name/$corner: $errors"
+            continue
+        }
+        foreach edge {rise fall} {
+            set row [dict create item "$name $edge at the near end" \
+                delay [dict get $errors $edge delay] slew [dict get $errors $edge slew]]
+            set reason [excuse $excused $name $corner]
+            if {$reason ne ""} {
+                puts [format "left out by signoff/pending: %s %s, delay %+.3f%%, slew %+.3f%%" $name $edge \
+                    [dict get $row delay] [dict get $row slew]]
+                continue
+            }
+            lappend rows $row
+        }
+    }
+    list $rows $failed
+}
+
+# ------------------------------------------------------------------------------
+# Bench of one corner
+# ------------------------------------------------------------------------------
+# Items that signoff/pending leaves out of the figures, as ITEM/CORNER with
+# * for every corner, and their reasons
+proc irpec::bench::excused {} {
+    set excused [dict create]
+    foreach row [irpec::pending::rows [file join $irpec::root signoff pending]] {
+        lassign $row key reason
+        if {[regexp {^bench-driver:(\S+)$} $key -> item]} {
+            dict set excused $item $reason
+        }
+    }
+    return $excused
+}
+
+proc irpec::bench::excuse {excused item corner} {
+    foreach key [list $item/$corner $item/*] {
+        if {[dict exists $excused $key]} {
+            return [dict get $excused $key]
+        }
+    }
+    return ""
+}
+
+# Every cell of the corner's driver models at its unseen points, and every
+# held-out net whose driver the corner holds. Figures are printed as
+# "name = value" for signoff, the worst items beside them in words.
+proc irpec::bench::driver {corner folder {bound ""}} {
+    set started [clock milliseconds]
+    set model [irpec::driver::read $corner]
+    set excused [excused]
+    set rows [dict create lumped {} ladder {}]
+    set unjudged {}
+    foreach cell [dict keys [dict get $model cells]] {
+        if {[catch {lumped_cell $model $cell $corner [file join $folder $cell]} found]} {
+            if {[excuse $excused $cell $corner] eq ""} {
+                lappend unjudged "$cell/$corner: $found"
+            }
+            continue
+        }
+        set reason [excuse $excused $cell $corner]
+        if {$reason ne ""} {
+            puts [format "left out by signoff/pending: %s, worst delay %+.3f%%" $cell \
+                [dict get [worst [lindex $found 0] delay] delay]]
+            continue
+        }
+        dict lappend rows lumped {*}[lindex $found 0]
+    }
+    lassign [ladder_rows $model $corner $folder $excused] found failed
+    dict set rows ladder $found
+    foreach failure $failed {
+        lassign [split [lindex [split $failure :] 0] /] item
+        if {[excuse $excused $item $corner] eq ""} {
+            lappend unjudged $failure
+        }
+    }
+    if {[llength $unjudged]} {
+        error "bench: not judged, and not excused in signoff/pending: [join $unjudged {; }]"
+    }
+
+    set lines {}
+    set over {}
+    dict for {half half_rows} $rows {
+        if {![llength $half_rows]} {
+            continue
+        }
+        foreach kind {delay slew} {
+            set found [worst $half_rows $kind]
+            set value [format %.3f [expr {abs([dict get $found $kind])}]]
+            lappend lines "${half}_${kind}_pct = $value"
+            lappend lines [format "worst %s %s: %+.3f%% at %s (%d items)" $half $kind \
+                [dict get $found $kind] [dict get $found item] [llength $half_rows]]
+            if {$bound ne "" && $value > $bound} {
+                lappend over "$half $kind error $value% at [dict get $found item] is over $bound"
+            }
+        }
+    }
+    lappend lines [format "bench driver %s: %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
+    list [join $lines \n] $over
+}
