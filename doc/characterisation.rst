@@ -239,7 +239,9 @@ The full set projects over 25 minutes on 2 cores, so CI characterises the sample
 It signs off the three shipped corners with ``signoff/irpec.toml`` and the six others with
 ``signoff/irpec-corners.toml``, each whole, and the full set is signed off by ``make release``
 alone. The sample projects under the 24 minutes that the budget table of the irpec architecture,
-section 12, gives this step. ``irpec grid`` itself took 6436 core seconds at the three shipped
+section 12, gives this step. ``bash .ci/run`` on a clean clone of commit 80b5433, held to 2 of the 8
+cores by ``taskset -c 0,1`` with an empty ``HOME``, passed in 1171 s (19.5 minutes), and its 40
+sessions added up to 2157 s, about 18 minutes of characterisation on 2 cores. ``irpec grid`` itself took 6436 core seconds at the three shipped
 corners (section 4), and it is not part of CI.
 
 9. Sign-off

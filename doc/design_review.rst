@@ -28,8 +28,10 @@ The findings and their state are listed in the table below.
      - high
      - Rd, t0 and dt are solved at every grid point, Rd from the local delay slope and capped at
        slew / (ln4·C) (the irpec architecture, section 5, as changed by case 3 below).
-     - A test that the solve succeeds at every grid point of every arc and corner, and the driver
-       bench. Both are not built yet.
+     - ``irpec driver``, which solves every grid point of every timing group and edge and fails on
+       any point that has no solution, run by CI at every corner that it builds (``make driver``),
+       ``driver-solve-1.0`` on a committed table, and the driver bench of ``doc/driver.rst``,
+       section 4. Built.
    * - Design review, finding 2: OpenSTA keeps an R_NET pi for rising edges only
      - inv_1 into 3 mm and o21ai_1 A1 in sta 3.1.0. The falling output sees 3.6 fF of pins and
        49 ps instead of 562 ps, with no warning.
@@ -100,7 +102,10 @@ The findings and their state are listed in the table below.
      - The driver, ceff and far_end benches work through a fixed list of every arc and every net of
        ``tests/cases/heldout``. A missing entry fails the bench unless ``signoff/pending`` names it
        with its measured error.
-     - The driver, ceff and far_end benches. Not built yet.
+     - The driver bench, built: it works through every timing group and edge at nine unseen points
+       and every held-out net, and an item it cannot judge fails it unless ``signoff/pending``
+       names it under ``bench-driver:`` with its measured error. The ceff and far_end benches are
+       not built yet.
    * - Second review, case 3: the driver fit cannot reproduce the table slew at heavy loads
      - A ramp fitted to the 50% and 20% crossings gives a 20-80 slew 16% longer than the table's.
        An ngspice 45 batch run (``ngspice -b``, no kit models, deck not kept in the repository) of
@@ -109,8 +114,8 @@ The findings and their state are listed in the table below.
      - not graded
      - dt is solved from the table's 20-80 slew and t0 from its delay. Rd stays the local delay
        slope, kept at or below slew / (ln4·C).
-     - The driver bench and the test that the solve succeeds at every grid point. Both are not
-       built yet.
+     - The driver bench, ``irpec driver`` at every corner of CI, and ``driver-cap-1.3`` (the solved
+       ramp gives the table's slew and delay back). Built.
    * - Second review, case 4: nothing checks the written pin capacitances or degradation tables
        closely
      - Sign-off compares pin capacitance only within a factor of 1.35, and no check of the plan
@@ -160,8 +165,8 @@ The findings and their state are listed in the table below.
      - medium
      - tau = Rd·C is stored and interpolated with the delay and slew, and the Rd rule is chosen by
        a driver study on nets of their own seed.
-     - A lookup test at the middle of a capped interval, the driver study and the driver bench.
-       Not built yet.
+     - ``driver-lookup-2.0`` (the middle of an interval whose ends are at the cap gives dt zero),
+       the driver study of ``doc/driver.rst``, section 3, and the driver bench. Built.
    * - Third review, finding 17: a missed ring arc or net breaks or hides the ring checks
      - o21ai_1 A1 left out at the slow corner leaves OpenSTA no arc through that stage, and an
        o21ai_1 net dropped from the reduced SPEF removes 7.1% of the long-wire period, inside the
@@ -176,15 +181,17 @@ The findings and their state are listed in the table below.
      - medium
      - The driver bench also drives the full ladder of the held-out nets and compares the
        near-end delay and slew with the transistor cell.
-     - The driver bench, with the Rd-halved and Rd-doubled figures of the driver study. Not built
-       yet.
+     - The driver bench's held-out nets and the study's Rd-halved and Rd-doubled rows (the kept
+       dmp rule's worst delay error moves from 4.43% to 5.84% with Rd halved, and Rd doubled
+       reaches the cap), both built, and the ``drive_resistance`` fault. The ceff bench is not
+       built yet.
 
 2. Changes made while building
 ==============================
 
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
-transition degradation tables brought three more. Each changed the method of the irpec
+transition degradation tables brought three more, and the driver stage one. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -304,3 +311,14 @@ below in the same form.
        OpenSTA open.
      - ``degradation-sta-1.0`` to ``degradation-sta-1.2`` in ``tests/degradation.test``, which
        fail once a calculator applies the tables. Built.
+   * - Driver looked up at the total capacitance
+     - Without the effective capacitance stage, the driver of a held-out net is looked up at the
+       net's total capacitance. buf_8 into 5 mm then misses the transistor cell's near-end delay by
+       up to 56.7% and its slew by up to 172.7%, inv_1 into 3 mm by 27.9%, and buf_8_line,
+       mux2_1_line and nand2_2_tree by 7.5% to 9.1%, over the nine corners.
+     - high
+     - None in the driver stage. The five nets stand in ``signoff/pending`` with their measured
+       errors and are left out of the ladder figures, which the other five meet within 1.53%,
+       until the ceff stage looks the driver up at Ceff.
+     - The driver bench of ``doc/driver.rst``, section 4, which still runs and prints the five
+       nets. Built.

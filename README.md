@@ -18,6 +18,7 @@ The other targets characterise the corners of CI and of a release, and sign them
 | `make corners` | characterises the CI sample (`SAMPLE_CELLS`, inv_1 and buf_8) at the six other corners                |
 | `make sample`  | writes the Liberty sample of inv_1 at typ_1p20V_25C into `SAMPLE_DIR` (default `build/sample`)        |
 | `make map`     | maps the adder of `tests/cases` with Yosys onto the Liberty of each corner in `MAPPED`                |
+| `make driver`  | writes the driver models of every written Liberty into `build/driver/CORNER.tcl`                      |
 | `make signoff` | runs `signoff run` whole on `signoff/irpec.toml` and `signoff/irpec-corners.toml`                     |
 | `make histograms` | writes the kit histograms of sign-off run `CONFIG` (default `irpec`) into `OUT` (default `build/doc`) |
 | `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` |
@@ -55,6 +56,11 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) and writes `lib/irpec/grids.tcl` |
 | `bin/irpec points CELL\|line CORNER PAIRS RESULT`           | simulates one cell, or the line, at the slew and load pairs of a file, a job of `irpec grid` |
 | `bin/irpec sample CORNER CELLS PATH`                       | writes a Liberty file of the cells at the corner to PATH |
+| `bin/irpec driver ?-corners LIST?`                         | writes the driver model of every timing group and edge of each written Liberty (default every one) to `build/driver/CORNER.tcl`, and fails on any grid point whose solve fails |
+| `bin/irpec driver lookup CELL PIN EDGE SLEW LOAD CORNER ?WHEN?` | prints Rd, t0 and dt at a slew and load, marked where the lookup leaves the table |
+| `bin/irpec nets -set study\|heldout`                       | writes the RC nets of the driver study or of the benches into `tests/cases/study` or `tests/cases/heldout` |
+| `bin/irpec study driver ?-corner CORNER?`                  | compares the Rd rules on the study nets and writes `build/study/driver.txt` |
+| `bin/irpec bench driver ?-corner CORNER? ?-bound PERCENT?` | the driver bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it |
 | `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
@@ -79,9 +85,9 @@ and the planted faults with the later benches and specification rows) are writte
 
 | configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
 |------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
-| `signoff/irpec.toml`         | every cell              | the three shipped | planted faults, later benches | CI, `make signoff` |
-| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | nothing                       | CI, `make signoff` |
-| `signoff/irpec-release.toml` | every cell              | all nine          | planted faults, later benches | `make release`     |
+| `signoff/irpec.toml`         | every cell              | the three shipped | driver bench, planted faults, Liberty sample | CI, `make signoff` |
+| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver bench                  | CI, `make signoff` |
+| `signoff/irpec-release.toml` | every cell              | all nine          | driver bench, planted faults, Liberty sample | `make release`     |
 
 The included parts are listed in the table below.
 
@@ -91,7 +97,8 @@ The included parts are listed in the table below.
 | `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | `irpec`, `irpec-release`         |
 | `signoff/common-corners-shipped.toml`   | typ_1p20V_25C, fast_1p32V_m40C, slow_1p08V_125C        | `irpec`, `irpec-release`         |
 | `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
-| `signoff/common-checks.toml`            | `[[fault]]`, `[[rebuilt]]`, later `[[bench]]` and `[[spec]]` rows | `irpec`, `irpec-release`  |
+| `signoff/common-checks.toml`            | `[[fault]]` and `[[rebuilt]]` entries                  | `irpec`, `irpec-release`         |
+| `signoff/common-bench-driver.toml`      | the driver `[[bench]]` and its four `[[spec]]` rows    | all three                        |
 
 ## 4. Outputs
 
@@ -106,6 +113,8 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/grid/`                  | job lists, point files and `report.txt` of `irpec grid`                      |
 | `build/sample/`                | Liberty sample that `[[rebuilt]]` compares with `doc/samples`                |
 | `build/doc/`                   | kit histograms of CI's sign-off run                                          |
+| `build/driver/CORNER.tcl`      | driver models of a corner                                                    |
+| `build/bench/`, `build/study/` | decks and logs of the driver bench and study, and the study's table          |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
 | `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
 
@@ -131,7 +140,8 @@ listed in the table below, and `make release` the full set.
 
 `bash .ci/run` installs its packages, checks the tools, runs the unit tests, characterises afresh
 (`make shipped`, `make sample`, and `make corners` under GNU parallel), maps the adder onto the three
-libraries of every cell (the six others hold inv_1 and buf_8, which cannot build it) and runs
+libraries of every cell (the six others hold inv_1 and buf_8, which cannot build it), writes the
+driver models of every written corner (`make driver`) and runs
 `signoff run` whole on each CI configuration, teed into `build/signoff-irpec.txt` and
 `build/signoff-irpec-corners.txt`. It fails unless each ends with a last line of `SIGNOFF PASS`, or
 of `SIGNOFF OPEN` where every failure stands in `signoff/pending`. It then writes the kit histograms
