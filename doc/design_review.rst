@@ -314,11 +314,11 @@ below in the same form.
    * - Driver looked up at the total capacitance
      - Without the effective capacitance stage, the driver of a held-out net is looked up at the
        net's total capacitance. buf_8 into 5 mm then misses the transistor cell's near-end delay by
-       up to 56.7% and its slew by up to 172.7%, inv_1 into 3 mm by 27.9%, and buf_8_line,
-       mux2_1_line and nand2_2_tree by 7.5% to 9.1%, over the nine corners.
+       up to 56.7% and its slew by up to 172.7%, inv_1 into 3 mm by 27.9%, nand2_2_tree by 12.8%,
+       and buf_8_line and mux2_1_line by 9.1%, over the nine corners.
      - high
      - None in the driver stage. The five nets stand in ``signoff/pending`` with their measured
-       errors and are left out of the ladder figures, which the other five meet within 1.53%,
+       errors and are left out of the ladder figures, which the other five meet within 1.58%,
        until the ceff stage looks the driver up at Ceff.
      - The driver bench of ``doc/driver.rst``, section 4, which still runs and prints the five
        nets. Built.

@@ -53,9 +53,9 @@ set     net           driver arc             slew (ps)  wire (um) total (fF) loa
 ======= ============= ====================== ========== ========= ========== =====
 heldout inv_1_3mm     inv_1 A                67.6       3000      282.58     1
 heldout buf_8_5mm     buf_8 A                228.2      5000      468.62     1
-heldout inv_1_short   inv_1 A                1671.5     54        8.54       1
-heldout xnor2_1_short xnor2_1 A with B low   159.3      55        8.63       1
-heldout nand2_2_tree  nand2_2 A              107.5      1306      132.03     3
+heldout inv_1_short   inv_1 A                1671.5     81        14.57      2
+heldout xnor2_1_short xnor2_1 A with B low   29.5       74        13.92      2
+heldout nand2_2_tree  nand2_2 A              107.9      1497      149.80     3
 heldout nand2_2_line  nand2_2 A              26.1       141       16.63      1
 heldout o21ai_1_line  o21ai_1 A1             24.9       105       13.28      1
 heldout xnor2_1_line  xnor2_1 A with B low   35.8       333       34.49      1
@@ -69,8 +69,8 @@ study   mux2_1_line   mux2_1 A0 with S low   22.0       119       14.59      1
 study   buf_8_line    buf_8 A                499.9      1161      111.51     1
 ======= ============= ====================== ========== ========= ========== =====
 
-The two short nets carry their load at the far end, so their Cnear is about a quarter of Cfar
-(1.59 fF against 6.95 fF for inv_1_short) rather than close to it.
+The two short nets carry a second load pin at the driver, so the Cnear and Cfar of their pi models
+are close (5.81 fF and 8.76 fF for inv_1_short), where inv_1_3mm has 47.1 fF and 235 fF.
 
 3. Driver study
 ===============
@@ -117,22 +117,22 @@ CORNER`` after ``irpec driver``). Its figures are listed in the table below, wit
 ================ ============ =========== ============ ===========
 corner           lumped delay lumped slew ladder delay ladder slew
 ================ ============ =========== ============ ===========
-typ_1p20V_25C    2.04         1.65        1.45         1.00
-fast_1p32V_m40C  2.19         1.45        1.50         0.85
-slow_1p08V_125C  2.05         1.66        1.49         1.14
-typ_1p20V_m40C   2.14         1.80        1.53         1.11
-typ_1p20V_125C   1.94         1.44        1.42         0.87
-fast_1p32V_25C   3.45         1.37        1.38         0.79
-fast_1p32V_125C  3.86         1.22        1.43         0.69
-slow_1p08V_m40C  1.82         2.22        1.35         0.92
-slow_1p08V_25C   1.89         2.27        1.50         1.09
+typ_1p20V_25C    2.04         1.65        1.50         1.11
+fast_1p32V_m40C  2.19         1.45        1.49         0.95
+slow_1p08V_125C  2.05         1.66        1.57         1.22
+typ_1p20V_m40C   2.14         1.80        1.58         1.22
+typ_1p20V_125C   1.94         1.44        1.45         0.97
+fast_1p32V_25C   3.45         1.37        1.40         0.90
+fast_1p32V_125C  3.86         1.22        1.44         0.81
+slow_1p08V_m40C  1.82         2.22        1.33         0.91
+slow_1p08V_25C   1.89         2.27        1.49         1.02
 ================ ============ =========== ============ ===========
 
 Five held-out nets miss with the driver looked up at their total capacitance: buf_8_5mm (near-end
-delay up to +56.7% and slew up to +172.7%), inv_1_3mm (+27.9%), buf_8_line (+9.1%), mux2_1_line
-(+9.1%) and nand2_2_tree (+7.5%). The shielding wire lets the cell's near end switch faster than a
+delay up to +56.7% and slew up to +172.7%), inv_1_3mm (+27.9%), nand2_2_tree (+12.8%), buf_8_line
+(+9.1%) and mux2_1_line (+9.1%). The shielding wire lets the cell's near end switch faster than a
 driver built for the whole capacitance, so these nets stand in ``signoff/pending`` until the
-effective capacitance stage looks the driver up at Ceff. The other five stay within 1.53%. One
+effective capacitance stage looks the driver up at Ceff. The other five stay within 1.58%. One
 corner of all six cells costs about 50 core seconds from an empty cache, 45 of them for the
 transistor cells at the unseen points.
 

@@ -52,6 +52,10 @@ namespace eval irpec::nets {
         buf_8_line      buf_8     {500 4500}   {}
     }
 
+    # Short nets that also carry a load pin at the driver, which brings Cnear
+    # of their pi model close to Cfar
+    variable near_loads {inv_1_short xnor2_1_short}
+
     variable keys {name driver slew root nodes resistors loads wire_um total}
 }
 
@@ -204,6 +208,10 @@ proc irpec::nets::build {name driver slew lengths per_metre pin_capacitance} {
     }
 
     # Load pins
+    variable near_loads
+    if {$name in $near_loads} {
+        set ends [linsert $ends 0 n0]
+    }
     foreach end $ends {
         dict set net nodes $end [expr {[dict get $net nodes $end] + $pin_capacitance}]
         dict lappend net loads [list $end {*}$load]
