@@ -44,8 +44,10 @@ The findings and their state are listed in the table below.
        too long.
      - high
      - The names Cnear and Cfar are used everywhere and written near, R, far.
-     - A hand-made pi whose Cnear and Cfar differ, on both edges, with OpenSTA's Ceff within 1% of
-       irpec's, and the pi_swapped fault. Both are not built yet.
+     - The pi_swapped fault, built: with Cnear and Cfar exchanged, the ceff bench at
+       slow_1p08V_125C misses inv_1_3mm's fall delay by 13.0%. ``ceff-matched-2.0`` and
+       ``reduce-pi-1.2`` test the same swap. The hand-made pi against OpenSTA's Ceff is not built
+       yet.
    * - Design review, finding 4: write_path_spice refuses the kit netlist, and its decks set no
        temperature
      - A chain of inv_1, xnor2_1 and buf_8 stops with error 1605. A written deck has no ``.temp``,
@@ -77,7 +79,7 @@ The findings and their state are listed in the table below.
      - Swapping Cnear and Cfar moved Ceff by 2.4% at 0.5 mm and 5.1% at 1 mm, and by 18% at 3 mm.
      - high
      - The ceff bench and the fault use the strongly shielded nets, inv_1 on 3 mm and buf_8 on 5 mm.
-     - The pi_swapped ``[[fault]]`` entry. Not built yet.
+     - The pi_swapped ``[[fault]]`` entry, which names inv_1_3mm in its ``says``. Built.
    * - Design review, finding 8: Metal2 capacitance without the edge term
      - Capacitance per square alone gives 10.9 fF for 3 mm instead of 279 fF, so the long-wire ring
        shows no shielding.
@@ -135,8 +137,9 @@ The findings and their state are listed in the table below.
      - The six benches together stay under 120 core seconds per corner (1080 core seconds, 9
        minutes on 2 cores for nine corners). The ring and stage benches share one closed-ring run,
        and each planted fault runs at one corner.
-     - CI's measured time, which is built. The bench budget itself is not measured yet, because no
-       bench is built.
+     - CI's measured time. The driver and ceff benches cost about 50 and 51 core seconds a corner
+       with every cell (``doc/driver.rst``, sections 4 and 6). The other four benches are not
+       built yet.
 
    * - Third review, finding 14: the CI sample can't pass a whole sign-off run
      - A configuration that lists six cells at nine corners, with only inv_1 and buf_8 written at
@@ -157,8 +160,8 @@ The findings and their state are listed in the table below.
      - high
      - 7 periods with the last 4 averaged and a settling check, 240 core seconds per corner for
        all benches at the three CI corners, and each fault as an own command at one corner.
-     - CI's measured time and the bench seconds in each closing note. Not built yet, because no
-       ring or bench exists.
+     - CI's measured time and the bench seconds in each closing note. The driver and ceff benches
+       take about 100 core seconds a corner together. The rings are not built yet.
    * - Third review, finding 16: interpolating Rd leaves no driver solution between points
      - inv_1 fall at slow_1p08V_125C, 18.6 ps input. At 5.2 fF the interpolated Rd of 4.79 kohm
        gives ln4·Rd·C = 34.5 ps, over the interpolated slew of 33.9 ps, so no ramp fits.
@@ -191,7 +194,7 @@ The findings and their state are listed in the table below.
 
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
-transition degradation tables brought three more, and the driver stage one. Each changed the method of the irpec
+transition degradation tables brought three more, and the driver and ceff stages two. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -317,8 +320,21 @@ below in the same form.
        up to 56.7% and its slew by up to 172.7%, inv_1 into 3 mm by 27.9%, nand2_2_tree by 12.8%,
        and buf_8_line and mux2_1_line by 9.1%, over the nine corners.
      - high
-     - None in the driver stage. The five nets stand in ``signoff/pending`` with their measured
-       errors and are left out of the ladder figures, which the other five meet within 1.58%,
-       until the ceff stage looks the driver up at Ceff.
+     - The driver bench and the study look the driver up at the net's Ceff. The delays of all ten
+       nets then lie within 4.7%, but the same five nets miss the near-end slew by 7.3% to 20.9%,
+       because a ramp behind Rd cannot show the tail of the shielded far capacitance. They stand
+       in ``signoff/pending`` with those errors and are left out of the ladder figures, which the
+       other five meet within 1.59%.
      - The driver bench of ``doc/driver.rst``, section 4, which still runs and prints the five
        nets. Built.
+   * - Near-end slew from a lumped Ceff
+     - With the near-end slew taken from the table at the second Ceff, the shielded nets missed the
+       transistor cell in the ladder by -14% (inv_1_3mm) to -36% (buf_8_5mm) at typ_1p20V_25C,
+       because a lumped load has no tail from the far capacitor.
+     - medium
+     - The driver looked up at the second Ceff drives the pi in closed form, and the near-end slew
+       is that of its response. inv_1_3mm then misses by 3.4% at typ_1p20V_25C. The driver bench
+       looks its driver up at the first Ceff, where its lookup at the total capacitance had
+       missed the delay of buf_8_5mm by up to 56.7%.
+     - The ceff and driver benches of ``doc/driver.rst``, sections 4 and 6, and the items that
+       ``signoff/pending`` leaves out with their errors. Built.

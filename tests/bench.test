@@ -86,6 +86,15 @@ test bench-excuse-1.0 {a row for every corner, one for a corner and none} -body 
         [irpec::bench::excuse $excused buf_8_5mm typ_1p20V_25C]
 } -result {{all corners} {one corner} {}}
 
+test bench-excuse-1.1 {a row for one corner leaves the net judged at the others} -body {
+    set excused [dict create inv_1_3mm/fast_1p32V_m40C {Ceff -5.11%}]
+    list [irpec::bench::excuse $excused inv_1_3mm fast_1p32V_m40C] [irpec::bench::excuse $excused inv_1_3mm slow_1p08V_125C]
+} -result {{Ceff -5.11%} {}}
+
+test bench-ceff-1.0 {the ceff bench on a corner without driver models is refused} -body {
+    irpec::bench::ceff nokit_corner [file join $root build test bench]
+} -returnCodes error -match glob -result {driver: no model at *nokit_corner.tcl*}
+
 test bench-driver-1.0 {a corner without driver models is refused} -body {
     irpec::bench::driver nokit_corner [file join $root build test bench]
 } -returnCodes error -match glob -result {driver: no model at *nokit_corner.tcl*}

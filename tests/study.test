@@ -275,7 +275,7 @@ test study-refuse-1.4 {a resistor without a positive resistance is refused} -bod
 test study-refuse-1.5 {a driver model without the net's cell names the net and variant} -body {
     set drivers [dict create slope [dict create attributes $attributes cells {}]]
     irpec::study::model typ_1p20V_25C $lumped $drivers [file join $study_folder refused]
-} -returnCodes error -result {study: net lumped, slope rise: driver: no model of sg13g2_inv_1}
+} -returnCodes error -match glob -result {study: net lumped, slope rise: no driver at a converged Ceff (driver: no model of sg13g2_inv_1)}
 
 test study-refuse-1.6 {a run that misses a measure fails and names the net} -body {
     set deck "* no transient\n.control\necho irpec-point reference\nquit\n.endc\n.end\n"

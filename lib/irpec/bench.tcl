@@ -126,18 +126,21 @@ proc irpec::bench::lumped_cell {model cell corner folder} {
 # ------------------------------------------------------------------------------
 # Held-out nets
 # ------------------------------------------------------------------------------
+# Held-out nets whose driver cell the corner's models hold
+proc irpec::bench::heldout {model} {
+    lmap net [irpec::study::nets [file join $irpec::root tests cases heldout]] {
+        expr {[dict exists $model cells [dict get $net driver cell]] ? $net : [continue]}
+    }
+}
+
 # Near-end rows of every held-out net whose driver the corner's models hold:
-# the driver into the full ladder against the transistor cell in it. Until
-# the effective capacitance stage exists, the driver is looked up at the
-# net's total capacitance.
+# the driver, looked up at the net's Ceff, into the full ladder against the
+# transistor cell in it
 proc irpec::bench::ladder_rows {model corner folder excused} {
     set rows {}
     set failed {}
-    foreach net [irpec::study::nets [file join $irpec::root tests cases heldout]] {
+    foreach net [heldout $model] {
         set name [dict get $net name]
-        if {![dict exists $model cells [dict get $net driver cell]]} {
-            continue
-        }
         if {[catch {
             set reference [irpec::study::reference $corner $net [file join $folder $name]]
             set figures [irpec::study::model $corner $net [dict create driver $model] [file join $folder $name]]
@@ -240,5 +243,129 @@ proc irpec::bench::driver {corner folder {bound ""}} {
         }
     }
     lappend lines [format "bench driver %s: %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
+    list [join $lines \n] $over
+}
+
+# ------------------------------------------------------------------------------
+# Ceff bench
+# ------------------------------------------------------------------------------
+# Lumped load on the transistor cell whose delay of one output edge equals
+# a target, by the secant method on the cell's own ngspice runs, to 0.2%
+proc irpec::bench::equal_delay {net corner edge target first folder} {
+    set cell [dict get $net driver cell]
+    set key [reference_key $cell [dict get $net driver pin] [irpec::study::group_when $net [irpec::study::arc $net]]]
+    set slew [dict get $net slew]
+    set measure {{cell corner slew load key edge folder} {
+        lassign [irpec::characterise::point_session $cell $corner [list [list $slew $load]] $folder] result
+        dict get $result [irpec::grid::key $slew $load] $key/delay_$edge
+    }}
+    set low [expr {0.5 * $first}]
+    set high $first
+    set delay_low [apply $measure $cell $corner $slew $low $key $edge $folder]
+    set delay_high [apply $measure $cell $corner $slew $high $key $edge $folder]
+    for {set k 0} {$k < 12} {incr k} {
+        if {$delay_high == $delay_low} {
+            error "bench: the delay of $cell does not move with its load"
+        }
+        set next [expr {$high + ($target - $delay_high) * ($high - $low) / ($delay_high - $delay_low)}]
+        if {$next <= 0} {
+            set next [expr {$high / 2.0}]
+        }
+        set low $high
+        set delay_low $delay_high
+        set high $next
+        set delay_high [apply $measure $cell $corner $slew $high $key $edge $folder]
+        if {abs($delay_high - $target) < 0.002 * abs($target)} {
+            return $high
+        }
+    }
+    error "bench: no lumped load of $cell gives the ladder's $edge delay within 0.2% in 12 steps"
+}
+
+# Rows of one held-out net: Ceff against the equal-delay lumped load, and
+# the near-end delay and slew against the transistor cell in the ladder
+proc irpec::bench::ceff_rows {model corner net folder} {
+    set name [dict get $net name]
+    set cell [dict get $net driver cell]
+    set pin [dict get $net driver pin]
+    set when [irpec::study::group_when $net [irpec::study::arc $net]]
+    set pi [irpec::reduce::pi [irpec::reduce::from_net $net]]
+    set reference [irpec::study::reference $corner $net [file join $folder $name]]
+    set rows {}
+    set results {}
+    foreach edge {rise fall} {
+        set found [irpec::ceff::edge $model $cell $pin $when $edge [dict get $net slew] $pi]
+        lappend results $edge $found
+        if {![dict get $found converged]} {
+            error "bench: the $edge Ceff of $name has not converged in [dict get $found iterations] iterations"
+        }
+        set lumped [equal_delay $net $corner $edge [dict get $reference $edge delay] \
+            [dict get $found ceff] [file join $folder $name lumped]]
+        lappend rows [dict create item "$name $edge" iterations [dict get $found iterations] \
+            ceff [expr {100.0 * ([dict get $found ceff] - $lumped) / $lumped}] \
+            delay [error_pct [dict get $found delay] [dict get $reference $edge delay]] \
+            slew [error_pct [dict get $found slew] [dict get $reference $edge slew]]]
+    }
+    list $rows $results
+}
+
+proc irpec::bench::ceff {corner folder {bound ""}} {
+    set started [clock milliseconds]
+    set model [irpec::driver::read $corner]
+    set excused [dict create]
+    foreach row [irpec::pending::rows [file join $irpec::root signoff pending]] {
+        lassign $row key reason
+        if {[regexp {^bench-ceff:(\S+)$} $key -> item]} {
+            dict set excused $item $reason
+        }
+    }
+    set rows {}
+    set unjudged {}
+    set counts {}
+    foreach net [heldout $model] {
+        set name [dict get $net name]
+        set failed [catch {ceff_rows $model $corner $net $folder} found]
+        if {!$failed} {
+            foreach row [lindex $found 0] {
+                lappend counts [dict get $row iterations]
+            }
+        }
+        if {[excuse $excused $name $corner] ne ""} {
+            if {$failed} {
+                puts "left out by signoff/pending: $name, $found"
+            }
+            foreach row [expr {$failed ? {} : [lindex $found 0]}] {
+                puts [format "left out by signoff/pending: %s, Ceff %+.3f%%, delay %+.3f%%, slew %+.3f%%" \
+                    [dict get $row item] [dict get $row ceff] [dict get $row delay] [dict get $row slew]]
+            }
+            continue
+        }
+        if {$failed} {
+            lappend unjudged "$name/$corner: $found"
+            continue
+        }
+        lappend rows {*}[lindex $found 0]
+    }
+    if {[llength $unjudged]} {
+        error "bench: not judged, and not excused in signoff/pending: [join $unjudged {; }]"
+    }
+    if {![llength $rows]} {
+        error "bench: no held-out net was judged at $corner"
+    }
+
+    set lines {}
+    set over {}
+    foreach kind {ceff delay slew} {
+        set found [worst $rows $kind]
+        set value [format %.3f [expr {abs([dict get $found $kind])}]]
+        lappend lines "${kind}_pct = $value"
+        lappend lines [format "worst %s: %+.3f%% at %s (%d items)" $kind [dict get $found $kind] [dict get $found item] [llength $rows]]
+        if {$bound ne "" && $value > $bound} {
+            lappend over "$kind error $value% at [dict get $found item] is over $bound"
+        }
+    }
+    set sorted [lsort -integer $counts]
+    lappend lines [format "iterations: largest %d, median %d" [lindex $sorted end] [lindex $sorted [expr {[llength $sorted] / 2}]]]
+    lappend lines [format "bench ceff %s: %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
     list [join $lines \n] $over
 }

@@ -230,8 +230,9 @@ proc irpec::study::reference {corner_name net folder} {
 # Ramp behind Rd into the net
 # ------------------------------------------------------------------------------
 # Delay and slew at the root of each variant's driver, a dict variant ->
-# driver model, looked up at the net's slew and total capacitance. Every
-# variant and edge runs in one deck.
+# driver model, looked up at the net's slew and at the Ceff of its pi that
+# matches the charge up to the delay threshold. Every variant and edge runs
+# in one deck.
 proc irpec::study::model {corner_name net drivers folder} {
     variable shortest
     variable settle
@@ -246,7 +247,9 @@ proc irpec::study::model {corner_name net drivers folder} {
     set when [group_when $net $arc]
     set cell [dict get $net driver cell]
     set pin [dict get $net driver pin]
-    set total [irpec::nets::total $net]
+    set pi [irpec::reduce::pi [irpec::reduce::from_net $net]]
+    set shares_of [dict create rise [irpec::driver::shares [dict get $corner attributes] rise] \
+        fall [irpec::driver::shares [dict get $corner attributes] fall]]
     set slew [dict get $net slew]
     set elmore [irpec::nets::elmore $net [far $net]]
     set root [node $net [dict get $net root]]
@@ -264,8 +267,11 @@ proc irpec::study::model {corner_name net drivers folder} {
         }
         lappend runs "echo irpec-point $variant"
         foreach edge {rise fall} k {1 2} {
-            if {[catch {irpec::driver::lookup $driver $cell $pin $when $edge $slew $total} ramp]} {
-                error "study: net $name, $variant $edge: $ramp"
+            set share [dict get $shares_of $edge middle]
+            if {[catch {irpec::ceff::iterate $driver $cell $pin $when $edge $slew $pi $share} matched]
+                    || ![dict get $matched converged]
+                    || [catch {irpec::driver::lookup $driver $cell $pin $when $edge $slew [dict get $matched ceff]} ramp]} {
+                error "study: net $name, $variant $edge: no driver at a converged Ceff ([expr {[info exists ramp] ? $ramp : $matched}])"
             }
             dict set ramps $variant $edge $ramp
             lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
@@ -469,7 +475,7 @@ proc irpec::study::driver {corner_name command} {
         expr {[dict get $row extrapolated] ? [dict get $row net] : [continue]}
     }]]
     set text "# $command\n"
-    append text [format "# %s, %d nets, %.1f s. Drivers are looked up at each net's total capacitance.\n" \
+    append text [format "# %s, %d nets, %.1f s. Drivers are looked up at each net's Ceff.\n" \
         [clock format [clock seconds] -format %Y-%m-%d] [llength $nets] $seconds]
     append text "# Errors in percent of the larger of the transistor cell's figure and 40 ps, near end\n"
     if {[llength $outside]} {

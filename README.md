@@ -60,7 +60,9 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec driver lookup CELL PIN EDGE SLEW LOAD CORNER ?WHEN?` | prints Rd, t0 and dt at a slew and load, marked where the lookup leaves the table |
 | `bin/irpec nets -set study\|heldout`                       | writes the RC nets of the driver study or of the benches into `tests/cases/study` or `tests/cases/heldout` |
 | `bin/irpec study driver ?-corner CORNER?`                  | compares the Rd rules on the study nets and writes `build/study/driver.txt` |
-| `bin/irpec bench driver ?-corner CORNER? ?-bound PERCENT?` | the driver bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it |
+| `bin/irpec bench driver\|ceff ?-corner CORNER? ?-bound PERCENT?` | the driver or ceff bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it |
+| `bin/irpec reduce NET.net\|NET.spef ?NAME?`                 | prints the pi model of a net and the first three transfer moments of its loads |
+| `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? NET.spef\|NET.net` | prints the pi, Ceff, driving-point delay and slew, iteration count and converged flag of both output edges |
 | `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
@@ -85,9 +87,9 @@ and the planted faults with the later benches and specification rows) are writte
 
 | configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
 |------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
-| `signoff/irpec.toml`         | every cell              | the three shipped | driver bench, planted faults, Liberty sample | CI, `make signoff` |
+| `signoff/irpec.toml`         | every cell              | the three shipped | driver and ceff benches, planted faults, Liberty sample | CI, `make signoff` |
 | `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver bench                  | CI, `make signoff` |
-| `signoff/irpec-release.toml` | every cell              | all nine          | driver bench, planted faults, Liberty sample | `make release`     |
+| `signoff/irpec-release.toml` | every cell              | all nine          | driver and ceff benches, planted faults, Liberty sample | `make release`     |
 
 The included parts are listed in the table below.
 
@@ -99,6 +101,7 @@ The included parts are listed in the table below.
 | `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
 | `signoff/common-checks.toml`            | `[[fault]]` and `[[rebuilt]]` entries                  | `irpec`, `irpec-release`         |
 | `signoff/common-bench-driver.toml`      | the driver `[[bench]]` and its four `[[spec]]` rows    | all three                        |
+| `signoff/common-bench-ceff.toml`        | the ceff `[[bench]]` and its three `[[spec]]` rows     | `irpec`, `irpec-release`         |
 
 ## 4. Outputs
 
@@ -114,7 +117,7 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/sample/`                | Liberty sample that `[[rebuilt]]` compares with `doc/samples`                |
 | `build/doc/`                   | kit histograms of CI's sign-off run                                          |
 | `build/driver/CORNER.tcl`      | driver models of a corner                                                    |
-| `build/bench/`, `build/study/` | decks and logs of the driver bench and study, and the study's table          |
+| `build/bench/`, `build/study/` | decks and logs of the driver and ceff benches and the study, and the study's table |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
 | `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
 
