@@ -257,19 +257,19 @@ test nets-read-2.1 {a total other than the sum of the nodes is refused} -body {
 
 test nets-read-2.2 {a negative resistor is refused} -body {
     irpec::nets::read [case negative_resistor]
-} -returnCodes error -match glob -result {nets: resistor {n1 n2 -200} of */negative_resistor.net has a resistance that is no positive number}
+} -returnCodes error -match glob -result {nets: resistor {n1 n2 -200} of net */negative_resistor.net between n1 and n2 has a resistance that is not a positive number}
 
 test nets-read-2.3 {a resistor to an unknown node is refused by that node} -body {
     irpec::nets::read [case unknown_node]
-} -returnCodes error -match glob -result {nets: resistor {n1 n9 200} of */unknown_node.net runs to an unknown node n9}
+} -returnCodes error -match glob -result {nets: resistor {n1 n9 200} of net */unknown_node.net runs to node n9, which does not exist}
 
 test nets-read-2.4 {a loop is refused at the resistor that closes it} -body {
     irpec::nets::read [case loop]
-} -returnCodes error -match glob -result {nets: resistor {n2 n0 300} of */loop.net closes a loop}
+} -returnCodes error -match glob -result {nets: node n2 of net */loop.net is reached twice from the root n0, so its resistors form a loop}
 
 test nets-read-2.5 {a node without a resistor is refused} -body {
     irpec::nets::read [case unconnected]
-} -returnCodes error -match glob -result {nets: node n3 of */unconnected.net is not connected to the root n0}
+} -returnCodes error -match glob -result {nets: node n3 of net */unconnected.net is floating, no resistor joins it to the root n0}
 
 test nets-read-2.6 {a load on an unknown node is refused} -body {
     irpec::nets::read [case load_unknown_node]

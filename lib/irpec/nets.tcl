@@ -373,52 +373,9 @@ proc irpec::nets::read {path} {
     }
 
     # Resistors: a tree from the root
-    foreach node [dict keys $nodes] {
-        set group($node) $node
-    }
-    foreach resistor [dict get $net resistors] {
-        if {[catch {llength $resistor} size] || $size != 3} {
-            error "nets: resistor {$resistor} of $path is not a from node, a to node and ohms"
-        }
-        lassign $resistor from to ohm
-        foreach node [list $from $to] {
-            if {![dict exists $nodes $node]} {
-                error "nets: resistor {$resistor} of $path runs to an unknown node $node"
-            }
-        }
-        if {![positive $ohm]} {
-            error "nets: resistor {$resistor} of $path has a resistance that is no positive number"
-        }
-        set ends [lmap node [list $from $to] {
-            while {$group($node) ne $node} {
-                set node $group($node)
-            }
-            set node
-        }]
-        if {[lindex $ends 0] eq [lindex $ends 1]} {
-            error "nets: resistor {$resistor} of $path closes a loop"
-        }
-        set group([lindex $ends 0]) [lindex $ends 1]
-        lappend adjacent($from) $to
-        lappend adjacent($to) $from
-    }
-    set reached [dict create $root 1]
-    set queue [list $root]
-    while {[llength $queue]} {
-        set queue [lassign $queue node]
-        if {[info exists adjacent($node)]} {
-            foreach other $adjacent($node) {
-                if {![dict exists $reached $other]} {
-                    dict set reached $other 1
-                    lappend queue $other
-                }
-            }
-        }
-    }
-    foreach node [dict keys $nodes] {
-        if {![dict exists $reached $node]} {
-            error "nets: node $node of $path is not connected to the root $root"
-        }
+    if {[catch {irpec::reduce::check [dict create name $path root $root nodes $nodes \
+            resistors [dict get $net resistors] loads {}]} message]} {
+        error "nets: [string map {{reduce: } {}} $message]"
     }
 
     # Loads
