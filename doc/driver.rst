@@ -186,8 +186,8 @@ threshold, and the driver looked up there drives the pi again, so the near-end s
 that the far capacitor puts on it. ``irpec ceff -corner C -cell CELL -pin PIN -slew S NET.spef``
 prints the pi, both Ceff values, the delay, the slew, the count and the flag of each edge.
 
-The ceff bench, ``irpec bench ceff``, is a ``[[bench]]`` of ``signoff/irpec.toml`` and
-``signoff/irpec-release.toml``. For both edges of every held-out net it finds, by the secant method
+The ceff bench, ``irpec bench ceff``, is a ``[[bench]]`` of every sign-off configuration, so at the
+six corners of the CI sample it judges the held-out nets of inv_1 and buf_8. For both edges of every held-out net it finds, by the secant method
 on the transistor cell's own ngspice runs, the lumped load that gives the same delay as the cell
 into the full ladder, to 0.2%, and prints the worst Ceff error against it and the worst near-end
 delay and slew errors against the cell in the ladder. ``[[spec]]`` rows bound all three at 5. It ran

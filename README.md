@@ -88,7 +88,7 @@ and the planted faults with the later benches and specification rows) are writte
 | configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
 |------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
 | `signoff/irpec.toml`         | every cell              | the three shipped | driver and ceff benches, planted faults, Liberty sample | CI, `make signoff` |
-| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver bench                  | CI, `make signoff` |
+| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver and ceff benches       | CI, `make signoff` |
 | `signoff/irpec-release.toml` | every cell              | all nine          | driver and ceff benches, planted faults, Liberty sample | `make release`     |
 
 The included parts are listed in the table below.
@@ -101,7 +101,7 @@ The included parts are listed in the table below.
 | `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
 | `signoff/common-checks.toml`            | `[[fault]]` and `[[rebuilt]]` entries                  | `irpec`, `irpec-release`         |
 | `signoff/common-bench-driver.toml`      | the driver `[[bench]]` and its four `[[spec]]` rows    | all three                        |
-| `signoff/common-bench-ceff.toml`        | the ceff `[[bench]]` and its three `[[spec]]` rows     | `irpec`, `irpec-release`         |
+| `signoff/common-bench-ceff.toml`        | the ceff `[[bench]]` and its three `[[spec]]` rows     | all three                        |
 
 ## 4. Outputs
 
