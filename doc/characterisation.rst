@@ -241,7 +241,9 @@ It signs off the three shipped corners with ``signoff/irpec.toml`` and the six o
 alone. The sample projects under the 24 minutes that the budget table of the irpec architecture,
 section 12, gives this step. ``bash .ci/run`` on a clean clone of commit 80b5433, held to 2 of the 8
 cores by ``taskset -c 0,1`` with an empty ``HOME``, passed in 1171 s (19.5 minutes), and its 40
-sessions added up to 2157 s, about 18 minutes of characterisation on 2 cores. ``irpec grid`` itself took 6436 core seconds at the three shipped
+sessions added up to 2157 s, about 18 minutes of characterisation on 2 cores. With the driver and
+ceff stages and their benches, the same run on commit 10cb2b3 passed in 1476 s (24.6 minutes), and
+its sessions added up to 2228 s. ``irpec grid`` itself took 6436 core seconds at the three shipped
 corners (section 4), and it is not part of CI.
 
 9. Sign-off

@@ -220,3 +220,13 @@ benches at a CI corner.
 The planted fault ``pi_swapped`` exchanges Cnear and Cfar in the reduction and runs the ceff bench at
 slow_1p08V_125C alone. inv_1_3mm, judged there, then misses its fall delay by 13.0%, and buf_8_line
 its Ceff by 20.9%.
+
+7. Sign-off
+===========
+
+``make release`` on commit 10cb2b3 (2026-12-20) ended SIGNOFF PASS for ``signoff/irpec-release.toml``
+with ``--release``: the seven ``[[spec]]`` rows of both benches held at all nine corners and the three
+planted faults were caught. ``bash .ci/run`` on a clean clone of the same commit, held to 2 cores by
+``taskset -c 0,1`` with an empty ``HOME``, passed in 1476 s with both CI configurations at SIGNOFF
+PASS (``irpec``: spec 7 of 7 and faults 3 of 3, ``irpec-corners``: spec 7 of 7). Its sign-off of the
+three shipped corners spent 157 s on the two benches, about 100 core seconds a corner.
