@@ -2,10 +2,6 @@
 # bench.tcl    driver bench against the transistor cells
 # ------------------------------------------------------------------------------
 namespace eval irpec::bench {
-    # Errors are shares of the larger of the reference and this floor, so a
-    # bound of 5 reads "5% or 2 ps".
-    variable floor 40e-12
-
     # Unseen points: a third and two thirds into the first, middle and last
     # interval of each axis
     variable shares {0.333333 0.666667}
@@ -14,9 +10,10 @@ namespace eval irpec::bench {
 # ------------------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------------------
+# Share of the larger of the reference and 40 ps, as the study gives it, so
+# a bound of 5 reads "5% or 2 ps"
 proc irpec::bench::error_pct {model reference} {
-    variable floor
-    expr {100.0 * ($model - $reference) / max(abs($reference), $floor)}
+    irpec::study::share $model $reference
 }
 
 # The row with the largest magnitude in column, the first of equals

@@ -342,16 +342,12 @@ proc irpec::study::worst {rows} {
     if {[catch {llength $rows} count] || $count == 0} {
         error "study: no rows to judge"
     }
-    set worst ""
     foreach row $rows {
         if {[catch {dict get $row error} value] || ![finite $value]} {
             error "study: row {$row} holds no error"
         }
-        if {$worst eq "" || abs($value) > abs([dict get $worst error])} {
-            set worst $row
-        }
     }
-    return $worst
+    irpec::bench::worst $rows error
 }
 
 # Rule of a dict rule -> rows whose worst |error| is least. On an exact tie
