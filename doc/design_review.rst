@@ -3,10 +3,11 @@ Design review record
 =====================
 
 This table is the project's record of the findings on its plan. It holds the eight findings of the
-design review of the irpec architecture, the five cases of a second review of the plan and the five
-findings of a third review, each with its failing case, its fix and the tests or runs that cover it.
-The second review gave its cases no severity, so they are entered as not graded. A covering test or run that does not exist yet is
-marked "not built yet" and stands in ``signoff/pending`` under an ``irpec-plan:`` key.
+design review of the irpec architecture, the five cases of a second review of the plan, the five
+findings of a third review and the four findings of a fourth review, each with its failing case, its
+fix and the tests or runs that cover it. The second review gave its cases no severity, so they are
+entered as not graded. A covering test or run that does not exist yet is marked "not built yet" and
+stands in ``signoff/pending`` under an ``irpec-plan:`` key.
 
 1. Findings
 ===========
@@ -186,15 +187,70 @@ The findings and their state are listed in the table below.
        near-end delay and slew with the transistor cell.
      - The driver bench's held-out nets and the study's Rd-halved and Rd-doubled rows (the kept
        dmp rule's worst delay error moves from 4.43% to 5.84% with Rd halved, and Rd doubled
-       reaches the cap), both built, and the ``drive_resistance`` fault. The ceff bench is not
-       built yet.
+       reaches the cap), both built, and the ``drive_resistance`` fault. The ceff bench is built
+       and shows the same sensitivity on inv_1_3mm.
+   * - Fourth review, finding 19: a waveform from a lumped load loses the far end of shielded nets
+     - buf_8 into 5 mm of Metal2 (2575 ohm, 465 fF, one receiver of 3 fF), driven by an ideal ramp
+       behind 400 ohm. Ceff is 91 fF and the second Ceff 265 fF. At the far end the ladder gives a
+       delay of 604 ps and a slew of 918 ps. A ramp built from Ceff gives 504 ps (-16.6%) and
+       697 ps (-24%), and a ramp built from both Ceff values 545 ps (-9.7%) and 721 ps (-21%). The
+       driver into the pi (76 fF, 1250 ohm, 392 fF) through the Pade [1/2] transfer agrees within
+       0.2%.
+     - high
+     - The far end is driven by the response of the driver at Ceff into the pi, which the Ceff
+       iteration already solves. The ramp of a lumped load stays only as a candidate of the study
+       (the irpec architecture, section 7).
+     - The far_end study and bench. Not built yet (``irpec-plan:bench/far_end`` and
+       ``irpec-plan:ceff/far_end``).
+   * - Fourth review, finding 20: real receivers take the error to the bound while the model holds
+       Liberty pin capacitance
+     - On a net with three receivers, the model gives inv_1 a delay 5.85% over ngspice when
+       ngspice loads the net with real receivers, and within 0.2% when it loads it with linear
+       capacitors of the Liberty capacitance. Every net of the fanout ring has four receivers.
+     - high
+     - irpec's Ceff, and later its far end, model each receiver pin and edge by its charge up to
+       the threshold being matched (the delay threshold, and the later slew threshold), taken from
+       the pin capacitance transients of the characterisation. No bound moves, and the figure with
+       linear capacitors is printed beside it (the irpec architecture, sections 7 and 11.2). Two
+       changes of section 2 below extend this: the charges are measured at every index slew, and
+       the near-end slew also takes the charge up to the first slew threshold.
+     - The ceff bench, whose references load every pin with a real receiver and which prints the
+       figure with linear capacitors beside its own, and the tests in ``tests/pincap.test`` and
+       ``tests/ceff.test``, which compare the receiver charge with a separate ngspice deck, check
+       that the charge of inv_1 lies below its whole-edge capacitance and check a hand calculation
+       of Ceff with two receivers, both with charges and with Liberty capacitance. All are built.
+       The bench's figures at every corner are in ``doc/driver.rst``, section 7. The far_end bench
+       and the stage bench on the fanout ring are not built yet.
+   * - Fourth review, finding 21: write_path_spice decks at a 0.1 ps step break the bench budget
+     - sta 3.1.0 writes ``.tran 1e-13 2.45e-10`` with no maximum step. A path of 9 ns at the slow
+       corner (buf_8 on 5 mm, inv_1 on 3 mm, inv_1 on 0.5 mm, inv_1) took 0.76 s of analysis with
+       a maximum step of 2 ps and 12.26 s with the deck's own, 16 times as long. The long-wire
+       paths alone would take about 90 s at the slow corner.
+     - medium
+     - irpec rewrites the ``.tran`` of each deck to the step of the closed ring and checks one
+       deck against the unmodified one within 0.5% (the irpec architecture, sections 9 and 12).
+     - A test on one rewritten deck and the core seconds of the path_spice bench. Both are not
+       built yet (``irpec-plan:bench/path_spice``).
+   * - Fourth review, finding 22: report_dcalc does not say which timing group a path used
+     - A Liberty with a default group (0.300 ns) and groups when B and when !B (0.300 ns and
+       0.100 ns), with B tied low. report_checks uses 0.100 ns, but report_dcalc prints all three
+       blocks without their when text, the default first. For mux2_1 A0 the headers of the blocks
+       are identical, and the shipped slow tables of xnor2_1 A differ by 13% to 27% between its
+       two states.
+     - medium
+     - The group is taken from the arc and delay of the timed path, the report_dcalc block that
+       matches it is used, and an arc that matches no block fails (the irpec architecture, section
+       9).
+     - A test in the sta stage with a Liberty whose states differ. Not built yet
+       (``irpec-plan:stage/sta``).
 
 2. Changes made while building
 ==============================
 
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
-transition degradation tables brought three more, and the driver and ceff stages two. Each changed the method of the irpec
+transition degradation tables brought three more, the driver and ceff stages two, and the
+receiver charges two. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -336,5 +392,38 @@ below in the same form.
        is that of its response. inv_1_3mm then misses by 3.4% at typ_1p20V_25C. The driver bench
        looks its driver up at the first Ceff, where its lookup at the total capacitance had
        missed the delay of buf_8_5mm by up to 56.7%.
-     - The ceff and driver benches of ``doc/driver.rst``, sections 4 and 6, and the items that
+     - The ceff and driver benches of ``doc/driver.rst``, sections 4 and 7, and the items that
        ``signoff/pending`` leaves out with their errors. Built.
+   * - Receiver charges at every index slew
+     - With each receiver charge taken from the pin capacitance transient alone, at the smallest
+       index slew (18.6 ps), the ceff bench against real receivers at typ_1p20V_25C put Ceff 5.82%
+       under the equal-delay load on inv_1_short and the near-end slew up to 18.36% under the cell
+       (xnor2_1_short rise), 14.41% (inv_1_short rise) and 11.97% (inv_1_fanout rise). A slow input
+       lets the receiver's output move before the input crosses its thresholds, so the receiver
+       draws more charge by then. A separate deck of xnor2_1 A (B low) gave 4.69 fF up to the
+       delay threshold with a 31 ps ramp and 5.53 fF with a 3 ns ramp, and 4.96 fF and 6.05 fF up
+       to the later slew threshold, while its output load moved them by 1.5% at most.
+     - high
+     - Each input pin and edge is also driven at every other slew of the cell's index, in the
+       same ngspice session, and the charges are stored per index slew. The Ceff iteration takes
+       each receiver's charges at the driver's slew at the current Ceff. Ceff and the near-end
+       delay then lie within 0.4% on the nets whose load is mostly receivers. The inv_1 session
+       at typ_1p20V_25C grew from 13.7 s to 20.3 s. The irpec architecture, section 7, still
+       says that the two values per pin and edge come at no extra cost.
+     - ``pincap-slow`` in ``tests/pincap.test`` (nand2_2 pin B at the index slew of 251.7 ps
+       against a separate deck within 1%), the interpolation tests of ``tests/driver.test`` and
+       ``tests/table.test``, the Ceff tests of ``tests/ceff.test`` that follow the driver's slew,
+       and the ceff bench. Built.
+   * - Near-end slew from the charge up to each slew threshold
+     - With receivers held at their charge up to the later slew threshold for the whole edge, the
+       ceff bench at typ_1p20V_25C still put the near-end slew 9.07% under the cell on inv_1_short
+       and 6.27% under on xnor2_1_short, because a receiver draws less than that share of its
+       charge before the first slew threshold.
+     - medium
+     - A third charge per pin, edge and index slew runs up to the input's first slew threshold.
+       The near-end slew takes its first crossing on the pi whose receivers hold that charge, and
+       its second crossing on the pi of the later slew threshold, both driven by the driver at the
+       second Ceff. inv_1_short then misses by 5.50% at typ_1p20V_25C and stands in
+       ``signoff/pending`` with its errors.
+     - The near-end slew test of ``tests/ceff.test`` against a computation with the two pis, the
+       first-threshold comparison of ``tests/pincap.test`` and the ceff bench. Built.

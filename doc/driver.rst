@@ -41,54 +41,68 @@ at its end, as OpenSTA's table lookup does, and marks the result.
 =======
 
 The nets of the study and of the benches are RC trees of the kit's Metal2 at 0.20 um, in pi
-segments of at most 50 um, with 515 ohm and 93.02 fF per mm from the technology LEF. Each load is
-the A input of inv_1, with the 3.516 fF of ``doc/samples/typ_1p20V_25C_inv_1.lib``. Each net names
-its driver arc among those that the rings switch on, and its input slew. Totals and slews lie at
-least 3% away from every grid point and midpoint of the driver's index. ``bin/irpec nets -set
-heldout`` (seed 2) and ``bin/irpec nets -set study`` (seed 1) wrote the nets listed in the table
-below on 2026-12-20. The held-out set is read by the benches only.
+segments of at most 50 um, with 515 ohm and 93.02 fF per mm from the technology LEF. Each net names
+its driver arc among those that the rings switch on, its input slew and the cell and pin of every
+load. A node's capacitance holds its wire and, for every load pin on it, a stand-in of 3.516 fF
+(inv_1 A in ``doc/samples/typ_1p20V_25C_inv_1.lib``), whatever cell the load names. The stand-ins
+are taken off again wherever the receivers are modelled, so the wire and the receivers are kept
+apart. Totals and slews lie at least 3% away from every grid point and midpoint of the driver's
+index. ``bin/irpec nets -set heldout`` (seed 2) and ``bin/irpec nets -set study`` (seed 1) wrote the
+nets listed in the table below on 2026-12-20. The two fanout nets were added at the end of the
+held-out table, so the draws of the others did not change. The held-out set is read by the benches
+only.
 
-======= ============= ====================== ========== ========= ========== =====
-set     net           driver arc             slew (ps)  wire (um) total (fF) loads
-======= ============= ====================== ========== ========= ========== =====
-heldout inv_1_3mm     inv_1 A                67.6       3000      282.58     1
-heldout buf_8_5mm     buf_8 A                228.2      5000      468.62     1
-heldout inv_1_short   inv_1 A                1671.5     81        14.57      2
-heldout xnor2_1_short xnor2_1 A with B low   29.5       74        13.92      2
-heldout nand2_2_tree  nand2_2 A              107.9      1497      149.80     3
-heldout nand2_2_line  nand2_2 A              26.1       141       16.63      1
-heldout o21ai_1_line  o21ai_1 A1             24.9       105       13.28      1
-heldout xnor2_1_line  xnor2_1 A with B low   35.8       333       34.49      1
-heldout mux2_1_line   mux2_1 A0 with S low   44.5       1598      152.16     1
-heldout buf_8_line    buf_8 A                24.2       749       73.19      1
-study   inv_1_line    inv_1 A                35.5       438       44.26      1
-study   nand2_2_line  nand2_2 A              54.4       116       14.31      1
-study   o21ai_1_line  o21ai_1 A1             519.2      2026      191.97     1
-study   xnor2_1_line  xnor2_1 A with B low   122.0      1451      138.49     1
-study   mux2_1_line   mux2_1 A0 with S low   22.0       119       14.59      1
-study   buf_8_line    buf_8 A                499.9      1161      111.51     1
-======= ============= ====================== ========== ========= ========== =====
+======= ============== ====================== ========== ========= ========== ==============================
+set     net            driver arc             slew (ps)  wire (um) total (fF) load pins
+======= ============== ====================== ========== ========= ========== ==============================
+heldout inv_1_3mm      inv_1 A                67.6       3000      282.58     inv_1 A
+heldout buf_8_5mm      buf_8 A                228.2      5000      468.62     inv_1 A
+heldout inv_1_short    inv_1 A                1671.5     81        14.57      inv_1 A (2)
+heldout xnor2_1_short  xnor2_1 A with B low   29.5       74        13.92      inv_1 A (2)
+heldout nand2_2_tree   nand2_2 A              107.9      1497      149.80     inv_1 A (3)
+heldout nand2_2_line   nand2_2 A              26.1       141       16.63      inv_1 A
+heldout o21ai_1_line   o21ai_1 A1             24.9       105       13.28      inv_1 A
+heldout xnor2_1_line   xnor2_1 A with B low   35.8       333       34.49      inv_1 A
+heldout mux2_1_line    mux2_1 A0 with S low   44.5       1598      152.16     inv_1 A
+heldout buf_8_line     buf_8 A                24.2       749       73.19      inv_1 A
+heldout inv_1_fanout   inv_1 A                84.2       291       37.62      o21ai_1 A1, nand2_2 A,
+                                                                              xnor2_1 A
+heldout o21ai_1_fanout o21ai_1 A1             244.0      1180      123.83     o21ai_1 A1, nand2_2 A,
+                                                                              xnor2_1 A, inv_1 A
+study   inv_1_line     inv_1 A                35.5       438       44.26      inv_1 A
+study   nand2_2_line   nand2_2 A              54.4       116       14.31      inv_1 A
+study   o21ai_1_line   o21ai_1 A1             519.2      2026      191.97     inv_1 A
+study   xnor2_1_line   xnor2_1 A with B low   122.0      1451      138.49     inv_1 A
+study   mux2_1_line    mux2_1 A0 with S low   22.0       119       14.59      inv_1 A
+study   buf_8_line     buf_8 A                499.9      1161      111.51     inv_1 A
+======= ============== ====================== ========== ========= ========== ==============================
 
 The two short nets carry a second load pin at the driver, so the Cnear and Cfar of their pi models
-are close (5.81 fF and 8.76 fF for inv_1_short), where inv_1_3mm has 47.1 fF and 235 fF.
+are close (5.81 fF and 8.76 fF for inv_1_short), where inv_1_3mm has 47.1 fF and 235 fF. The fanout
+nets have the shape of a fanout-ring net, a trunk with one branch to each receiver: inv_1_fanout a
+129 um trunk with branches of 45, 67 and 50 um, and o21ai_1_fanout a 947 um trunk with branches of
+61, 49, 77 and 46 um. Their receivers are the pins that the rings switch on, with the side levels
+of the ring table (o21ai_1 A1 with A2 low and B1 high, xnor2_1 A with B low).
 
 3. Driver study
 ===============
 
 The study drives the full ladder of each study net with the driver of each rule in ngspice, and the
 transistor cell with the characterisation ramp into the same ladder, and compares the near-end delay
-and slew of both edges. Each driver is looked up at the net's Ceff (section 6), which its own Rd
-sets. Errors are given in percent of the larger of the cell's figure and 40 ps. ``tclsh bin/irpec
-study driver -corner typ_1p20V_25C`` (2026-12-20, 6 nets, 28.1 s) gave the table below.
+and slew of both edges. Each driver is looked up at the net's Ceff (section 7), which its own Rd
+sets. Every load pin is a linear capacitor of its Liberty capacitance of the edge, in the cell's
+deck and in the drivers' alike, so the study sees the driver and not the receivers. Errors are given
+in percent of the larger of the cell's figure and 40 ps. ``tclsh bin/irpec study driver -corner
+typ_1p20V_25C`` (2026-12-20, 6 nets, 55.0 s) gave the table below.
 
 ============== ======== ============ ====== ============
 rule           delay %  net, edge    slew % net, edge
 ============== ======== ============ ====== ============
-step           1.45     o21ai_1 fall 55.21  buf_8 fall
+step           1.45     o21ai_1 fall 55.19  buf_8 fall
 dmp (kept)     0.71     o21ai_1 fall -6.20  buf_8 rise
-slope          1.45     o21ai_1 fall 57.58  buf_8 fall
+slope          1.45     o21ai_1 fall 57.57  buf_8 fall
 dmp, Rd halved 1.17     o21ai_1 fall -20.06 buf_8 rise
-dmp, Rd double 1.45     o21ai_1 fall 52.20  buf_8 fall
+dmp, Rd double 1.45     o21ai_1 fall 52.19  buf_8 fall
 ============== ======== ============ ====== ============
 
 The dmp rule has the smaller worst error and is kept. On these nets the step and slope rules, and
@@ -107,36 +121,40 @@ group and edge of every cell of the corner's models at nine unseen points: a thi
 into the first, middle and last interval of each axis, which is never a grid point or a midpoint
 that the index holds. The transistor cell runs at those points in one ngspice session per cell, and
 the driver's delay and slew come from its solved ramp. The ladder half drives the full ladder of
-every held-out net whose driver the corner holds, at the near end, as the study does, with the
-driver looked up at the net's Ceff. A group,
+every held-out net whose driver and receiver cells the corner holds, at the near end, as the study
+does, with the driver looked up at the net's Ceff and every receiver a linear capacitor of its
+Liberty capacitance in both decks. A net whose cells the corner does not hold is named on a line
+of its own as not judged there. A group,
 point or net that cannot be judged fails the bench unless ``signoff/pending`` names it under a
 ``bench-driver:ITEM/CORNER`` key, with ``*`` for every corner, and its measured error.
 
 The bench was run at all nine corners with every cell (2026-12-20, ``irpec bench driver -corner
-CORNER`` after ``irpec driver``). Its figures are listed in the table below, with the five nets that
-``signoff/pending`` leaves out of the ladder figures.
+CORNER`` after ``irpec driver``, eight at a time on 8 cores). Its figures are listed in the table
+below, with the five nets that ``signoff/pending`` leaves out of the ladder figures. The ladder half
+judges seven nets, the two fanout nets among them.
 
 ================ ============ =========== ============ ===========
 corner           lumped delay lumped slew ladder delay ladder slew
 ================ ============ =========== ============ ===========
-typ_1p20V_25C    2.04         1.65        1.51         1.12
-fast_1p32V_m40C  2.19         1.45        1.51         0.97
-slow_1p08V_125C  2.05         1.66        1.58         1.22
-typ_1p20V_m40C   2.14         1.80        1.59         1.23
-typ_1p20V_125C   1.94         1.44        1.46         0.98
-fast_1p32V_25C   3.45         1.37        1.42         0.91
-fast_1p32V_125C  3.86         1.22        1.45         0.82
-slow_1p08V_m40C  1.82         2.22        1.34         0.91
-slow_1p08V_25C   1.89         2.27        1.50         1.02
+typ_1p20V_25C    2.04         1.65        1.51         1.25
+fast_1p32V_m40C  2.19         1.45        1.59         2.32
+slow_1p08V_125C  2.05         1.66        1.47         1.14
+typ_1p20V_m40C   2.14         1.80        1.60         1.23
+typ_1p20V_125C   1.94         1.44        1.46         1.51
+fast_1p32V_25C   3.45         1.37        1.49         2.56
+fast_1p32V_125C  3.86         1.22        1.52         2.71
+slow_1p08V_m40C  1.82         2.22        1.25         0.85
+slow_1p08V_25C   1.89         2.27        1.40         0.95
 ================ ============ =========== ============ ===========
 
 Five held-out nets miss on the near-end slew: buf_8_5mm (up to +20.9%), inv_1_3mm (-12.0%),
-buf_8_line (-10.0%), nand2_2_tree (-8.6%) and mux2_1_line (-7.3%), while their delays stay within
+buf_8_line (-10.0%), nand2_2_tree (-8.6%) and mux2_1_line (-7.4%), while their delays stay within
 4.7%. A ramp behind Rd into the ladder cannot show the slow tail that the shielded far capacitance
 puts on the near end, so these nets stand in ``signoff/pending`` with their errors and are left out
 of the ladder figures. Looked up at the total capacitance instead, the same nets missed on delay by
-up to 56.7%. The other five stay within 1.59%. One corner of all six cells costs about 50 core
-seconds from an empty cache, 45 of them for the transistor cells at the unseen points.
+up to 56.7% (an earlier run, with the stand-in capacitances as linear receivers). The other seven
+stay within 1.60% on delay and 2.71% on slew. One corner of all six cells took 57 to 80 seconds of
+one core in that run, most of it for the transistor cells at the unseen points.
 
 The planted fault ``drive_resistance`` multiplies the looked-up Rd by 1000 and runs the bench at
 slow_1p08V_125C alone. The held-out nets then no longer switch within their stop times, so they
@@ -171,7 +189,57 @@ mux2_1_line   25.42      404.6   126.74
 buf_8_line    12.32      195.1   60.87
 ============= ========== ======= =========
 
-6. Effective capacitance
+6. Receiver charges
+===================
+
+A receiver's Liberty capacitance holds the charge of its whole input edge, Miller charge included,
+but a driver sees only the charge drawn up to the threshold that it is timed by. Each input pin and
+edge therefore has three receiver charges: the charge from the start of the edge to the input's
+first slew threshold, to its delay threshold and to its later slew threshold, each divided by the
+voltage step that the input has made there. They come from the characterisation session of the
+cell, in the same ngspice process as its arcs. The pin capacitance transient at the smallest index
+slew gives them at that slew, and one transient of each edge at every other slew of the cell's
+index gives the rest, all with the output on the smallest index load. A slow input lets the
+receiver's output move before the input crosses a threshold, so the charges grow with the input
+slew, and at the slowest slews the charge up to the later slew threshold passes the Liberty value.
+The charges are stored with the session results and with the driver models, by pin, edge,
+threshold and index slew, and they are interpolated linearly in the input slew and held at their
+end values beyond the index. The Liberty keeps its rise and fall capacitance.
+
+``tclsh bin/irpec receivers -corner typ_1p20V_25C`` (2026-12-20, after ``irpec driver``) gave the
+charges listed in the table below, in fF and in percent of the Liberty capacitance of the same edge,
+at the first (18.6 ps) and the last (2507 ps) slew of the index.
+
+============== === ==== ======= ============== ============== ============== ==============
+cell           pin edge Liberty delay, 18.6ps  slew, 18.6ps   delay, 2507ps  slew, 2507ps
+============== === ==== ======= ============== ============== ============== ==============
+inv_1          A   rise 3.516   2.504 (71.2%)  2.714 (77.2%)  3.182 (90.5%)  4.038 (114.8%)
+inv_1          A   fall 3.498   2.479 (70.9%)  2.655 (75.9%)  3.170 (90.6%)  3.995 (114.2%)
+nand2_2        A   rise 6.102   4.489 (73.6%)  4.635 (75.9%)  5.536 (90.7%)  7.152 (117.2%)
+nand2_2        A   fall 6.196   4.247 (68.5%)  4.742 (76.5%)  5.876 (94.8%)  7.061 (114.0%)
+nand2_2        B   rise 6.272   4.577 (73.0%)  4.926 (78.5%)  5.907 (94.2%)  7.043 (112.3%)
+nand2_2        B   fall 5.949   4.494 (75.5%)  4.735 (79.6%)  5.500 (92.4%)  6.756 (113.6%)
+o21ai_1        A1  rise 3.688   2.934 (79.6%)  3.079 (83.5%)  3.701 (100.4%) 4.107 (111.4%)
+o21ai_1        A1  fall 3.722   2.762 (74.2%)  2.923 (78.5%)  3.470 (93.2%)  4.072 (109.4%)
+o21ai_1        A2  rise 3.864   2.694 (69.7%)  2.957 (76.5%)  3.836 (99.3%)  4.334 (112.2%)
+o21ai_1        A2  fall 3.580   2.688 (75.1%)  2.703 (75.5%)  3.075 (85.9%)  4.153 (116.0%)
+o21ai_1        B1  rise 3.759   2.777 (73.9%)  2.861 (76.1%)  3.576 (95.1%)  4.410 (117.3%)
+o21ai_1        B1  fall 3.820   2.610 (68.3%)  2.847 (74.5%)  3.272 (85.7%)  4.346 (113.8%)
+mux2_1         A0  rise 3.326   2.301 (69.2%)  2.383 (71.6%)  2.863 (86.1%)  3.785 (113.8%)
+mux2_1         A0  fall 3.116   2.248 (72.1%)  2.296 (73.7%)  2.737 (87.8%)  3.761 (120.7%)
+mux2_1         A1  rise 3.328   2.302 (69.1%)  2.384 (71.6%)  2.863 (86.0%)  3.785 (113.7%)
+mux2_1         A1  fall 3.116   2.248 (72.1%)  2.296 (73.7%)  2.737 (87.8%)  3.761 (120.7%)
+mux2_1         S   rise 6.020   4.318 (71.7%)  4.603 (76.5%)  5.373 (89.2%)  6.532 (108.5%)
+mux2_1         S   fall 5.990   4.259 (71.1%)  4.494 (75.0%)  5.282 (88.2%)  6.477 (108.1%)
+xnor2_1        A   rise 5.684   4.675 (82.3%)  4.940 (86.9%)  5.575 (98.1%)  6.055 (106.5%)
+xnor2_1        A   fall 5.594   4.637 (82.9%)  4.849 (86.7%)  5.485 (98.1%)  5.987 (107.0%)
+xnor2_1        B   rise 5.404   4.335 (80.2%)  4.543 (84.1%)  5.369 (99.3%)  5.830 (107.9%)
+xnor2_1        B   fall 5.151   4.013 (77.9%)  4.194 (81.4%)  4.592 (89.1%)  5.619 (109.1%)
+buf_8          A   rise 9.115   6.934 (76.1%)  7.161 (78.6%)  8.047 (88.3%)  10.427 (114.4%)
+buf_8          A   fall 8.822   6.709 (76.1%)  6.949 (78.8%)  7.755 (87.9%)  10.300 (116.7%)
+============== === ==== ======= ============== ============== ============== ==============
+
+7. Effective capacitance
 ========================
 
 Ceff follows Qian, Pullela and Pillage. The driver of section 1, looked up at the current Ceff,
@@ -183,45 +251,97 @@ node's share over the near node's. The iteration starts at Cnear + Cfar and stop
 differ by less than 0.1%, or after 20 iterations, and every result carries its count and a
 converged flag. The delay is the table's at this Ceff. A second Ceff is matched at the later slew
 threshold, and the driver looked up there drives the pi again, so the near-end slew keeps the tail
-that the far capacitor puts on it. ``irpec ceff -corner C -cell CELL -pin PIN -slew S NET.spef``
-prints the pi, both Ceff values, the delay, the slew, the count and the flag of each edge.
+that the far capacitor puts on it.
+
+Each load pin of a net is modelled by its receiver charges of section 6, on top of the wire. The
+pi of the first Ceff holds every receiver at its charge up to the delay threshold, and the pi of the
+second at its charge up to the later slew threshold, each at the input slew that the driver gives
+at the current Ceff, so the pi is formed again at every iteration. The near-end slew takes its first
+crossing on a third pi, whose receivers hold their charge up to the first slew threshold, and its
+second crossing on the pi of the second Ceff, both driven by the driver at the second Ceff. A
+receiver's capacitance grows along its input edge, and this lets each crossing see the charge drawn
+by then. ``irpec ceff -corner C -cell CELL -pin PIN -slew S ?-receivers liberty|charge|none?
+NET.net|NET.spef`` prints the receiver mode, the pi of each threshold where they differ, both Ceff
+values, the delay, the slew, the count and the flag of each edge. ``charge`` is the default, and
+``liberty`` takes every receiver at its Liberty capacitance of the edge. A SPEF net names no cells
+of its loads, so it takes ``-receivers none``, its capacitances as written.
 
 The ceff bench, ``irpec bench ceff``, is a ``[[bench]]`` of every sign-off configuration, so at the
-six corners of the CI sample it judges the held-out nets of inv_1 and buf_8. For both edges of every held-out net it finds, by the secant method
-on the transistor cell's own ngspice runs, the lumped load that gives the same delay as the cell
-into the full ladder, to 0.2%, and prints the worst Ceff error against it and the worst near-end
-delay and slew errors against the cell in the ladder. ``[[spec]]`` rows bound all three at 5. It ran
-at all nine corners with every cell (2026-12-20) and gave the figures listed in the table below, with
-the items that ``signoff/pending`` leaves out.
+six corners of the CI sample it judges the held-out nets whose driver and receivers are inv_1 and
+buf_8. Its references drive the full ladder of each held-out net with the transistor cell under the
+characterisation's input ramp, and load every load pin with a real instance of the cell that the
+net names. The side inputs of each receiver are tied at the levels of the ring table, so that it
+switches, and its output drives a fixed capacitor of 5 fF. For both edges of every net the bench
+finds, by the secant method on the transistor cell's own ngspice runs, the lumped load that gives
+the same delay as the cell into the ladder, to 0.2%, and prints the worst Ceff error against it and
+the worst near-end delay and slew errors against the cell in the ladder. ``[[spec]]`` rows bound
+all three at 5. Each item is also judged a second time, irpec with Liberty capacitances against the
+same ladder with linear capacitors of those values, and both figures are printed on its line. The
+second leaves the receivers out, so the two apart show whether a miss lies in the receiver model or
+in the reduction.
 
-================ =============================== =============================== ===============================
-corner           Ceff %                          delay %                         slew %
-================ =============================== =============================== ===============================
-typ_1p20V_25C    3.98, inv_1_3mm fall            3.68, inv_1_3mm fall            4.71, buf_8_line rise
-fast_1p32V_m40C  2.47, nand2_2_tree rise         1.65, nand2_2_tree rise         3.22, mux2_1_line rise
-slow_1p08V_125C  2.29, inv_1_3mm fall            2.19, inv_1_3mm fall            2.96, buf_8_line rise
-typ_1p20V_m40C   4.28, inv_1_3mm fall            3.94, inv_1_3mm fall            4.48, buf_8_line rise
-typ_1p20V_125C   3.26, inv_1_3mm fall            3.05, inv_1_3mm fall            3.89, inv_1_3mm rise
-fast_1p32V_25C   2.33, nand2_2_tree rise         1.62, nand2_2_tree rise         3.28, mux2_1_line rise
-fast_1p32V_125C  2.17, nand2_2_tree rise         1.55, nand2_2_tree rise         3.50, mux2_1_line rise
-slow_1p08V_m40C  2.74, inv_1_3mm fall            2.59, inv_1_3mm fall            2.27, buf_8_line rise
-slow_1p08V_25C   2.65, inv_1_3mm fall            2.50, inv_1_3mm fall            2.43, buf_8_line rise
-================ =============================== =============================== ===============================
+The bench ran at all nine corners with every cell (2026-12-20, ``irpec bench ceff -corner CORNER``
+after ``irpec driver``), first with no row of ``signoff/pending`` for inv_1_short and then again
+from the cache with the rows below. The second run gave the worst figures with real receivers
+listed in the table below, with the items that ``signoff/pending`` leaves out.
 
-The 180 iterations of that run took 6 at most and 2 at the median, and all converged. buf_8_5mm
-misses at every corner (Ceff up to +51.3%, delay up to +6.2%, slew up to -29.1%), because buf_8's
-delay moves little with its load, so a small delay error is a large Ceff error. buf_8_line misses
-on the near-end slew at the three fast corners and typ_1p20V_125C (up to -6.7%), and inv_1_3mm at
-the three fast corners (Ceff -5.1%, slew -5.9%). They stand in ``signoff/pending`` with those
-errors. One corner of all six cells costs about 51 core seconds from an empty cache, so the two
-benches take about 100 of the 240 core seconds that the irpec architecture, section 12, gives all
-benches at a CI corner.
+================ ============================ ============================ ============================
+corner           Ceff %                       delay %                      slew %
+================ ============================ ============================ ============================
+typ_1p20V_25C    -3.88, inv_1_3mm fall        -3.59, inv_1_3mm fall        -4.39, buf_8_line rise
+fast_1p32V_m40C  -3.43, buf_8_line fall       -1.37, nand2_2_tree rise     -4.91, buf_8_line rise
+slow_1p08V_125C  -2.21, inv_1_3mm fall        -2.11, inv_1_3mm fall        -4.43, inv_1_short rise
+typ_1p20V_m40C   -4.20, inv_1_3mm fall        -3.87, inv_1_3mm fall        +4.53, xnor2_1_short fall
+typ_1p20V_125C   -3.14, inv_1_3mm fall        -2.94, inv_1_3mm fall        -4.91, buf_8_line rise
+fast_1p32V_25C   -1.86, mux2_1_line fall      -1.27, nand2_2_tree rise     -3.56, mux2_1_line rise
+fast_1p32V_125C  -1.60, nand2_2_tree rise     -2.02, inv_1_short rise      -4.79, inv_1_short fall
+slow_1p08V_m40C  -2.72, inv_1_3mm fall        -2.57, inv_1_3mm fall        +2.88, xnor2_1_short fall
+slow_1p08V_25C   -2.61, inv_1_3mm fall        -2.46, inv_1_3mm fall        +3.33, xnor2_1_short fall
+================ ============================ ============================ ============================
+
+The same run gave the worst figures with linear capacitors listed in the table below.
+
+================ ============================ ============================ ============================
+corner           Ceff %                       delay %                      slew %
+================ ============================ ============================ ============================
+typ_1p20V_25C    -3.98, inv_1_3mm fall        -3.68, inv_1_3mm fall        -4.71, buf_8_line rise
+fast_1p32V_m40C  -3.49, buf_8_line fall       -1.66, nand2_2_tree rise     -5.24, buf_8_line rise
+slow_1p08V_125C  -2.29, inv_1_3mm fall        -2.19, inv_1_3mm fall        -2.96, buf_8_line rise
+typ_1p20V_m40C   -4.28, inv_1_3mm fall        -3.94, inv_1_3mm fall        -4.48, buf_8_line rise
+typ_1p20V_125C   -3.26, inv_1_3mm fall        -3.05, inv_1_3mm fall        -5.28, buf_8_line rise
+fast_1p32V_25C   -2.35, nand2_2_tree rise     -1.63, nand2_2_tree rise     -3.28, mux2_1_line rise
+fast_1p32V_125C  -2.19, nand2_2_tree rise     -1.56, nand2_2_tree rise     -3.50, mux2_1_line rise
+slow_1p08V_m40C  -2.74, inv_1_3mm fall        -2.59, inv_1_3mm fall        -2.27, buf_8_line rise
+slow_1p08V_25C   -2.65, inv_1_3mm fall        -2.49, inv_1_3mm fall        -2.43, buf_8_line rise
+================ ============================ ============================ ============================
+
+Every Ceff of that run converged, in 6 iterations at most and 3 at the median. On the seven nets
+whose load is mostly receivers (the two short nets, the two fanout nets and the three short lines),
+Ceff and the near-end delay with real receivers lie within 1.3% and 2.1% of the transistor cell
+at every corner, against 0.7% and 1.7% with linear capacitors. With each receiver at its Liberty capacitance
+instead, these nets would see the whole-edge charge, Miller charge included, which a driver does
+not draw by its delay threshold. The linear figures stand beside the real ones for that reason
+only, and the bound is held by the real ones. A linear slew figure over 5 on buf_8_line is no
+miss, because the same item with real receivers lies within the bound.
+
+buf_8_5mm misses at every corner (Ceff up to +51.1%, delay up to +6.2%, slew up to -29.1%), because
+buf_8's delay moves little with its load, so a small delay error is a large Ceff error. buf_8_line
+misses on the near-end slew at fast_1p32V_125C and fast_1p32V_25C (up to -6.3%), and inv_1_3mm at
+the three fast corners (Ceff -5.0%, slew up to -6.0%). Their linear figures miss by as much, so the
+reduction holds these. inv_1_short misses on the near-end slew at the two typical corners of 25 C
+and below, typ_1p20V_125C and the fast corners of 25 C and below (up to -5.8%), while its linear
+figure stays within 1.3%, so the receiver model holds that one: its two inv_1 receivers are driven
+by an inv_1 whose own input ramps over 1.67 ns. All stand in ``signoff/pending`` with both figures.
+From an empty cache, one corner of all six cells cost 84 s of one core on a loaded machine (146
+transistor-cell runs for the equal-delay loads and 24 references), so the two benches take about
+150 of the 240 core seconds that the irpec architecture, section 12, gives all benches at a CI
+corner.
 
 The planted fault ``pi_swapped`` exchanges Cnear and Cfar in the reduction and runs the ceff bench at
 slow_1p08V_125C alone. inv_1_3mm, judged there, then misses its fall delay by 13.0%, and buf_8_line
-its Ceff by 20.9%.
+its Ceff by 20.4%.
 
-7. Sign-off
+8. Sign-off
 ===========
 
 ``make release`` on commit 10cb2b3 (2026-12-20) ended SIGNOFF PASS for ``signoff/irpec-release.toml``

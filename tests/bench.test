@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# bench.test    driver bench: errors, worst pick, unseen points and excuses
+# bench.test    driver bench: errors, unseen points, held-out nets and excuses
 # ------------------------------------------------------------------------------
 package require tcltest 2.5
 namespace import tcltest::*
@@ -9,7 +9,7 @@ lappend auto_path [file join $root lib irpec]
 package require irpec
 
 # ------------------------------------------------------------------------------
-# Errors and worst
+# Errors
 # ------------------------------------------------------------------------------
 test bench-error-1.0 {over 40 ps the error is a share of the reference} -body {
     format %.3f [irpec::bench::error_pct 105e-12 100e-12]
@@ -18,18 +18,6 @@ test bench-error-1.0 {over 40 ps the error is a share of the reference} -body {
 test bench-error-1.1 {under 40 ps it is a share of 40 ps} -body {
     format %.3f [irpec::bench::error_pct 12e-12 10e-12]
 } -result 5.000
-
-test bench-worst-1.0 {the largest magnitude wins, a negative one first} -body {
-    dict get [irpec::bench::worst {{item a delay -4.2} {item b delay 3.9}} delay] item
-} -result a
-
-test bench-worst-1.1 {the same rows in the other order} -body {
-    dict get [irpec::bench::worst {{item b delay 3.9} {item a delay -4.2}} delay] item
-} -result a
-
-test bench-worst-1.2 {no rows is refused} -body {
-    irpec::bench::worst {} delay
-} -returnCodes error -result {bench: no rows to pick a worst from}
 
 # ------------------------------------------------------------------------------
 # Unseen points
@@ -90,6 +78,43 @@ test bench-excuse-1.1 {a row for one corner leaves the net judged at the others}
     set excused [dict create inv_1_3mm/fast_1p32V_m40C {Ceff -5.11%}]
     list [irpec::bench::excuse $excused inv_1_3mm fast_1p32V_m40C] [irpec::bench::excuse $excused inv_1_3mm slow_1p08V_125C]
 } -result {{Ceff -5.11%} {}}
+
+# ------------------------------------------------------------------------------
+# Held-out nets
+# ------------------------------------------------------------------------------
+# Two-node nets of one driver and one load pin, written as irpec nets does
+set heldout_folder [file join $root build test bench heldout]
+file delete -force $heldout_folder
+file mkdir $heldout_folder
+foreach {name driver load} {
+    both_held     {cell sg13g2_inv_1 pin A side {}}        {n1 sg13g2_inv_1 A}
+    receiver_out  {cell sg13g2_inv_1 pin A side {}}        {n1 sg13g2_nand2_2 B}
+    driver_out    {cell sg13g2_buf_8 pin A side {}}        {n1 sg13g2_inv_1 A}
+    both_out      {cell sg13g2_xnor2_1 pin A side {B 0}}   {n1 sg13g2_o21ai_1 A1}
+} {
+    set lines [list "name $name" [list driver $driver] "slew 60e-12" "root n0" "nodes {n0 2e-15 n1 5e-15}" \
+        "resistors {{n0 n1 100}}" [list loads [list $load]] "wire_um 10" "total 7e-15"]
+    irpec::write_file [file join $heldout_folder $name.net] [join $lines \n]\n
+}
+set inv_only [dict create corner typ_1p20V_25C cells {sg13g2_inv_1 {}}]
+
+test bench-heldout-1.0 {a net is kept only when the models hold its driver and every receiver} -body {
+    lmap net [irpec::bench::heldout $inv_only $heldout_folder] {dict get $net name}
+} -output "not judged at typ_1p20V_25C: both_out, no driver model of sg13g2_o21ai_1, sg13g2_xnor2_1
+not judged at typ_1p20V_25C: driver_out, no driver model of sg13g2_buf_8
+not judged at typ_1p20V_25C: receiver_out, no driver model of sg13g2_nand2_2
+" -result both_held
+
+test bench-heldout-1.1 {with every cell held every net is kept and none is named} -body {
+    set model [dict create corner typ_1p20V_25C cells [dict create sg13g2_inv_1 {} sg13g2_nand2_2 {} \
+        sg13g2_buf_8 {} sg13g2_xnor2_1 {} sg13g2_o21ai_1 {}]]
+    lmap net [irpec::bench::heldout $model $heldout_folder] {dict get $net name}
+} -output "" -result {both_held both_out driver_out receiver_out}
+
+test bench-heldout-2.0 {a folder without nets is refused} -body {
+    file mkdir [file join $heldout_folder empty]
+    irpec::bench::heldout $inv_only [file join $heldout_folder empty]
+} -returnCodes error -match glob -result {reference: no nets in */empty}
 
 test bench-ceff-1.0 {the ceff bench on a corner without driver models is refused} -body {
     irpec::bench::ceff nokit_corner [file join $root build test bench]

@@ -81,7 +81,7 @@ test nets-sets-1.1 {every committed net reads back} -body {
     lmap path [concat [committed heldout] [committed study]] {
         dict get [irpec::nets::read $path] name
     }
-} -result {buf_8_5mm buf_8_line inv_1_3mm inv_1_short mux2_1_line nand2_2_line nand2_2_tree o21ai_1_line xnor2_1_line xnor2_1_short buf_8_line inv_1_line mux2_1_line nand2_2_line o21ai_1_line xnor2_1_line}
+} -result {buf_8_5mm buf_8_line inv_1_3mm inv_1_fanout inv_1_short mux2_1_line nand2_2_line nand2_2_tree o21ai_1_fanout o21ai_1_line xnor2_1_line xnor2_1_short buf_8_line inv_1_line mux2_1_line nand2_2_line o21ai_1_line xnor2_1_line}
 
 test nets-sets-1.2 {each set drives from the arcs that the rings switch on} -body {
     lmap set_name {heldout study} {
@@ -104,6 +104,131 @@ test nets-sets-1.3 {the short nets run 50 to 150 um, the tree ends in three load
 test nets-sets-1.4 {an unknown set is refused} -body {
     irpec::nets::generate fit
 } -returnCodes error -result {nets: no set called fit (heldout or study)}
+
+# ------------------------------------------------------------------------------
+# Fanout nets
+# ------------------------------------------------------------------------------
+test nets-fanout-1.0 {inv_1_fanout and o21ai_1_fanout end in 3 and 4 load pins of the cells named, one per leaf} -body {
+    lmap name {inv_1_fanout o21ai_1_fanout} {
+        set net [irpec::nets::read [file join $root tests cases heldout $name.net]]
+        set pins [lmap load [dict get $net loads] {lrange $load 1 2}]
+        list [llength $pins] $pins [expr {[lsort [leaves $net]] eq [lsort [load_nodes $net]]}]
+    }
+} -result {{3 {{sg13g2_o21ai_1 A1} {sg13g2_nand2_2 A} {sg13g2_xnor2_1 A}} 1} {4 {{sg13g2_o21ai_1 A1} {sg13g2_nand2_2 A} {sg13g2_xnor2_1 A} {sg13g2_inv_1 A}} 1}}
+
+test nets-fanout-1.1 {their wires run 150 to 390 um and 920 to 1270 um} -body {
+    lmap name {inv_1_fanout o21ai_1_fanout} low {150 920} high {390 1270} {
+        set um [dict get [irpec::nets::read [file join $root tests cases heldout $name.net]] wire_um]
+        expr {$um >= $low && $um <= $high}
+    }
+} -result {1 1}
+
+# At 0.09302 fF/um, 291 um hold 27.07 fF and 1180 um 109.76 fF
+test nets-fanout-1.2 {every load pin adds one stand-in whatever cell it names} -body {
+    lmap name {inv_1_fanout o21ai_1_fanout} {
+        set net [irpec::nets::read [file join $root tests cases heldout $name.net]]
+        set hand [expr {[dict get [irpec::wire::per_metre] capacitance] * [dict get $net wire_um] * 1e-6}]
+        set wire [wire_capacitance $net]
+        list [dict get $net wire_um] [femtofarads $wire] [expr {abs($wire / $hand - 1) < 1e-4}]
+    }
+} -result {{291 27.07 1} {1180 109.76 1}}
+
+test nets-fanout-1.3 {the other committed nets load inv_1 A at every end} -body {
+    set others [lmap path [concat [committed heldout] [committed study]] {
+        expr {[string match *_fanout.net $path] ? [continue] : $path}
+    }]
+    list [llength $others] [lsort -unique [concat {*}[lmap path $others {
+        lmap load [dict get [irpec::nets::read $path] loads] {lrange $load 1 2}
+    }]]]
+} -result {16 {{sg13g2_inv_1 A}}}
+
+test nets-fanout-1.4 {each load pin of inv_1_fanout takes the side state that lets it switch} -body {
+    lmap receiver [irpec::nets::receivers [irpec::nets::read [file join $root tests cases heldout inv_1_fanout.net]]] {
+        dict values $receiver
+    }
+} -result {{n4 sg13g2_o21ai_1 A1 {A2 0 B1 1}} {n6 sg13g2_nand2_2 A {B 1}} {n7 sg13g2_xnor2_1 A {B 0}}}
+
+# ------------------------------------------------------------------------------
+# Receivers column
+# ------------------------------------------------------------------------------
+test nets-pins-1.0 {no receivers give inv_1 A at every end, named ones their cell and pin} -body {
+    list [irpec::nets::load_pins tree {} 2] [irpec::nets::load_pins tree {sg13g2_nand2_2 B sg13g2_inv_1 A} 2]
+} -result {{{sg13g2_inv_1 A} {sg13g2_inv_1 A}} {{sg13g2_nand2_2 B} {sg13g2_inv_1 A}}}
+
+test nets-pins-1.1 {three or five receivers for four ends are refused} -body {
+    lmap receivers {{sg13g2_o21ai_1 A1 sg13g2_nand2_2 A sg13g2_xnor2_1 A} {sg13g2_o21ai_1 A1 sg13g2_nand2_2 A sg13g2_xnor2_1 A sg13g2_inv_1 A sg13g2_inv_1 A}} {
+        catch {irpec::nets::load_pins tree $receivers 4} message
+        set message
+    }
+} -result {{nets: tree has 4 load ends but 3 receivers} {nets: tree has 4 load ends but 5 receivers}}
+
+test nets-pins-1.2 {a cell without its pin is refused} -body {
+    irpec::nets::load_pins tree {sg13g2_o21ai_1 A1 sg13g2_nand2_2} 2
+} -returnCodes error -result {nets: receivers {sg13g2_o21ai_1 A1 sg13g2_nand2_2} of tree are not pairs of a cell and a pin}
+
+test nets-pins-1.3 {an unknown receiver cell is refused by name} -body {
+    irpec::nets::load_pins tree {sg13g2_inv_1 A sg13g2_nor9_1 A} 2
+} -returnCodes error -result {nets: receiver sg13g2_nor9_1 of tree is an unknown cell}
+
+test nets-pins-1.4 {a receiver pin that is no input of its cell is refused by name} -body {
+    irpec::nets::load_pins tree {sg13g2_nand2_2 A sg13g2_nand2_2 Y} 2
+} -returnCodes error -result {nets: receiver sg13g2_nand2_2 of tree has no input Y}
+
+# ------------------------------------------------------------------------------
+# Wire and load pins
+# ------------------------------------------------------------------------------
+# fanout holds 1, 2 and 4 fF of wire on n0, n1 and n2, with one stand-in of
+# 3.51598 fF on n1 and two on n2
+test nets-wire-1.0 {the wire of fanout is each node less one stand-in per load pin} -body {
+    dict map {node farads} [irpec::nets::wire [irpec::nets::read [case fanout]]] {
+        format %.5f [expr {$farads * 1e15}]
+    }
+} -result {n0 1.00000 n1 2.00000 n2 4.00000}
+
+test nets-wire-1.1 {1, 2 and 3 fF on its pins give 1, 3 and 9 fF, total 13 fF} -body {
+    set net [irpec::nets::with_pins [irpec::nets::read [case fanout]] {1e-15 2e-15 3e-15}]
+    list {*}[lmap farads [dict values [dict get $net nodes]] {femtofarads $farads}] [femtofarads [dict get $net total]]
+} -result {1.00 3.00 9.00 13.00}
+
+test nets-wire-1.2 {two or four capacitances for three load pins are refused} -body {
+    lmap farads {{1e-15 2e-15} {1e-15 2e-15 3e-15 4e-15}} {
+        catch {irpec::nets::with_pins [irpec::nets::read [case fanout]] $farads} message
+        set message
+    }
+} -result {{nets: fanout has 3 load pins, not 2} {nets: fanout has 3 load pins, not 4}}
+
+# n1 carries two load pins and the given fraction of a stand-in less than both
+proc short_node {shortfall} {
+    set farads [expr {(2 - $shortfall) * [irpec::nets::stand_in]}]
+    dict create name short nodes [list n0 1e-15 n1 $farads] \
+        loads {{n1 sg13g2_o21ai_1 A1} {n1 sg13g2_inv_1 A}}
+}
+
+test nets-wire-1.3 {a node 1.1e-5 of a stand-in short of its load pins is refused} -body {
+    irpec::nets::wire [short_node 1.1e-5]
+} -returnCodes error -result {nets: node n1 of short holds less than the stand-in of its load pins}
+
+test nets-wire-1.4 {a node 0.9e-5 of a stand-in short of its load pins has no wire} -body {
+    irpec::nets::wire [short_node 0.9e-5]
+} -result {n0 1e-15 n1 0.0}
+
+# ------------------------------------------------------------------------------
+# Receiver side state
+# ------------------------------------------------------------------------------
+test nets-side-1.0 {xnor2_1 A and o21ai_1 A1 take the ring table's side levels} -body {
+    list [irpec::nets::receiver_side sg13g2_xnor2_1 A] [irpec::nets::receiver_side sg13g2_o21ai_1 A1]
+} -result {{B 0} {A2 0 B1 1}}
+
+test nets-side-1.1 {mux2_1 S, which the ring table does not name, takes its first arc} -body {
+    list [irpec::nets::receiver_side sg13g2_mux2_1 S] [dict get [lindex [irpec::cells::pin_arcs sg13g2_mux2_1 S] 0] side]
+} -result {{A0 0 A1 1} {A0 0 A1 1}}
+
+test nets-side-1.2 {an unknown pin and an output pin are refused by name} -body {
+    lmap pin {B Y} {
+        catch {irpec::nets::receiver_side sg13g2_inv_1 $pin} message
+        set message
+    }
+} -result {{nets: receiver sg13g2_inv_1 has no input B} {nets: receiver sg13g2_inv_1 has no input Y}}
 
 # ------------------------------------------------------------------------------
 # Long wires
@@ -202,7 +327,7 @@ test nets-elmore-1.2 {the Elmore delay of a node that the tree lacks is refused}
 } -returnCodes error -result {nets: ladder has no node n9 reached from its root}
 
 # ------------------------------------------------------------------------------
-# Load pin
+# Stand-in load pin
 # ------------------------------------------------------------------------------
 test nets-pin-1.0 {inv_1 A of the Liberty sample, 0.00351598 pF} -body {
     femtofarads [irpec::nets::pin_capacitance]

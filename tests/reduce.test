@@ -144,7 +144,7 @@ test reduce-transfer-1.2 {m1 is the Elmore delay of irpec::nets at every load of
         }
     }
     list $count $differ
-} -result {14 {}}
+} -result {21 {}}
 
 test reduce-transfer-1.3 {the tree read from SPEF, driven from a port, has the Elmore delays of the net case} -body {
     dict map {node moments} [irpec::reduce::transfer [irpec::reduce::read_spef [spef two_nets] tree]] {

@@ -10,24 +10,9 @@ namespace eval irpec::bench {
 # ------------------------------------------------------------------------------
 # Errors
 # ------------------------------------------------------------------------------
-# Share of the larger of the reference and 40 ps, as the study gives it, so
-# a bound of 5 reads "5% or 2 ps"
+# Share of the larger of the reference and 40 ps, as the study gives it
 proc irpec::bench::error_pct {model reference} {
-    irpec::study::share $model $reference
-}
-
-# The row with the largest magnitude in column, the first of equals
-proc irpec::bench::worst {rows column} {
-    if {![llength $rows]} {
-        error "bench: no rows to pick a worst from"
-    }
-    set found [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {abs([dict get $row $column]) > abs([dict get $found $column])} {
-            set found $row
-        }
-    }
-    return $found
+    irpec::reference::share $model $reference
 }
 
 # ------------------------------------------------------------------------------
@@ -123,25 +108,43 @@ proc irpec::bench::lumped_cell {model cell corner folder} {
 # ------------------------------------------------------------------------------
 # Held-out nets
 # ------------------------------------------------------------------------------
-# Held-out nets whose driver cell the corner's models hold
-proc irpec::bench::heldout {model} {
-    lmap net [irpec::study::nets [file join $irpec::root tests cases heldout]] {
-        expr {[dict exists $model cells [dict get $net driver cell]] ? $net : [continue]}
+# Held-out nets whose driver cell and every receiver cell the corner's
+# models hold. Each other net is named on a line of its own, because it
+# is not judged at the corner.
+proc irpec::bench::heldout {model {folder ""}} {
+    if {$folder eq ""} {
+        set folder [file join $irpec::root tests cases heldout]
     }
+    set kept {}
+    foreach net [irpec::reference::nets $folder] {
+        set cells [list [dict get $net driver cell]]
+        foreach load [dict get $net loads] {
+            lappend cells [lindex $load 1]
+        }
+        set missing [lmap cell [lsort -unique $cells] {
+            expr {[dict exists $model cells $cell] ? [continue] : $cell}
+        }]
+        if {[llength $missing]} {
+            puts "not judged at [dict get $model corner]: [dict get $net name], no driver model of [join $missing {, }]"
+            continue
+        }
+        lappend kept $net
+    }
+    return $kept
 }
 
-# Near-end rows of every held-out net whose driver the corner's models hold:
+# Near-end rows of every held-out net that the corner's models can judge:
 # the driver, looked up at the net's Ceff, into the full ladder against the
-# transistor cell in it
+# transistor cell in it, every receiver at its Liberty capacitance in both
 proc irpec::bench::ladder_rows {model corner folder excused} {
     set rows {}
     set failed {}
     foreach net [heldout $model] {
         set name [dict get $net name]
         if {[catch {
-            set reference [irpec::study::reference $corner $net [file join $folder $name]]
-            set figures [irpec::study::model $corner $net [dict create driver $model] [file join $folder $name]]
-            irpec::study::errors $reference [dict get $figures driver]
+            set reference [irpec::reference::cell $corner $net [file join $folder $name] $model linear]
+            set figures [irpec::reference::ramp $corner $net [dict create driver $model] [file join $folder $name]]
+            irpec::reference::errors $reference [dict get $figures driver]
         } errors]} {
             lappend failed "$name/$corner: $errors"
             continue
@@ -187,7 +190,7 @@ proc irpec::bench::excuse {excused item corner} {
 }
 
 # Every cell of the corner's driver models at its unseen points, and every
-# held-out net whose driver the corner holds. Figures are printed as
+# held-out net whose cells the corner holds. Figures are printed as
 # "name = value" for signoff, the worst items beside them in words.
 proc irpec::bench::driver {corner folder {bound ""}} {
     set started [clock milliseconds]
@@ -205,7 +208,7 @@ proc irpec::bench::driver {corner folder {bound ""}} {
         set reason [excuse $excused $cell $corner]
         if {$reason ne ""} {
             puts [format "left out by signoff/pending: %s, worst delay %+.3f%%" $cell \
-                [dict get [worst [lindex $found 0] delay] delay]]
+                [dict get [irpec::reference::worst [lindex $found 0] delay] delay]]
             continue
         }
         dict lappend rows lumped {*}[lindex $found 0]
@@ -229,7 +232,7 @@ proc irpec::bench::driver {corner folder {bound ""}} {
             continue
         }
         foreach kind {delay slew} {
-            set found [worst $half_rows $kind]
+            set found [irpec::reference::worst $half_rows $kind]
             set value [format %.3f [expr {abs([dict get $found $kind])}]]
             lappend lines "${half}_${kind}_pct = $value"
             lappend lines [format "worst %s %s: %+.3f%% at %s (%d items)" $half $kind \
@@ -250,10 +253,11 @@ proc irpec::bench::driver {corner folder {bound ""}} {
 # a target, by the secant method on the cell's own ngspice runs, to 0.2%
 proc irpec::bench::equal_delay {net corner edge target first folder} {
     set cell [dict get $net driver cell]
-    set key [reference_key $cell [dict get $net driver pin] [irpec::study::group_when $net [irpec::study::arc $net]]]
+    set key [reference_key $cell [dict get $net driver pin] [irpec::reference::group_when $net [irpec::reference::arc $net]]]
     set slew [dict get $net slew]
     set measure {{cell corner slew load key edge folder} {
-        lassign [irpec::characterise::point_session $cell $corner [list [list $slew $load]] $folder] result
+        set state [expr {[regexp {^s(\d+)$} $key -> index] ? $index : ""}]
+        lassign [irpec::characterise::point_session $cell $corner [list [list $slew $load]] $folder $state] result
         dict get $result [irpec::grid::key $slew $load] $key/delay_$edge
     }}
     set low [expr {0.5 * $first}]
@@ -279,31 +283,45 @@ proc irpec::bench::equal_delay {net corner edge target first folder} {
     error "bench: no lumped load of $cell gives the ladder's $edge delay within 0.2% in 12 steps"
 }
 
-# Rows of one held-out net: Ceff against the equal-delay lumped load, and
-# the near-end delay and slew against the transistor cell in the ladder
+# Rows of one held-out net, each edge judged twice: irpec with receiver
+# charges against the transistor cell with real receivers, and irpec with
+# Liberty pin capacitances against the same cell with those capacitances as
+# linear capacitors. The first gives the bench's figures. The second leaves
+# the receivers out of the comparison, so the two apart show whether a miss
+# lies in the receiver model or in the reduction.
 proc irpec::bench::ceff_rows {model corner net folder} {
     set name [dict get $net name]
-    set cell [dict get $net driver cell]
-    set pin [dict get $net driver pin]
-    set when [irpec::study::group_when $net [irpec::study::arc $net]]
-    set pi [irpec::reduce::pi [irpec::reduce::from_net $net]]
-    set reference [irpec::study::reference $corner $net [file join $folder $name]]
+    set when [irpec::reference::group_when $net [irpec::reference::arc $net]]
+    set place [file join $folder $name]
+    set references [dict create \
+        charge  [irpec::reference::cell $corner $net $place $model real] \
+        liberty [irpec::reference::cell $corner $net $place $model linear]]
     set rows {}
-    set results {}
     foreach edge {rise fall} {
-        set found [irpec::ceff::edge $model $cell $pin $when $edge [dict get $net slew] $pi]
-        lappend results $edge $found
-        if {![dict get $found converged]} {
-            error "bench: the $edge Ceff of $name has not converged in [dict get $found iterations] iterations"
+        set row [dict create item "$name $edge" iterations 0]
+        foreach mode {charge liberty} prefix {{} linear_} {
+            set found [irpec::ceff::net_edge $model $net $when $mode $edge]
+            if {![dict get $found converged]} {
+                error "bench: the $edge Ceff of $name with receivers by $mode has not converged in [dict get $found iterations] iterations"
+            }
+            set reference [dict get $references $mode $edge]
+            set lumped [equal_delay $net $corner $edge [dict get $reference delay] [dict get $found ceff] \
+                [file join $place lumped]]
+            dict set row ${prefix}ceff [expr {100.0 * ([dict get $found ceff] - $lumped) / $lumped}]
+            dict set row ${prefix}delay [error_pct [dict get $found delay] [dict get $reference delay]]
+            dict set row ${prefix}slew [error_pct [dict get $found slew] [dict get $reference slew]]
+            dict set row iterations [expr {max([dict get $row iterations], [dict get $found iterations])}]
         }
-        set lumped [equal_delay $net $corner $edge [dict get $reference $edge delay] \
-            [dict get $found ceff] [file join $folder $name lumped]]
-        lappend rows [dict create item "$name $edge" iterations [dict get $found iterations] \
-            ceff [expr {100.0 * ([dict get $found ceff] - $lumped) / $lumped}] \
-            delay [error_pct [dict get $found delay] [dict get $reference $edge delay]] \
-            slew [error_pct [dict get $found slew] [dict get $reference $edge slew]]]
+        lappend rows $row
     }
-    list $rows $results
+    return $rows
+}
+
+# One item's figures with real receivers and with linear capacitors
+proc irpec::bench::ceff_text {row} {
+    format "%s: real receivers Ceff %+.3f%%, delay %+.3f%%, slew %+.3f%%; linear Ceff %+.3f%%, delay %+.3f%%, slew %+.3f%%" \
+        [dict get $row item] [dict get $row ceff] [dict get $row delay] [dict get $row slew] \
+        [dict get $row linear_ceff] [dict get $row linear_delay] [dict get $row linear_slew]
 }
 
 proc irpec::bench::ceff {corner folder {bound ""}} {
@@ -323,7 +341,7 @@ proc irpec::bench::ceff {corner folder {bound ""}} {
         set name [dict get $net name]
         set failed [catch {ceff_rows $model $corner $net $folder} found]
         if {!$failed} {
-            foreach row [lindex $found 0] {
+            foreach row $found {
                 lappend counts [dict get $row iterations]
             }
         }
@@ -331,9 +349,8 @@ proc irpec::bench::ceff {corner folder {bound ""}} {
             if {$failed} {
                 puts "left out by signoff/pending: $name, $found"
             }
-            foreach row [expr {$failed ? {} : [lindex $found 0]}] {
-                puts [format "left out by signoff/pending: %s, Ceff %+.3f%%, delay %+.3f%%, slew %+.3f%%" \
-                    [dict get $row item] [dict get $row ceff] [dict get $row delay] [dict get $row slew]]
+            foreach row [expr {$failed ? {} : $found}] {
+                puts "left out by signoff/pending: [ceff_text $row]"
             }
             continue
         }
@@ -341,7 +358,10 @@ proc irpec::bench::ceff {corner folder {bound ""}} {
             lappend unjudged "$name/$corner: $found"
             continue
         }
-        lappend rows {*}[lindex $found 0]
+        foreach row $found {
+            puts "item [ceff_text $row]"
+        }
+        lappend rows {*}$found
     }
     if {[llength $unjudged]} {
         error "bench: not judged, and not excused in signoff/pending: [join $unjudged {; }]"
@@ -350,16 +370,22 @@ proc irpec::bench::ceff {corner folder {bound ""}} {
         error "bench: no held-out net was judged at $corner"
     }
 
+    # Figures with real receivers, and the linear ones beside them in words
     set lines {}
     set over {}
     foreach kind {ceff delay slew} {
-        set found [worst $rows $kind]
+        set found [irpec::reference::worst $rows $kind]
         set value [format %.3f [expr {abs([dict get $found $kind])}]]
         lappend lines "${kind}_pct = $value"
         lappend lines [format "worst %s: %+.3f%% at %s (%d items)" $kind [dict get $found $kind] [dict get $found item] [llength $rows]]
         if {$bound ne "" && $value > $bound} {
             lappend over "$kind error $value% at [dict get $found item] is over $bound"
         }
+    }
+    foreach kind {ceff delay slew} {
+        set found [irpec::reference::worst $rows linear_$kind]
+        lappend lines [format "worst %s with linear capacitors: %+.3f%% at %s" $kind \
+            [dict get $found linear_$kind] [dict get $found item]]
     }
     set sorted [lsort -integer $counts]
     lappend lines [format "iterations: largest %d, median %d" [lindex $sorted end] [lindex $sorted [expr {[llength $sorted] / 2}]]]

@@ -4,6 +4,14 @@
 namespace eval irpec::ceff {
     variable tolerance  0.001
     variable iterations 20
+
+    # Receiver modes of a net file's load pins
+    # mode      load pin
+    variable modes {
+        charge    "by its charge up to the threshold being matched, at its input slew"
+        liberty   "by its Liberty capacitance of the edge"
+        none      "as written in the net"
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -100,15 +108,56 @@ proc irpec::ceff::matched {rd dt pi share} {
 }
 
 # ------------------------------------------------------------------------------
+# Receivers
+# ------------------------------------------------------------------------------
+# Capacitance of every load pin of a net file on one output edge, in the
+# order of its loads. A receiver's input edge is the driver's output edge.
+# charge takes each pin's charge up to the threshold (first, delay or slew)
+# at the receiver's input slew, liberty its Liberty capacitance of that edge.
+proc irpec::ceff::pin_loads {model net mode edge threshold {slew ""}} {
+    if {$mode ni {liberty charge}} {
+        error "ceff: receivers are modelled by liberty or charge, not $mode"
+    }
+    set kind [expr {$mode eq "liberty" ? "liberty" : $threshold}]
+    lmap load [dict get $net loads] {
+        lassign $load node cell pin
+        irpec::driver::receiver $model $cell $pin $edge $kind $slew
+    }
+}
+
+# Pi model of a net file with its load pins taken by a mode at one threshold
+# and receiver slew. none keeps the capacitances as written.
+proc irpec::ceff::net_pi {model net mode edge threshold slew} {
+    set loaded [expr {$mode eq "none" ? $net
+                      : [irpec::nets::with_pins $net [pin_loads $model $net $mode $edge $threshold $slew]]}]
+    irpec::reduce::pi [irpec::reduce::from_net $loaded]
+}
+
+# Pi models for the first slew threshold, for the Ceff at the delay
+# threshold and for the one at the later slew threshold
+proc irpec::ceff::pis {model net mode edge {slew ""}} {
+    dict create \
+        first [net_pi $model $net $mode $edge first $slew] \
+        delay [net_pi $model $net $mode $edge delay $slew] \
+        slew  [net_pi $model $net $mode $edge slew $slew]
+}
+
+# ------------------------------------------------------------------------------
 # Iteration
 # ------------------------------------------------------------------------------
 # Ceff matched at one share of the swing, starting at the pi's total. The
-# driver is looked up again at every new value.
-proc irpec::ceff::iterate {model cell pin when edge slew pi share {limit ""}} {
+# driver is looked up again at every new value. A command prefix in loads
+# gives the pi at a receiver slew, and it is called again with the driver's
+# slew at every new value, because receiver charges grow with their input
+# slew.
+proc irpec::ceff::iterate {model cell pin when edge slew pi share {limit ""} {loads ""}} {
     variable tolerance
     variable iterations
     if {$limit eq ""} {
         set limit $iterations
+    }
+    if {$loads ne ""} {
+        set pi [{*}$loads $slew]
     }
     set value [expr {[dict get $pi Cnear] + [dict get $pi Cfar]}]
     set converged 0
@@ -116,6 +165,9 @@ proc irpec::ceff::iterate {model cell pin when edge slew pi share {limit ""}} {
     while {$count < $limit} {
         incr count
         set driver [irpec::driver::lookup $model $cell $pin $when $edge $slew $value]
+        if {$loads ne ""} {
+            set pi [{*}$loads [dict get $driver slew]]
+        }
         set next [matched [dict get $driver rd] [dict get $driver dt] $pi $share]
         set moved [expr {abs($next - $value) / $value}]
         set value $next
@@ -124,57 +176,147 @@ proc irpec::ceff::iterate {model cell pin when edge slew pi share {limit ""}} {
             break
         }
     }
-    dict create ceff $value iterations $count converged $converged
+    dict create ceff $value iterations $count converged $converged pi $pi
 }
 
-# Slew (library slew) of the near node when a driver drives the pi
-proc irpec::ceff::near_slew {model driver edge pi} {
+# Slew (library slew) of the near node when a driver drives the pi. Each
+# crossing may take a pi of its own, whose receivers hold the charge drawn
+# up to that threshold.
+proc irpec::ceff::near_slew {model driver edge pi {pi_first ""}} {
+    if {$pi_first eq ""} {
+        set pi_first $pi
+    }
     set shares [irpec::driver::shares [dict get $model attributes] $edge]
-    set network [network [dict get $driver rd] $pi]
-    set first [crossing $network [dict get $driver dt] [dict get $shares first]]
-    set second [crossing $network [dict get $driver dt] [dict get $shares second]]
+    set first [crossing [network [dict get $driver rd] $pi_first] [dict get $driver dt] [dict get $shares first]]
+    set second [crossing [network [dict get $driver rd] $pi] [dict get $driver dt] [dict get $shares second]]
     expr {($second - $first) / [dict get $model attributes slew_derate_from_library]}
 }
 
 # Ceff at the delay threshold and at the far slew threshold of one output
-# edge. The delay is the table's at the first. The slew is that of the
-# driver of the second into the pi, because the far capacitor's tail on the
-# near node is what a lumped load cannot show.
-proc irpec::ceff::edge {model cell pin when edge slew pi {limit ""}} {
+# edge, the first matched on pi and the second on pi_slew (default pi). The
+# delay is the table's at the first. The slew is that of the driver of the
+# second into pi_slew, because the far capacitor's tail on the near node is
+# what a lumped load cannot show.
+proc irpec::ceff::edge {model cell pin when edge slew pi {limit ""} {pi_slew ""}} {
+    if {$pi_slew eq ""} {
+        set pi_slew $pi
+    }
+    solve $model $cell $pin $when $edge $slew [list $pi ""] [list $pi_slew ""] [list $pi_slew ""] $limit
+}
+
+# Both Ceff values of one output edge. Each source is a fixed pi and an
+# empty prefix, or no pi and the loads prefix of iterate. The near-end slew
+# takes its first crossing on the pi of at_first, with the receiver slew of
+# the driver at the second Ceff.
+proc irpec::ceff::solve {model cell pin when edge slew at_delay at_slew at_first limit} {
     set shares [irpec::driver::shares [dict get $model attributes] $edge]
-    set delay [iterate $model $cell $pin $when $edge $slew $pi [dict get $shares middle] $limit]
-    set upper [iterate $model $cell $pin $when $edge $slew $pi [dict get $shares second] $limit]
+    set delay [iterate $model $cell $pin $when $edge $slew [lindex $at_delay 0] [dict get $shares middle] \
+        $limit [lindex $at_delay 1]]
+    set upper [iterate $model $cell $pin $when $edge $slew [lindex $at_slew 0] [dict get $shares second] \
+        $limit [lindex $at_slew 1]]
     set at_delay [irpec::driver::lookup $model $cell $pin $when $edge $slew [dict get $delay ceff]]
     set at_upper [irpec::driver::lookup $model $cell $pin $when $edge $slew [dict get $upper ceff]]
+    lassign $at_first pi_first loads
+    if {$loads ne ""} {
+        set pi_first [{*}$loads [dict get $at_upper slew]]
+    }
     dict create \
         ceff [dict get $delay ceff] ceff_slew [dict get $upper ceff] \
-        delay [dict get $at_delay delay] slew [near_slew $model $at_upper $edge $pi] \
+        delay [dict get $at_delay delay] slew [near_slew $model $at_upper $edge [dict get $upper pi] $pi_first] \
         iterations [expr {max([dict get $delay iterations], [dict get $upper iterations])}] \
         converged [expr {[dict get $delay converged] && [dict get $upper converged]}] \
-        extrapolated [expr {[dict get $at_delay extrapolated] || [dict get $at_upper extrapolated]}]
+        extrapolated [expr {[dict get $at_delay extrapolated] || [dict get $at_upper extrapolated]}] \
+        pi [dict get $delay pi] pi_slew [dict get $upper pi] pi_first $pi_first
+}
+
+# One output edge of a net file, driven by the cell and pin of its driver
+# key at its slew, with its load pins taken by a receiver mode. Receiver
+# charges follow the driver's slew at each Ceff. The result is that of edge
+# with the final pis of the three thresholds (pi_first, pi, pi_slew).
+proc irpec::ceff::net_edge {model net when mode edge {limit ""}} {
+    variable modes
+    if {![dict exists $modes $mode]} {
+        error "ceff: receivers are modelled by [join [dict keys $modes] {, }], not $mode"
+    }
+    set sources {}
+    foreach threshold {delay slew first} {
+        if {$mode eq "charge"} {
+            lappend sources [list "" [list irpec::ceff::net_pi $model $net $mode $edge $threshold]]
+        } else {
+            lappend sources [list [net_pi $model $net $mode $edge $threshold ""] ""]
+        }
+    }
+    solve $model [dict get $net driver cell] [dict get $net driver pin] $when $edge [dict get $net slew] \
+        {*}$sources $limit
 }
 
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
 # Pi, Ceff, driving-point delay and slew of both output edges of a cell's
-# timing group into a net of a SPEF file or of the project's description
-proc irpec::ceff::report {corner cell pin when slew path {name ""}} {
+# timing group into a net of a SPEF file or of the project's description.
+# The cell, pin and slew given replace those of a net file.
+proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers charge}} {
+    variable modes
+    if {![dict exists $modes $receivers]} {
+        error "ceff: receivers are modelled by [join [dict keys $modes] {, }], not $receivers"
+    }
     if {![file readable $path]} {
         error "ceff: cannot read $path"
     }
-    set tree [expr {[file extension $path] eq ".net"
-                    ? [irpec::reduce::from_net [irpec::nets::read $path]]
-                    : [irpec::reduce::read_spef $path {*}[expr {$name eq "" ? "" : [list $name]}]]}]
-    set pi [irpec::reduce::pi $tree]
-    set model [irpec::driver::read $corner]
     if {![string is double -strict $slew] || $slew <= 0} {
         error "ceff: a slew is a positive number of seconds, not $slew"
     }
-    set lines [list [format "pi  Cnear %.6g fF  R %.6g ohm  Cfar %.6g fF" \
-        [expr {[dict get $pi Cnear] * 1e15}] [dict get $pi R] [expr {[dict get $pi Cfar] * 1e15}]]]
+
+    # Net
+    # Load cells are only read from net files, so SPEF is taken as written.
+    set spef [expr {[file extension $path] ne ".net"}]
+    if {$spef && $receivers ne "none"} {
+        error "ceff: $receivers receivers need the load cells of a net file, which the SPEF file $path does not give; pass -receivers none"
+    }
+    if {$spef} {
+        set pi [irpec::reduce::pi [irpec::reduce::read_spef $path {*}[expr {$name eq "" ? "" : [list $name]}]]]
+    } else {
+        set net [irpec::nets::read $path]
+        dict set net driver cell $cell
+        dict set net driver pin $pin
+        dict set net slew $slew
+    }
+
+    # Both edges
+    set model [irpec::driver::read $corner]
+    set results [dict create]
     foreach edge {rise fall} {
-        set found [edge $model $cell $pin $when $edge $slew $pi]
+        if {$spef} {
+            set found [edge $model $cell $pin $when $edge $slew $pi]
+            dict set found pi_first $pi
+            dict set found pi $pi
+            dict set found pi_slew $pi
+        } else {
+            set found [net_edge $model $net $when $receivers $edge]
+        }
+        dict set results $edge $found
+    }
+
+    # Lines
+    set lines [list "receivers $receivers, each load pin [dict get $modes $receivers]"]
+    set pis [dict map {edge found} $results {
+        lmap key {pi_first pi pi_slew} {pi_text [dict get $found $key]}
+    }]
+    if {[llength [lsort -unique [concat {*}[dict values $pis]]]] == 1} {
+        lappend lines "pi  [lindex [dict get $pis rise] 0]"
+    } else {
+        dict for {edge texts} $pis {
+            if {[llength [lsort -unique $texts]] == 1} {
+                lappend lines [format "pi  %-4s  %s" $edge [lindex $texts 0]]
+                continue
+            }
+            foreach text $texts threshold {"first slew" delay "later slew"} {
+                lappend lines [format "pi  %-4s  %-10s  %s" $edge $threshold $text]
+            }
+        }
+    }
+    dict for {edge found} $results {
         lappend lines [format "%-4s  Ceff %.6g fF  Ceff at the slew threshold %.6g fF  delay %.6g ps  slew %.6g ps  %d iterations  %s%s" \
             $edge [expr {[dict get $found ceff] * 1e15}] [expr {[dict get $found ceff_slew] * 1e15}] \
             [expr {[dict get $found delay] * 1e12}] [expr {[dict get $found slew] * 1e12}] \
@@ -182,4 +324,9 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""}} {
             [expr {[dict get $found extrapolated] ? ", outside the table" : ""}]]
     }
     join $lines \n
+}
+
+proc irpec::ceff::pi_text {pi} {
+    format "Cnear %.6g fF  R %.6g ohm  Cfar %.6g fF" \
+        [expr {[dict get $pi Cnear] * 1e15}] [dict get $pi R] [expr {[dict get $pi Cfar] * 1e15}]
 }

@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 namespace eval irpec::characterise {
     variable arc_names    {in1 mid1 low1 high1 in2 mid2 low2 high2}
-    variable pincap_names {tout_rise qramp_rise qout_rise tout_fall qramp_fall qout_fall}
+    variable receiver_names {qfirst_rise qdelay_rise qslew_rise qfirst_fall qdelay_fall qslew_fall}
+    variable pincap_names   [concat {tout_rise qramp_rise qout_rise tout_fall qramp_fall qout_fall} $receiver_names]
     variable ln4          1.3862943611198906
     variable fine_limit   0.003
     variable settle       8
@@ -321,6 +322,7 @@ proc irpec::characterise::simulate {cell corner grid folder} {
     variable processes
     variable arc_names
     variable pincap_names
+    variable receiver_names
     set processes 0
     set started [clock milliseconds]
     set cell_name [dict get $cell name]
@@ -344,9 +346,14 @@ proc irpec::characterise::simulate {cell corner grid folder} {
         lappend runs {*}[arc_point $cell $corner $point]
         dict set expected [dict get $point id] $arc_names
     }
+    set load [lindex [dict get $grid loads] 0]
     foreach pin [dict get $cell inputs] {
-        lappend runs {*}[pincap_point $cell $corner $pin $pincap_times [lindex [dict get $grid loads] 0]]
+        lappend runs {*}[pincap_point $cell $corner $pin $pincap_times $load]
         dict set expected $pin $pincap_names
+        for {set index 1} {$index < [llength [dict get $grid slews]]} {incr index} {
+            lappend runs {*}[pincap_point $cell $corner $pin [pincap_times $cell $corner $grid $index] $load $index]
+            dict set expected [receiver_point $pin $index] $receiver_names
+        }
     }
     set deck [irpec::deck::fill [irpec::deck::template arc] [dict merge $circuit [dict create RUNS [join $runs \n]]]]
     lassign [run_deck $folder session $deck $expected] values status
@@ -365,20 +372,30 @@ proc irpec::characterise::simulate {cell corner grid folder} {
             $cell_name $corner_name [expr {100 * $step_error}] [expr {100 * $fine_limit}] [file join $folder session.sp]]
     }
 
-    # Pin capacitance
+    # Pin capacitance, and receiver charges at every index slew
     set pincap [dict create]
+    set receivers [dict create]
     foreach pin [dict get $cell inputs] {
         foreach edge {rise fall} {
-            if {[catch {pin_capacitance [dict get $values $pin] $edge $pincap_times [dict get $corner vdd]} farads]} {
-                error "$farads at pin $pin; deck [file join $folder session.sp]"
+            if {[catch {
+                dict set pincap $pin $edge [pin_capacitance [dict get $values $pin] $edge $pincap_times [dict get $corner vdd]]
+                set charges [dict create first {} delay {} slew {}]
+                for {set index 0} {$index < [llength [dict get $grid slews]]} {incr index} {
+                    set measured [dict get $values [receiver_point $pin $index]]
+                    dict for {threshold value} [receiver_charges $measured $edge $attributes [dict get $corner vdd]] {
+                        dict lappend charges $threshold $value
+                    }
+                }
+                dict set receivers $pin $edge $charges
+            } message]} {
+                error "$message at pin $pin; deck [file join $folder session.sp]"
             }
-            dict set pincap $pin $edge $farads
         }
     }
 
     set tables [tables $points $values $arcs $grid $attributes]
     set result [dict create cell $cell_name corner $corner_name grid $grid arcs $arcs \
-        tables $tables pincap $pincap step_error $step_error repeated $repeated]
+        tables $tables pincap $pincap receivers $receivers step_error $step_error repeated $repeated]
     irpec::write_file [file join $folder result.tcl] $result\n
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%  %d ngspice" \
@@ -432,8 +449,10 @@ proc irpec::characterise::tables {points values arcs grid attributes} {
 # Points of irpec grid
 # ------------------------------------------------------------------------------
 # Every table of every side state at a list of slew and load pairs, with the
-# slowest state of each pin that has several, keyed by irpec::grid::key
-proc irpec::characterise::point_session {cell_name corner_name pairs folder} {
+# slowest state of each pin that has several, keyed by irpec::grid::key. A
+# list of states keeps only those, numbered as among all states, and leaves
+# out the slowest.
+proc irpec::characterise::point_session {cell_name corner_name pairs folder {states ""}} {
     variable processes
     variable arc_names
     set processes 0
@@ -458,6 +477,14 @@ proc irpec::characterise::point_session {cell_name corner_name pairs folder} {
         error "characterise: no points for $cell_name at $corner_name"
     }
     set points [arc_points $cell $corner $arcs $tagged]
+    if {[llength $states]} {
+        foreach state $states {
+            if {![string is integer -strict $state] || $state < 0 || $state >= [llength $arcs]} {
+                error "characterise: $cell_name has no side state $state"
+            }
+        }
+        set points [lmap point $points {expr {[dict get $point state] in $states ? $point : [continue]}}]
+    }
     set runs {}
     set expected [dict create]
     foreach point $points {
@@ -493,13 +520,13 @@ proc irpec::characterise::point_session {cell_name corner_name pairs folder} {
         incr state
     }
     dict for {key tables} $result {
-        dict for {pin states} $states_of {
-            if {[llength $states] < 2} {
+        dict for {pin pin_states} $states_of {
+            if {[llength $pin_states] < 2 || [llength $states]} {
                 continue
             }
             foreach kind {delay_rise slew_rise delay_fall slew_fall} {
                 dict set result $key $pin/slowest/$kind \
-                    [tcl::mathfunc::max {*}[lmap state $states {dict get $tables $state/$kind}]]
+                    [tcl::mathfunc::max {*}[lmap state $pin_states {dict get $tables $state/$kind}]]
             }
         }
     }
@@ -509,13 +536,18 @@ proc irpec::characterise::point_session {cell_name corner_name pairs folder} {
 }
 
 # ------------------------------------------------------------------------------
-# Pin capacitance
+# Pin capacitance and receiver charges
 # ------------------------------------------------------------------------------
 # Charge from the start of each input edge until the later of the ramp's end
 # and the output's far slew threshold, at the smallest slew and load, in the
 # first side state that sensitises the pin. Over the ramp alone the Miller
 # charge of a slow corner is missed, and over the whole settled edge rise and
-# fall carry the same charge.
+# fall carry the same charge. The same transient gives the receiver charges,
+# from the start of the edge to each of the input's slew thresholds and to
+# its delay threshold, and a transient at every other index slew gives them
+# there.
+# They grow with the input slew, because a slow input lets the receiver's
+# output move before the input crosses a threshold.
 proc irpec::characterise::pincap_measures {cell corner pin arc edge times} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
@@ -525,47 +557,103 @@ proc irpec::characterise::pincap_measures {cell corner pin arc edge times} {
     set from [dict get $times t1]
     set far [expr {$out_edge eq "rise" ? "slew_upper_threshold_pct_rise" : "slew_lower_threshold_pct_fall"}]
     set level [expr {$vdd * [fraction $attributes $far]}]
-    list \
+    concat [list \
         [format "meas tran tout_$edge when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $from] \
         [format "meas tran qramp_$edge integ i(%s) from=%.6g to=%.6g" \
             $source $from [expr {$from + [dict get $times ramp_$edge]}]] \
-        [format "meas tran qout_$edge integ i(%s) from=%.6g to=\$&tout_$edge" $source $from]
+        [format "meas tran qout_$edge integ i(%s) from=%.6g to=\$&tout_$edge" $source $from]] \
+        [receiver_measures $corner $pin $edge $times]
+}
+
+# Charges from the start of an input edge to its slew thresholds and to its
+# delay threshold
+proc irpec::characterise::receiver_measures {corner pin edge times} {
+    set source v[irpec::deck::node $pin]
+    set from [dict get $times t1]
+    set lines {}
+    dict for {threshold share} [receiver_shares [dict get $corner attributes] $edge] {
+        lappend lines [format "meas tran q${threshold}_$edge integ i(%s) from=%.6g to=%.6g" \
+            $source $from [expr {$from + $share * [dict get $times ramp_$edge]}]]
+    }
+    return $lines
+}
+
+# Shares of the swing that an input edge has made at its first slew
+# threshold, at its delay threshold and at its later slew threshold
+proc irpec::characterise::receiver_shares {attributes edge} {
+    if {$edge eq "rise"} {
+        return [dict create \
+            first [fraction $attributes slew_lower_threshold_pct_rise] \
+            delay [fraction $attributes input_threshold_pct_rise] \
+            slew  [fraction $attributes slew_upper_threshold_pct_rise]]
+    }
+    dict create \
+        first [expr {1.0 - [fraction $attributes slew_upper_threshold_pct_fall]}] \
+        delay [expr {1.0 - [fraction $attributes input_threshold_pct_fall]}] \
+        slew  [expr {1.0 - [fraction $attributes slew_lower_threshold_pct_fall]}]
+}
+
+# Charge of one edge over a voltage step, positive on both edges. The
+# source's current flows out of the pin on a rising edge.
+proc irpec::characterise::charge_capacitance {charge edge step} {
+    set sign [expr {$edge eq "rise" ? -1 : 1}]
+    if {$sign * $charge <= 0} {
+        error "characterise: the $edge charge has the wrong sign ($charge)"
+    }
+    expr {$sign * $charge / $step}
 }
 
 # Capacitance of one edge from its measures, charge over swing
 proc irpec::characterise::pin_capacitance {values edge times vdd} {
     set ramp_end [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]
     set charge [dict get $values [expr {[dict get $values tout_$edge] > $ramp_end ? "qout_$edge" : "qramp_$edge"}]]
-    set sign [expr {$edge eq "rise" ? -1 : 1}]
-    if {$sign * $charge <= 0} {
-        error "characterise: the $edge charge has the wrong sign ($charge)"
-    }
-    expr {$sign * $charge / $vdd}
+    charge_capacitance $charge $edge $vdd
 }
 
-# Smallest index slew and load for every pin
-proc irpec::characterise::pincap_times {cell corner grid} {
-    set slew [lindex [dict get $grid slews] 0]
+# Receiver charge of one edge up to each threshold, over the step that the
+# input has made there
+proc irpec::characterise::receiver_charges {values edge attributes vdd} {
+    dict map {threshold share} [receiver_shares $attributes $edge] {
+        if {![dict exists $values q${threshold}_$edge]} {
+            error "characterise: no q${threshold}_$edge measure"
+        }
+        charge_capacitance [dict get $values q${threshold}_$edge] $edge [expr {$share * $vdd}]
+    }
+}
+
+# Index slew and smallest load of every pin's transients
+proc irpec::characterise::pincap_times {cell corner grid {slew_index 0}} {
+    set slew [lindex [dict get $grid slews] $slew_index]
     set load [lindex [dict get $grid loads] 0]
     times [dict get $corner attributes] $slew [estimate $cell $slew $load] [dict get $cell intrinsic]
 }
 
-proc irpec::characterise::pincap_point {cell corner pin times load} {
+proc irpec::characterise::pincap_point {cell corner pin times load {slew_index 0}} {
     set arcs [irpec::cells::pin_arcs [dict get $cell name] $pin]
     if {![llength $arcs]} {
         error "characterise: pin $pin of [dict get $cell name] has no arc to sensitise it"
     }
     set arc [lindex $arcs 0]
     set point [dict create arc $arc load $load times $times]
-    set lines [list "echo irpec-point $pin"]
+    set lines [list "echo irpec-point [receiver_point $pin $slew_index]"]
     lappend lines {*}[point_stimulus $cell $corner $point]
     foreach edge {rise fall} {
         lappend lines [edge_source $corner $point $edge]
         lappend lines [tran_line [number [dict get $times step]] [number [dict get $times stop_$edge]]]
-        lappend lines {*}[pincap_measures $cell $corner $pin $arc $edge $times]
+        if {$slew_index == 0} {
+            lappend lines {*}[pincap_measures $cell $corner $pin $arc $edge $times]
+        } else {
+            lappend lines {*}[receiver_measures $corner $pin $edge $times]
+        }
     }
     lappend lines "destroy all"
     return $lines
+}
+
+# Point of a pin's transients at one index slew. The first slew's point also
+# gives the pin capacitance.
+proc irpec::characterise::receiver_point {pin slew_index} {
+    expr {$slew_index == 0 ? $pin : "${pin}_slew$slew_index"}
 }
 
 # ------------------------------------------------------------------------------

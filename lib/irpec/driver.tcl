@@ -258,7 +258,45 @@ proc irpec::driver::cell_model {rule scale attributes result} {
         lappend groups [dict create pin [dict get $group pin] when [dict get $group when] \
             sense [dict get $group sense] edges $edges]
     }
-    dict create grid [dict get $result grid] groups $groups
+    dict create grid [dict get $result grid] groups $groups receivers [receivers $result]
+}
+
+# Receiver charges of every input pin and edge up to the first slew, the
+# delay and the later slew threshold at each index slew, beside the Liberty
+# capacitance of the same edge
+proc irpec::driver::receivers {result} {
+    set cell [dict get $result cell]
+    set where "the result of $cell at [dict get $result corner]"
+    if {![dict exists $result receivers]} {
+        error "driver: $where holds no receiver charges"
+    }
+    set count [llength [dict get $result grid slews]]
+    set receivers [dict create]
+    foreach pin [dict get [irpec::cells::cell $cell] inputs] {
+        foreach edge {rise fall} {
+            foreach kind {first delay slew} {
+                if {![dict exists $result receivers $pin $edge $kind]} {
+                    error "driver: $where holds no $kind value of pin $pin, $edge edge"
+                }
+                set values [dict get $result receivers $pin $edge $kind]
+                if {[llength $values] != $count} {
+                    error "driver: $where holds [llength $values] $kind values of pin $pin, $edge edge, for $count index slews"
+                }
+                foreach value $values {
+                    if {![string is double -strict $value] || $value <= 0} {
+                        error "driver: $where holds a $kind value of pin $pin, $edge edge, that is no positive number ($value)"
+                    }
+                }
+                dict set receivers $pin $edge $kind $values
+            }
+            if {![dict exists $result pincap $pin $edge] || ![string is double -strict [dict get $result pincap $pin $edge]]
+                    || [dict get $result pincap $pin $edge] <= 0} {
+                error "driver: $where holds no liberty value of pin $pin, $edge edge"
+            }
+            dict set receivers $pin $edge liberty [dict get $result pincap $pin $edge]
+        }
+    }
+    return $receivers
 }
 
 # Cells of a written Liberty file
@@ -311,12 +349,44 @@ proc irpec::driver::read {corner_name {path ""}} {
     if {[catch {dict size $text}] || ![dict exists $text cells] || ![dict exists $text attributes]} {
         error "driver: garbled model in $path"
     }
+    dict for {cell model} [dict get $text cells] {
+        if {![dict exists $model receivers]} {
+            error "driver: $path holds no receiver charges of $cell; run irpec driver -corners $corner_name"
+        }
+    }
     return $text
 }
 
 # ------------------------------------------------------------------------------
 # Lookup
 # ------------------------------------------------------------------------------
+# Capacitance of a receiver pin on one input edge: its charge up to the
+# first slew, the delay or the later slew threshold over the step, at an
+# input slew (library slew, s), or its Liberty value. The charges are interpolated over the
+# cell's slew index and held at its end values beyond it, where they change
+# little.
+proc irpec::driver::receiver {model cell pin edge kind {slew ""}} {
+    if {$kind ni {first delay slew liberty}} {
+        error "driver: a receiver is taken at first, delay, slew or liberty, not $kind"
+    }
+    if {![dict exists $model cells $cell receivers]} {
+        error "driver: no receiver charges of $cell at [dict get $model corner]"
+    }
+    if {![dict exists $model cells $cell receivers $pin $edge $kind]} {
+        error "driver: no $kind receiver charge of $cell pin $pin, $edge edge, at [dict get $model corner]"
+    }
+    set values [dict get $model cells $cell receivers $pin $edge $kind]
+    if {$kind eq "liberty"} {
+        return $values
+    }
+    if {![string is double -strict $slew] || $slew <= 0} {
+        error "driver: a receiver charge is taken at a positive input slew, not \"$slew\""
+    }
+    set slews [dict get $model cells $cell grid slews]
+    set slew [expr {min(max($slew, [lindex $slews 0]), [lindex $slews end])}]
+    irpec::table::line $slews $values $slew
+}
+
 proc irpec::driver::group {model cell pin when} {
     if {![dict exists $model cells $cell]} {
         error "driver: no model of $cell"
@@ -354,4 +424,39 @@ proc irpec::driver::lookup {model cell pin when edge slew load} {
     set ramp [ramp $shares $tau [dict get $values delay] $time]
     dict create rd [expr {$tau / $load}] t0 [dict get $ramp t0] dt [dict get $ramp dt] tau $tau \
         delay [dict get $values delay] slew [dict get $values slew] extrapolated $outside
+}
+
+# ------------------------------------------------------------------------------
+# Receiver table
+# ------------------------------------------------------------------------------
+# Receiver charges of every pin and edge of a corner's models beside their
+# Liberty capacitance, in fF and in percent of it, at the first and the last
+# slew of each cell's index
+proc irpec::driver::receiver_table {corner_name} {
+    set model [read $corner_name]
+    set header [format "%-16s %-4s %-4s %8s %12s" cell pin edge Liberty "slews (ps)"]
+    foreach end {first last} {
+        foreach kind {first delay slew} {
+            append header [format " %15s" "$kind, $end"]
+        }
+    }
+    set lines [list $header]
+    dict for {cell cell_model} [dict get $model cells] {
+        set slews [dict get $cell_model grid slews]
+        dict for {pin edges} [dict get $cell_model receivers] {
+            foreach edge {rise fall} {
+                set liberty [receiver $model $cell $pin $edge liberty]
+                set line [format "%-16s %-4s %-4s %8.3f %12s" $cell $pin $edge [expr {$liberty * 1e15}] \
+                    [format "%.1f-%.1f" [expr {[lindex $slews 0] * 1e12}] [expr {[lindex $slews end] * 1e12}]]]
+                foreach slew [list [lindex $slews 0] [lindex $slews end]] {
+                    foreach kind {first delay slew} {
+                        set value [receiver $model $cell $pin $edge $kind $slew]
+                        append line [format " %7.3f %6.1f%%" [expr {$value * 1e15}] [expr {100.0 * $value / $liberty}]]
+                    }
+                }
+                lappend lines $line
+            }
+        }
+    }
+    return [join $lines \n]\n
 }

@@ -6,10 +6,14 @@ namespace eval irpec::nets {
     variable margin     0.03
     variable draws      100
 
-    # Every load is the A input of inv_1, with the pin capacitance of the
-    # project's Liberty sample at typ_1p20V_25C
+    # Stand-in load pin, inv_1 A with the pin capacitance of the project's
+    # Liberty sample at typ_1p20V_25C. It is also the receiver of every end
+    # that a table leaves unnamed.
     variable sample [file join $irpec::root doc samples typ_1p20V_25C_inv_1.lib]
     variable load   {sg13g2_inv_1 A}
+
+    # Fixed capacitor on the output of every real receiver (F)
+    variable receiver_load 5e-15
 
     # Arcs that the rings switch on. The side levels pick the arc, and mux2_1
     # takes the first of its two arcs with S low.
@@ -25,35 +29,41 @@ namespace eval irpec::nets {
 
     # Sets and their seeds. A length (um) is fixed or drawn from a range. A net
     # without branches has its load at the end of the trunk, otherwise one load
-    # ends each branch.
+    # ends each branch. The receivers name the load pin of each end in order,
+    # and none means inv_1 A at every end.
     variable seeds {heldout 2 study 1}
 
-    # net             driver    trunk        branches
+    # New nets go at the end of a table, so the draws of the others stay.
+    # net             driver    trunk        branches                              receivers
     variable heldout {
-        inv_1_3mm       inv_1     3000         {}
-        buf_8_5mm       buf_8     5000         {}
-        inv_1_short     inv_1     {50 150}     {}
-        xnor2_1_short   xnor2_1   {50 150}     {}
-        nand2_2_tree    nand2_2   {200 800}    {{100 600} {100 600} {100 600}}
-        nand2_2_line    nand2_2   {100 2500}   {}
-        o21ai_1_line    o21ai_1   {100 2500}   {}
-        xnor2_1_line    xnor2_1   {100 2500}   {}
-        mux2_1_line     mux2_1    {100 2500}   {}
-        buf_8_line      buf_8     {500 4500}   {}
+        inv_1_3mm       inv_1     3000         {}                                    {}
+        buf_8_5mm       buf_8     5000         {}                                    {}
+        inv_1_short     inv_1     {50 150}     {}                                    {}
+        xnor2_1_short   xnor2_1   {50 150}     {}                                    {}
+        nand2_2_tree    nand2_2   {200 800}    {{100 600} {100 600} {100 600}}       {}
+        nand2_2_line    nand2_2   {100 2500}   {}                                    {}
+        o21ai_1_line    o21ai_1   {100 2500}   {}                                    {}
+        xnor2_1_line    xnor2_1   {100 2500}   {}                                    {}
+        mux2_1_line     mux2_1    {100 2500}   {}                                    {}
+        buf_8_line      buf_8     {500 4500}   {}                                    {}
+        inv_1_fanout    inv_1     {60 150}     {{30 80} {30 80} {30 80}}
+                        {sg13g2_o21ai_1 A1 sg13g2_nand2_2 A sg13g2_xnor2_1 A}
+        o21ai_1_fanout  o21ai_1   {800 950}    {{30 80} {30 80} {30 80} {30 80}}
+                        {sg13g2_o21ai_1 A1 sg13g2_nand2_2 A sg13g2_xnor2_1 A sg13g2_inv_1 A}
     }
 
-    # net             driver    trunk        branches
+    # net             driver    trunk        branches                              receivers
     variable study {
-        inv_1_line      inv_1     {100 2500}   {}
-        nand2_2_line    nand2_2   {100 2500}   {}
-        o21ai_1_line    o21ai_1   {100 2500}   {}
-        xnor2_1_line    xnor2_1   {100 2500}   {}
-        mux2_1_line     mux2_1    {100 2500}   {}
-        buf_8_line      buf_8     {500 4500}   {}
+        inv_1_line      inv_1     {100 2500}   {}                                    {}
+        nand2_2_line    nand2_2   {100 2500}   {}                                    {}
+        o21ai_1_line    o21ai_1   {100 2500}   {}                                    {}
+        xnor2_1_line    xnor2_1   {100 2500}   {}                                    {}
+        mux2_1_line     mux2_1    {100 2500}   {}                                    {}
+        buf_8_line      buf_8     {500 4500}   {}                                    {}
     }
 
-    # Short nets that also carry a load pin at the driver, which brings Cnear
-    # of their pi model close to Cfar
+    # Short nets that also carry an inv_1 A load at the driver, which brings
+    # Cnear of their pi model close to Cfar
     variable near_loads {inv_1_short xnor2_1_short}
 
     variable keys {name driver slew root nodes resistors loads wire_um total}
@@ -112,6 +122,82 @@ proc irpec::nets::pin_capacitance {{liberty ""} {cell ""} {pin ""}} {
 }
 
 # ------------------------------------------------------------------------------
+# Wire and receivers
+# ------------------------------------------------------------------------------
+# A net file's node capacitance holds the wire and, for every load pin on the
+# node, the stand-in capacitance of inv_1 A in the Liberty sample, whatever
+# cell the load names. The wire is what is left once the stand-ins are taken
+# off, to the rounding of the file's six digits.
+proc irpec::nets::stand_in {} {
+    variable stand_in
+    if {![info exists stand_in]} {
+        set stand_in [pin_capacitance]
+    }
+    return $stand_in
+}
+
+proc irpec::nets::wire {net} {
+    set stand_in [stand_in]
+    set nodes [dict get $net nodes]
+    foreach load [dict get $net loads] {
+        set node [lindex $load 0]
+        if {![dict exists $nodes $node]} {
+            error "nets: load {$load} of [dict get $net name] is on an unknown node $node"
+        }
+        dict set nodes $node [expr {[dict get $nodes $node] - $stand_in}]
+    }
+    dict map {node farads} $nodes {
+        if {$farads < -1e-5 * $stand_in} {
+            error "nets: node $node of [dict get $net name] holds less than the stand-in of its load pins"
+        }
+        expr {max(0.0, $farads)}
+    }
+}
+
+# The net with its wire and one capacitance per load pin, in the order of
+# its loads
+proc irpec::nets::with_pins {net farads} {
+    set loads [dict get $net loads]
+    if {[llength $farads] != [llength $loads]} {
+        error "nets: [dict get $net name] has [llength $loads] load pins, not [llength $farads]"
+    }
+    set nodes [wire $net]
+    foreach load $loads value $farads {
+        if {![positive $value]} {
+            error "nets: load {$load} of [dict get $net name] takes a capacitance that is no positive number ($value)"
+        }
+        set node [lindex $load 0]
+        dict set nodes $node [expr {[dict get $nodes $node] + $value}]
+    }
+    dict set net nodes $nodes
+    dict set net total [tcl::mathop::+ {*}[dict values $nodes]]
+    return $net
+}
+
+# Side levels of a receiver: those of the ring table where it names the cell
+# and pin, otherwise the pin's first arc
+proc irpec::nets::receiver_side {cell pin} {
+    variable drivers
+    if {$pin ni [dict get [irpec::cells::cell $cell] inputs]} {
+        error "nets: receiver $cell has no input $pin"
+    }
+    foreach {driver listed listed_pin levels} $drivers {
+        if {$listed eq $cell && $listed_pin eq $pin} {
+            return [arc_side $cell $pin $levels]
+        }
+    }
+    arc_side $cell $pin {}
+}
+
+# Every load pin as node, cell, pin and the side state that lets it switch
+proc irpec::nets::receivers {net} {
+    lmap load [dict get $net loads] {
+        lassign $load node cell pin
+        dict create node $node cell $cell pin $pin side [receiver_side $cell $pin]
+    }
+}
+
+# ------------------------------------------------------------------------------
 # Grid distance
 # ------------------------------------------------------------------------------
 # Slews and loads (s, F) of a cell's refined index
@@ -143,21 +229,26 @@ proc irpec::nets::off_grid {axis value} {
 # ------------------------------------------------------------------------------
 # Generation
 # ------------------------------------------------------------------------------
+# Side state of an arc from a pin whose side pins take the given levels, the
+# first such arc in derivation order
+proc irpec::nets::arc_side {cell pin levels} {
+    foreach arc [irpec::cells::pin_arcs $cell $pin] {
+        set side [dict get $arc side]
+        if {[dict size [dict filter $side script {key level} {
+            expr {[dict exists $levels $key] && [dict get $levels $key] != $level}
+        }]] == 0} {
+            return $side
+        }
+    }
+    error "nets: $cell has no arc from $pin with $levels"
+}
+
 proc irpec::nets::driver {name} {
     variable drivers
     foreach {driver cell pin levels} $drivers {
-        if {$driver ne $name} {
-            continue
+        if {$driver eq $name} {
+            return [dict create cell $cell pin $pin side [arc_side $cell $pin $levels]]
         }
-        foreach arc [irpec::cells::pin_arcs $cell $pin] {
-            set side [dict get $arc side]
-            if {[dict size [dict filter $side script {key level} {
-                expr {[dict exists $levels $key] && [dict get $levels $key] != $level}
-            }]] == 0} {
-                return [dict create cell $cell pin $pin side $side]
-            }
-        }
-        error "nets: $cell has no arc from $pin with $levels"
     }
     error "nets: no driver called $name"
 }
@@ -191,7 +282,33 @@ proc irpec::nets::ladder {net_name from next length per_metre} {
     return [list $from $next]
 }
 
-proc irpec::nets::build {name driver slew lengths per_metre pin_capacitance} {
+# Load pin (full cell name and pin) of every end of a net, inv_1 A at each end
+# when the table names no receivers
+proc irpec::nets::load_pins {name receivers ends} {
+    variable load
+    if {[catch {llength $receivers} size] || $size % 2} {
+        error "nets: receivers {$receivers} of $name are not pairs of a cell and a pin"
+    }
+    if {$size == 0} {
+        return [lrepeat $ends $load]
+    }
+    if {$size / 2 != $ends} {
+        error "nets: $name has $ends load ends but [expr {$size / 2}] receivers"
+    }
+    lmap {cell pin} $receivers {
+        if {$cell ni [irpec::cells::names]} {
+            error "nets: receiver $cell of $name is an unknown cell"
+        }
+        if {$pin ni [dict get [irpec::cells::cell $cell] inputs]} {
+            error "nets: receiver $cell of $name has no input $pin"
+        }
+        list $cell $pin
+    }
+}
+
+# Every load pin adds the stand-in capacitance to its node, whatever cell it
+# names.
+proc irpec::nets::build {name driver slew lengths per_metre pin_capacitance pins} {
     variable load
     set net [dict create name $name driver $driver slew $slew root n0 \
         nodes {n0 0.0} resistors {} loads {} wire_um 0 total 0]
@@ -211,10 +328,11 @@ proc irpec::nets::build {name driver slew lengths per_metre pin_capacitance} {
     variable near_loads
     if {$name in $near_loads} {
         set ends [linsert $ends 0 n0]
+        set pins [linsert $pins 0 $load]
     }
-    foreach end $ends {
+    foreach end $ends pin $pins {
         dict set net nodes $end [expr {[dict get $net nodes $end] + $pin_capacitance}]
-        dict lappend net loads [list $end {*}$load]
+        dict lappend net loads [list $end {*}$pin]
     }
 
     dict set net nodes [dict map {node farads} [dict get $net nodes] {format %.6g $farads}]
@@ -237,9 +355,10 @@ proc irpec::nets::generate {set_name} {
     expr {srand([dict get $seeds $set_name])}
 
     set nets {}
-    foreach {name driver_name trunk branches} [set $set_name] {
+    foreach {name driver_name trunk branches receivers} [set $set_name] {
         set driver [driver $driver_name]
         set axes [axes [dict get $driver cell]]
+        set pins [load_pins $name $receivers [expr {max(1, [llength $branches])}]]
 
         # Input slew
         set low [expr {[lindex [dict get $axes slews] 0] * 1e12}]
@@ -258,7 +377,7 @@ proc irpec::nets::generate {set_name} {
         set reason "no draw"
         for {set draw 0} {$draw < $draws && $reason ne ""} {incr draw} {
             set lengths [concat [list [length $trunk]] [lmap branch $branches {length $branch}]]
-            set net [build $name $driver $slew $lengths $per_metre $pin_capacitance]
+            set net [build $name $driver $slew $lengths $per_metre $pin_capacitance $pins]
             set reason [off_grid [dict get $axes loads] [dict get $net total]]
         }
         if {$reason ne ""} {

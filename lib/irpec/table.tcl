@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# table.tcl    bilinear lookup in two-axis tables
+# table.tcl    linear and bilinear table lookups
 # ------------------------------------------------------------------------------
 namespace eval irpec::table {}
 
@@ -44,6 +44,20 @@ proc irpec::table::interval {axis value {extrapolate 0}} {
 
 proc irpec::table::linear {x0 x1 y0 y1 x} {
     expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
+}
+
+# Value at a point of a table over one axis
+proc irpec::table::line {axis values value {extrapolate 0}} {
+    if {[llength $values] != [llength $axis]} {
+        error "table: [llength $values] values for [llength $axis] index values"
+    }
+    foreach entry $values {
+        if {![string is double -strict $entry]} {
+            error "table: entry $entry is not a number"
+        }
+    }
+    set k [interval $axis $value $extrapolate]
+    linear [lindex $axis $k] [lindex $axis $k+1] [lindex $values $k] [lindex $values $k+1] $value
 }
 
 # Value at (first, second) of a table whose rows follow the first axis and
