@@ -8,8 +8,9 @@ irpec characterisation
 Each cell is characterised at each corner by one job, ``irpec session CELL CORNER``, which runs in
 its own folder ``build/run/CELL/CORNER`` as one ngspice process with one thread. The job fills
 ``templates/arc.sp`` with the kit's transistor netlist, the MOS section and temperature of the
-corner, two transients per side state, input slew and load, the step check and two transients per
-input pin for its capacitance, and writes the result as ``session.sp``. Each input edge has a
+corner, two transients per side state, input slew and load, the step check, two transients per
+input pin for its capacitance and two per input pin at every other index slew for its receiver
+charges (``doc/driver.rst``, section 6), and writes the result as ``session.sp``. Each input edge has a
 transient of its own that starts from the operating point, with the switching pin at the edge's
 first level, so no edge sees the history of another. The side pins and the load of a point are set
 by ``alterparam`` and a ``reset``, and the switching source by ``alter`` for each of its edges. The finished session's
@@ -245,6 +246,13 @@ sessions added up to 2157 s, about 18 minutes of characterisation on 2 cores. Wi
 ceff stages and their benches, the same run on commit 10cb2b3 passed in 1476 s (24.6 minutes), and
 its sessions added up to 2228 s. ``irpec grid`` itself took 6436 core seconds at the three shipped
 corners (section 4), and it is not part of CI.
+
+The table above predates the receiver charges. The six cells at nine corners were characterised
+twice more on 2026-12-20 with ``JOBS=6`` while other work ran on the same machine, so their seconds
+are higher than above. With the receiver charges measured at the smallest index slew alone, the
+sessions added up to 9647 s. With the charges at every index slew and up to all three thresholds,
+they added up to 10315 s, 6.9% more. inv_1, whose arcs are fewest, grew most, from 13.7 s to 20.3 s
+at typ_1p20V_25C.
 
 9. Sign-off
 ===========

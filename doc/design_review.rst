@@ -406,24 +406,31 @@ below in the same form.
      - high
      - Each input pin and edge is also driven at every other slew of the cell's index, in the
        same ngspice session, and the charges are stored per index slew. The Ceff iteration takes
-       each receiver's charges at the driver's slew at the current Ceff. Ceff and the near-end
-       delay then lie within 0.4% on the nets whose load is mostly receivers. The inv_1 session
+       each receiver's charges at the driver's slew at the current Ceff. On the nets whose load is
+       mostly receivers, Ceff then lay within 0.4% and the near-end delay within 1.0% at
+       typ_1p20V_25C. The inv_1 session
        at typ_1p20V_25C grew from 13.7 s to 20.3 s. The irpec architecture, section 7, still
        says that the two values per pin and edge come at no extra cost.
      - ``pincap-slow`` in ``tests/pincap.test`` (nand2_2 pin B at the index slew of 251.7 ps
        against a separate deck within 1%), the interpolation tests of ``tests/driver.test`` and
        ``tests/table.test``, the Ceff tests of ``tests/ceff.test`` that follow the driver's slew,
        and the ceff bench. Built.
-   * - Near-end slew from the charge up to each slew threshold
+   * - Near-end slew from the charge drawn by each slew threshold
      - With receivers held at their charge up to the later slew threshold for the whole edge, the
        ceff bench at typ_1p20V_25C still put the near-end slew 9.07% under the cell on inv_1_short
-       and 6.27% under on xnor2_1_short, because a receiver draws less than that share of its
-       charge before the first slew threshold.
+       and 6.27% under on xnor2_1_short. A receiver draws less than that share of its charge before
+       the first slew threshold and more per volt after it. Taking the first crossing on a pi with
+       the charges up to the first slew threshold, from rest, left inv_1_short 5.2% to 5.8% under
+       at five corners, one of them fast_1p32V_25C, where the CI sample then had no held-out net
+       left to judge, so the bench gave no figure there and CI failed.
      - medium
      - A third charge per pin, edge and index slew runs up to the input's first slew threshold.
-       The near-end slew takes its first crossing on the pi whose receivers hold that charge, and
-       its second crossing on the pi of the later slew threshold, both driven by the driver at the
-       second Ceff. inv_1_short then misses by 5.50% at typ_1p20V_25C and stands in
-       ``signoff/pending`` with its errors.
-     - The near-end slew test of ``tests/ceff.test`` against a computation with the two pis, the
-       first-threshold comparison of ``tests/pincap.test`` and the ceff bench. Built.
+       The near node runs on the pi with those charges to the first slew threshold in closed form,
+       and on from that state, stepped by the trapezoidal rule, on a pi whose receivers hold the
+       charge drawn between the slew thresholds over the step between them. inv_1_short then lies
+       within 3.8% at every corner, and xnor2_1_short misses its falling slew by 6.04% to 6.44% at
+       three corners, with its linear figure within 0.03%. It stands in ``signoff/pending`` with
+       both figures.
+     - ``ceff-near`` (against an independent Runge-Kutta stepping of the same two pis),
+       ``ceff-onward`` and ``ceff-window`` in ``tests/ceff.test``, the first-threshold comparison
+       of ``tests/pincap.test`` and the ceff bench. Built.

@@ -256,11 +256,13 @@ that the far capacitor puts on it.
 Each load pin of a net is modelled by its receiver charges of section 6, on top of the wire. The
 pi of the first Ceff holds every receiver at its charge up to the delay threshold, and the pi of the
 second at its charge up to the later slew threshold, each at the input slew that the driver gives
-at the current Ceff, so the pi is formed again at every iteration. The near-end slew takes its first
-crossing on a third pi, whose receivers hold their charge up to the first slew threshold, and its
-second crossing on the pi of the second Ceff, both driven by the driver at the second Ceff. A
-receiver's capacitance grows along its input edge, and this lets each crossing see the charge drawn
-by then. ``irpec ceff -corner C -cell CELL -pin PIN -slew S ?-receivers liberty|charge|none?
+at the current Ceff, so the pi is formed again at every iteration. The near-end slew is that of the
+driver at the second Ceff, which drives a third pi, whose receivers hold their charge up to the
+first slew threshold, until the near node crosses that threshold, and from there on a fourth pi,
+whose receivers hold the charge that they draw between the two slew thresholds over the step between
+them. The first part is closed-form, and the second is stepped by the trapezoidal rule from the
+node voltages where the first ends. A receiver that switches draws more per volt late in its edge
+than early, and the later crossing depends on how the node got there. ``irpec ceff -corner C -cell CELL -pin PIN -slew S ?-receivers liberty|charge|none?
 NET.net|NET.spef`` prints the receiver mode, the pi of each threshold where they differ, both Ceff
 values, the delay, the slew, the count and the flag of each edge. ``charge`` is the default, and
 ``liberty`` takes every receiver at its Liberty capacitance of the edge. A SPEF net names no cells
@@ -281,22 +283,22 @@ second leaves the receivers out, so the two apart show whether a miss lies in th
 in the reduction.
 
 The bench ran at all nine corners with every cell (2026-12-20, ``irpec bench ceff -corner CORNER``
-after ``irpec driver``), first with no row of ``signoff/pending`` for inv_1_short and then again
-from the cache with the rows below. The second run gave the worst figures with real receivers
-listed in the table below, with the items that ``signoff/pending`` leaves out.
+after ``irpec driver``), and again from the cache once ``signoff/pending`` held the rows below. The
+second run gave the worst figures with real receivers listed in the table below, with the items that
+``signoff/pending`` leaves out.
 
 ================ ============================ ============================ ============================
 corner           Ceff %                       delay %                      slew %
 ================ ============================ ============================ ============================
-typ_1p20V_25C    -3.88, inv_1_3mm fall        -3.59, inv_1_3mm fall        -4.39, buf_8_line rise
-fast_1p32V_m40C  -3.43, buf_8_line fall       -1.37, nand2_2_tree rise     -4.91, buf_8_line rise
-slow_1p08V_125C  -2.21, inv_1_3mm fall        -2.11, inv_1_3mm fall        -4.43, inv_1_short rise
-typ_1p20V_m40C   -4.20, inv_1_3mm fall        -3.87, inv_1_3mm fall        +4.53, xnor2_1_short fall
-typ_1p20V_125C   -3.14, inv_1_3mm fall        -2.94, inv_1_3mm fall        -4.91, buf_8_line rise
-fast_1p32V_25C   -1.86, mux2_1_line fall      -1.27, nand2_2_tree rise     -3.56, mux2_1_line rise
-fast_1p32V_125C  -1.60, nand2_2_tree rise     -2.02, inv_1_short rise      -4.79, inv_1_short fall
-slow_1p08V_m40C  -2.72, inv_1_3mm fall        -2.57, inv_1_3mm fall        +2.88, xnor2_1_short fall
-slow_1p08V_25C   -2.61, inv_1_3mm fall        -2.46, inv_1_3mm fall        +3.33, xnor2_1_short fall
+typ_1p20V_25C    -3.88, inv_1_3mm fall        -3.59, inv_1_3mm fall        -4.30, buf_8_line rise
+fast_1p32V_m40C  -3.43, buf_8_line fall       -1.42, inv_1_short rise      -4.84, buf_8_line rise
+slow_1p08V_125C  -2.21, inv_1_3mm fall        -2.11, inv_1_3mm fall        +3.24, o21ai_1_line fall
+typ_1p20V_m40C   -4.20, inv_1_3mm fall        -3.87, inv_1_3mm fall        -4.17, buf_8_line rise
+typ_1p20V_125C   -3.14, inv_1_3mm fall        -2.94, inv_1_3mm fall        -4.80, buf_8_line rise
+fast_1p32V_25C   -1.86, mux2_1_line fall      -1.53, inv_1_short fall      -3.80, inv_1_short fall
+fast_1p32V_125C  -1.60, nand2_2_tree rise     -2.02, inv_1_short rise      -3.61, mux2_1_line rise
+slow_1p08V_m40C  -2.72, inv_1_3mm fall        -2.57, inv_1_3mm fall        +3.92, xnor2_1_short fall
+slow_1p08V_25C   -2.61, inv_1_3mm fall        -2.46, inv_1_3mm fall        +4.55, xnor2_1_short fall
 ================ ============================ ============================ ============================
 
 The same run gave the worst figures with linear capacitors listed in the table below.
@@ -318,24 +320,24 @@ slow_1p08V_25C   -2.65, inv_1_3mm fall        -2.49, inv_1_3mm fall        -2.43
 Every Ceff of that run converged, in 6 iterations at most and 3 at the median. On the seven nets
 whose load is mostly receivers (the two short nets, the two fanout nets and the three short lines),
 Ceff and the near-end delay with real receivers lie within 1.3% and 2.1% of the transistor cell
-at every corner, against 0.7% and 1.7% with linear capacitors. With each receiver at its Liberty capacitance
-instead, these nets would see the whole-edge charge, Miller charge included, which a driver does
-not draw by its delay threshold. The linear figures stand beside the real ones for that reason
-only, and the bound is held by the real ones. A linear slew figure over 5 on buf_8_line is no
-miss, because the same item with real receivers lies within the bound.
+at every corner, against 0.7% and 1.7% with linear capacitors. With each receiver at its Liberty
+capacitance, these nets would see the whole-edge charge, Miller charge included, which a driver
+does not draw by its delay threshold. The linear figures stand beside the real ones only to split
+the receiver model from the reduction, and the bound is held by the real ones, so a linear slew
+figure over 5 on buf_8_line is no miss where the same item with real receivers lies within it.
 
 buf_8_5mm misses at every corner (Ceff up to +51.1%, delay up to +6.2%, slew up to -29.1%), because
 buf_8's delay moves little with its load, so a small delay error is a large Ceff error. buf_8_line
-misses on the near-end slew at fast_1p32V_125C and fast_1p32V_25C (up to -6.3%), and inv_1_3mm at
+misses on the near-end slew at fast_1p32V_125C and fast_1p32V_25C (up to -6.2%), and inv_1_3mm at
 the three fast corners (Ceff -5.0%, slew up to -6.0%). Their linear figures miss by as much, so the
-reduction holds these. inv_1_short misses on the near-end slew at the two typical corners of 25 C
-and below, typ_1p20V_125C and the fast corners of 25 C and below (up to -5.8%), while its linear
-figure stays within 1.3%, so the receiver model holds that one: its two inv_1 receivers are driven
-by an inv_1 whose own input ramps over 1.67 ns. All stand in ``signoff/pending`` with both figures.
-From an empty cache, one corner of all six cells cost 84 s of one core on a loaded machine (146
-transistor-cell runs for the equal-delay loads and 24 references), so the two benches take about
-150 of the 240 core seconds that the irpec architecture, section 12, gives all benches at a CI
-corner.
+reduction holds these. xnor2_1_short misses on the falling near-end slew at typ_1p20V_25C,
+typ_1p20V_m40C and slow_1p08V_125C (up to +6.4%), while its linear figure stays within 0.03%, so
+the receiver model holds that one: its two inv_1 receivers see a fast falling edge, which the
+charges between the slew thresholds make too slow. All stand in ``signoff/pending`` with both
+figures. From an empty cache, one corner of all six cells cost 84 s of one core on a loaded machine
+(146 transistor-cell runs for the equal-delay loads and 24 references), so the two benches take
+about 150 of the 240 core seconds that the irpec architecture, section 12, gives all benches at a
+CI corner.
 
 The planted fault ``pi_swapped`` exchanges Cnear and Cfar in the reduction and runs the ceff bench at
 slow_1p08V_125C alone. inv_1_3mm, judged there, then misses its fall delay by 13.0%, and buf_8_line
@@ -344,9 +346,13 @@ its Ceff by 20.4%.
 8. Sign-off
 ===========
 
-``make release`` on commit 10cb2b3 (2026-12-20) ended SIGNOFF PASS for ``signoff/irpec-release.toml``
-with ``--release``: the seven ``[[spec]]`` rows of both benches held at all nine corners and the three
-planted faults were caught. ``bash .ci/run`` on a clean clone of the same commit, held to 2 cores by
-``taskset -c 0,1`` with an empty ``HOME``, passed in 1476 s with both CI configurations at SIGNOFF
-PASS (``irpec``: spec 7 of 7 and faults 3 of 3, ``irpec-corners``: spec 7 of 7). Its sign-off of the
-three shipped corners spent 157 s on the two benches, about 100 core seconds a corner.
+``make release`` on commit 1b3f681 (2026-12-20), held to six of the eight cores by ``taskset``,
+ended SIGNOFF PASS for ``signoff/irpec-release.toml`` with ``--release``. The bench runs of sections
+4 and 7 had filled the cache, so its benches took 49 s. The seven ``[[spec]]`` rows of both benches
+held at all nine corners, the three planted faults were caught, and the written Liberty was
+unchanged by the receiver charges (``[[rebuilt]]`` passed, and the kit medians were 2.67%, 3.07%
+and 2.23% at the three shipped corners, as before). The worst figures over the nine corners were
+3.857 and 2.269 for the lumped driver, 1.600 and 2.707 for the driver into the ladder, and 4.199,
+3.865 and 4.910 for Ceff and the near-end delay and slew with real receivers.
+
+@CI@

@@ -116,6 +116,15 @@ test bench-heldout-2.0 {a folder without nets is refused} -body {
     irpec::bench::heldout $inv_only [file join $heldout_folder empty]
 } -returnCodes error -match glob -result {reference: no nets in */empty}
 
+test bench-ceff-text-1.0 {an item's line puts each figure under its own receivers and kind} -body {
+    irpec::bench::ceff_text [dict create item "net rise" ceff 1.5 delay -2.25 slew 3.125 \
+        linear_ceff -0.5 linear_delay 0.75 linear_slew -4.875]
+} -result {net rise: real receivers Ceff +1.500%, delay -2.250%, slew +3.125%; linear Ceff -0.500%, delay +0.750%, slew -4.875%}
+
+test bench-ceff-text-1.1 {a row without its linear figures is refused} -body {
+    irpec::bench::ceff_text [dict create item "net rise" ceff 1.5 delay -2.25 slew 3.125]
+} -returnCodes error -match glob -result {key "linear_ceff" not known in dictionary}
+
 test bench-ceff-1.0 {the ceff bench on a corner without driver models is refused} -body {
     irpec::bench::ceff nokit_corner [file join $root build test bench]
 } -returnCodes error -match glob -result {driver: no model at *nokit_corner.tcl*}

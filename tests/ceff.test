@@ -354,25 +354,68 @@ proc split_pi {model edge kind slew} {
         Cfar [expr {12e-15 + [charge_at $model sg13g2_inv_1 A $edge $kind $slew]}]
 }
 
-# The near-end slew of one edge from the crossings of the ramp of the driver
-# at the second Ceff: the first crossing into the pi with the charges to the
-# first slew threshold, the second into the one with the charges to the
-# later slew threshold, both at the driver's slew there
+# Pi of the split net with each pin's charge between the slew thresholds, the
+# difference of the two charges over the step between them
+proc split_window {model edge slew} {
+    set shares [irpec::characterise::receiver_shares [dict get $model attributes] $edge]
+    set low [dict get $shares first]
+    set high [dict get $shares slew]
+    set pins {}
+    foreach {cell pin} {sg13g2_nand2_2 B sg13g2_inv_1 A} {
+        set early [charge_at $model $cell $pin $edge first $slew]
+        set late [charge_at $model $cell $pin $edge slew $slew]
+        lappend pins [expr {($late * $high - $early * $low) / ($high - $low)}]
+    }
+    dict create Cnear [expr {9e-15 + [lindex $pins 0]}] R 800.0 Cfar [expr {12e-15 + [lindex $pins 1]}]
+}
+
+# Near and far shares of a ramp of length dt behind rd into a pi, stepped on
+# from a start by fourth-order Runge-Kutta at 1/20000 of the time, until the
+# near node reaches a share
+proc stepped_crossing {rd dt pi start near far share} {
+    dict with pi {}
+    set h [expr {max($start, 4 * $rd * ($Cnear + $Cfar)) / 20000.0}]
+    set slope {{rd dt Cnear R Cfar t near far} {
+        set source [expr {$t <= 0 ? 0.0 : ($t >= $dt ? 1.0 : $t / $dt)}]
+        list [expr {(($source - $near) / $rd - ($near - $far) / $R) / $Cnear}] [expr {($near - $far) / $R / $Cfar}]
+    }}
+    set t $start
+    while {$near < $share} {
+        lassign [apply $slope $rd $dt $Cnear $R $Cfar $t $near $far] k1 l1
+        lassign [apply $slope $rd $dt $Cnear $R $Cfar [expr {$t + $h / 2}] [expr {$near + $h / 2 * $k1}] [expr {$far + $h / 2 * $l1}]] k2 l2
+        lassign [apply $slope $rd $dt $Cnear $R $Cfar [expr {$t + $h / 2}] [expr {$near + $h / 2 * $k2}] [expr {$far + $h / 2 * $l2}]] k3 l3
+        lassign [apply $slope $rd $dt $Cnear $R $Cfar [expr {$t + $h}] [expr {$near + $h * $k3}] [expr {$far + $h * $l3}]] k4 l4
+        set next [expr {$near + $h / 6 * ($k1 + 2 * $k2 + 2 * $k3 + $k4)}]
+        if {$next >= $share} {
+            return [expr {$t + $h * ($share - $near) / ($next - $near)}]
+        }
+        set far [expr {$far + $h / 6 * ($l1 + 2 * $l2 + 2 * $l3 + $l4)}]
+        set near $next
+        set t [expr {$t + $h}]
+    }
+    return $t
+}
+
+# The near-end slew of one edge driven by the ramp of the driver at the
+# second Ceff: to the first slew threshold in closed form on the pi with the
+# charges to that threshold, and on from there, stepped independently, on the
+# pi with the charges between the thresholds, both at the driver's slew there
 proc split_slew {model edge} {
     set found [irpec::ceff::net_edge $model $::split {} charge $edge]
     set driver [irpec::driver::lookup $model sg13g2_inv_1 A {} $edge 250e-12 [dict get $found ceff_slew]]
     set slew [dict get $driver slew]
     set shares [irpec::driver::shares $::attributes $edge]
-    set times {}
-    foreach kind {first slew} share [list [dict get $shares first] [dict get $shares second]] {
-        set network [irpec::ceff::network [dict get $driver rd] [split_pi $model $edge $kind $slew]]
-        lappend times [irpec::ceff::crossing $network [dict get $driver dt] $share]
-    }
-    lassign $times first second
+    set rd [dict get $driver rd]
+    set dt [dict get $driver dt]
+    set network [irpec::ceff::network $rd [split_pi $model $edge first $slew]]
+    set first [irpec::ceff::crossing $network $dt [dict get $shares first]]
+    set far [irpec::ceff::response $network far $dt $first]
+    set second [stepped_crossing $rd $dt [split_window $model $edge $slew] $first [dict get $shares first] $far \
+        [dict get $shares second]]
     dict create found $found driver $driver slew $slew expected [expr {($second - $first) / $::derate}]
 }
 
-test ceff-near-1.0 {the near-end slew under charge receivers is the crossings written out, within 0.1%} -body {
+test ceff-near-1.0 {the near-end slew under charge receivers against an independent stepping, within 0.1%} -body {
     lmap edge {rise fall} {
         set check [split_slew $receiving $edge]
         puts [format "split %-4s at %.2f ps  near slew %.4f ps  expected %.4f ps" $edge [expr {[dict get $check slew] * 1e12}] \
@@ -391,6 +434,39 @@ test ceff-near-1.1 {the first pi holds each pin's charge to the first slew thres
             [near [dict get $pi Cfar] [dict get $expected Cfar] 1e-6]
     }
 } -result {{rise near near near} {fall near near near}}
+
+test ceff-near-1.2 {the window pi holds each pin's charge between the slew thresholds at the driver's slew} -body {
+    lmap edge {rise fall} {
+        set check [split_slew $receiving $edge]
+        set expected [split_window $receiving $edge [dict get $check slew]]
+        set pi [dict get $check found pi_window]
+        list $edge [near [dict get $pi Cnear] [dict get $expected Cnear] 1e-6] [near [dict get $pi Cfar] [dict get $expected Cfar] 1e-6]
+    }
+} -result {{rise near near} {fall near near}}
+
+test ceff-onward-1.0 {stepped on from the closed form's own state, the same pi crosses where the closed form does} -body {
+    set results {}
+    foreach pi [list $shielded {Cnear 10e-15 R 0.0 Cfar 5e-15}] dt {100e-12 0.0} {
+        set network [irpec::ceff::network 2000.0 $pi]
+        set start [irpec::ceff::crossing $network $dt 0.2]
+        set far [irpec::ceff::response $network far $dt $start]
+        lappend results [near [irpec::ceff::onward 2000.0 $dt $pi $start 0.2 $far 0.8] \
+            [irpec::ceff::crossing $network $dt 0.8] 1e-5]
+    }
+    set results
+} -result {near near}
+
+test ceff-onward-1.1 {a pi that never reaches the share from its start is refused} -body {
+    irpec::ceff::onward 2000.0 100e-12 $shielded 1e-9 0.2 0.2 1.5
+} -returnCodes error -result {ceff: the near node never reaches 1.5 of the swing}
+
+test ceff-window-1.0 {the window charge is the difference of the two charges over the step between them} -body {
+    set early [charge_at $receiving sg13g2_inv_1 A rise first 250e-12]
+    set late [charge_at $receiving sg13g2_inv_1 A rise slew 250e-12]
+    set net [dict replace $split loads {{n1 sg13g2_inv_1 A}}]
+    near [lindex [irpec::ceff::pin_loads $receiving $net charge rise window 250e-12] 0] \
+        [expr {($late * 0.8 - $early * 0.2) / 0.6}] 1e-9
+} -result near
 
 test ceff-near-2.0 {the near-end slew with the slew pi at both crossings misses the one under charge receivers by over 1%} -body {
     lmap edge {rise fall} {
@@ -452,7 +528,7 @@ test ceff-report-1.0 {charge receivers give a pi per edge and threshold, the fir
     lassign [report_pis charge] found text
     set first [dict get [irpec::ceff::net_edge $receiving $split {} charge rise] pi_first]
     list $found [expr {$text eq [irpec::ceff::pi_text $first] ? "first pi" : $text}]
-} -cleanup report_cleanup -result {{{rise {first slew}} {rise delay} {rise {later slew}} {fall {first slew}} {fall delay} {fall {later slew}}} {first pi}}
+} -cleanup report_cleanup -result {{{rise {first slew}} {rise delay} {rise {later slew}} {rise window} {fall {first slew}} {fall delay} {fall {later slew}} {fall window}} {first pi}}
 
 test ceff-report-1.1 {Liberty receivers give one pi per edge, and receivers as written one pi} -setup report_setup -body {
     list [lindex [report_pis liberty] 0] [lindex [report_pis none] 0]

@@ -113,15 +113,34 @@ proc irpec::ceff::matched {rd dt pi share} {
 # Capacitance of every load pin of a net file on one output edge, in the
 # order of its loads. A receiver's input edge is the driver's output edge.
 # charge takes each pin's charge up to the threshold (first, delay or slew)
-# at the receiver's input slew, liberty its Liberty capacitance of that edge.
+# at the receiver's input slew, or between the slew thresholds (window),
+# liberty its Liberty capacitance of that edge.
 proc irpec::ceff::pin_loads {model net mode edge threshold {slew ""}} {
     if {$mode ni {liberty charge}} {
         error "ceff: receivers are modelled by liberty or charge, not $mode"
     }
-    set kind [expr {$mode eq "liberty" ? "liberty" : $threshold}]
+    if {$mode eq "liberty" || $threshold ne "window"} {
+        set kind [expr {$mode eq "liberty" ? "liberty" : $threshold}]
+        return [lmap load [dict get $net loads] {
+            lassign $load node cell pin
+            irpec::driver::receiver $model $cell $pin $edge $kind $slew
+        }]
+    }
+
+    # Between the two slew thresholds a receiver draws the difference of its
+    # two charges over the step between them.
+    set shares [irpec::characterise::receiver_shares [dict get $model attributes] $edge]
+    set low [dict get $shares first]
+    set high [dict get $shares slew]
     lmap load [dict get $net loads] {
         lassign $load node cell pin
-        irpec::driver::receiver $model $cell $pin $edge $kind $slew
+        set early [irpec::driver::receiver $model $cell $pin $edge first $slew]
+        set late [irpec::driver::receiver $model $cell $pin $edge slew $slew]
+        set farads [expr {($late * $high - $early * $low) / ($high - $low)}]
+        if {$farads <= 0} {
+            error "ceff: $cell pin $pin draws no charge between its slew thresholds on the $edge edge"
+        }
+        set farads
     }
 }
 
@@ -179,19 +198,77 @@ proc irpec::ceff::iterate {model cell pin when edge slew pi share {limit ""} {lo
     dict create ceff $value iterations $count converged $converged pi $pi
 }
 
-# Slew (library slew) of the near node when a driver drives the pi. Each
-# crossing may take a pi of its own, whose receivers hold the charge drawn
-# up to that threshold.
+# Slew (library slew) of the near node when a driver drives the pi. With
+# pi_first, whose receivers hold their charge up to the first slew threshold,
+# the node runs on pi_first to that threshold and on from there on pi, whose
+# receivers hold the charge they draw between the two thresholds. A receiver
+# that switches draws more per volt late in its edge than early, and the
+# near node's later crossing depends on how it got there.
 proc irpec::ceff::near_slew {model driver edge pi {pi_first ""}} {
-    if {$pi_first eq ""} {
-        set pi_first $pi
-    }
     set shares [irpec::driver::shares [dict get $model attributes] $edge]
-    set first [crossing [network [dict get $driver rd] $pi_first] [dict get $driver dt] [dict get $shares first]]
-    set second [crossing [network [dict get $driver rd] $pi] [dict get $driver dt] [dict get $shares second]]
+    set rd [dict get $driver rd]
+    set dt [dict get $driver dt]
+    if {$pi_first eq "" || $pi_first eq $pi} {
+        set network [network $rd $pi]
+        set first [crossing $network $dt [dict get $shares first]]
+        set second [crossing $network $dt [dict get $shares second]]
+    } else {
+        set network [network $rd $pi_first]
+        set first [crossing $network $dt [dict get $shares first]]
+        set far [response $network far $dt $first]
+        set second [onward $rd $dt $pi $first [dict get $shares first] $far [dict get $shares second]]
+    }
     expr {($second - $first) / [dict get $model attributes slew_derate_from_library]}
 }
 
+# Time after the ramp's start at which the near node of a pi reaches a share
+# of the swing, from near and far shares at a start time. The two nodes are
+# stepped by the trapezoidal rule, 4000 steps over the time that the pi
+# takes from rest, because the closed form holds only from rest.
+proc irpec::ceff::onward {rd dt pi start near far share} {
+    set near_c [dict get $pi Cnear]
+    set far_c [dict get $pi Cfar]
+    set resistance [dict get $pi R]
+    set single [expr {$resistance <= 0 || $far_c <= 0}]
+    if {$single} {
+        set near_c [expr {$near_c + $far_c}]
+        set far_c 0.0
+        set far $near
+    }
+    set horizon [expr {max($start, [crossing [network $rd $pi] $dt $share])}]
+    set h [expr {$horizon / 4000.0}]
+    set source {{t dt} {expr {$t <= 0 ? 0.0 : ($dt <= 0 || $t >= $dt ? 1.0 : $t / $dt)}}}
+
+    # (C/h + G/2) x1 = (C/h - G/2) x0 + (b0 + b1) / 2
+    set g [expr {$single ? 0.0 : 1.0 / $resistance}]
+    set a11 [expr {$near_c / $h + (1.0 / $rd + $g) / 2.0}]
+    set a12 [expr {-$g / 2.0}]
+    set a22 [expr {$far_c / $h + $g / 2.0}]
+    set b11 [expr {$near_c / $h - (1.0 / $rd + $g) / 2.0}]
+    set b22 [expr {$far_c / $h - $g / 2.0}]
+    set determinant [expr {$a11 * $a22 - $a12 * $a12}]
+    set t $start
+    for {set k 0} {$k < 1000000} {incr k} {
+        set next [expr {$t + $h}]
+        set drive [expr {([apply $source $t $dt] + [apply $source $next $dt]) / (2.0 * $rd)}]
+        set r1 [expr {$b11 * $near - $a12 * $far + $drive}]
+        set r2 [expr {$b22 * $far - $a12 * $near}]
+        if {$single} {
+            set reached [expr {$r1 / $a11}]
+            set far_next $reached
+        } else {
+            set reached [expr {($a22 * $r1 - $a12 * $r2) / $determinant}]
+            set far_next [expr {($a11 * $r2 - $a12 * $r1) / $determinant}]
+        }
+        if {$reached >= $share} {
+            return [expr {$t + $h * ($share - $near) / ($reached - $near)}]
+        }
+        set near $reached
+        set far $far_next
+        set t $next
+    }
+    error "ceff: the near node never reaches $share of the swing"
+}
 # Ceff at the delay threshold and at the far slew threshold of one output
 # edge, the first matched on pi and the second on pi_slew (default pi). The
 # delay is the table's at the first. The slew is that of the driver of the
@@ -201,14 +278,16 @@ proc irpec::ceff::edge {model cell pin when edge slew pi {limit ""} {pi_slew ""}
     if {$pi_slew eq ""} {
         set pi_slew $pi
     }
-    solve $model $cell $pin $when $edge $slew [list $pi ""] [list $pi_slew ""] [list $pi_slew ""] $limit
+    solve $model $cell $pin $when $edge $slew [list $pi ""] [list $pi_slew ""] [list $pi_slew ""] \
+        [list $pi_slew ""] $limit
 }
 
 # Both Ceff values of one output edge. Each source is a fixed pi and an
 # empty prefix, or no pi and the loads prefix of iterate. The near-end slew
-# takes its first crossing on the pi of at_first, with the receiver slew of
-# the driver at the second Ceff.
-proc irpec::ceff::solve {model cell pin when edge slew at_delay at_slew at_first limit} {
+# runs on the pi of at_first to the first slew threshold and on that of
+# at_window to the later one, with the receiver slew of the driver at the
+# second Ceff.
+proc irpec::ceff::solve {model cell pin when edge slew at_delay at_slew at_first at_window limit} {
     set shares [irpec::driver::shares [dict get $model attributes] $edge]
     set delay [iterate $model $cell $pin $when $edge $slew [lindex $at_delay 0] [dict get $shares middle] \
         $limit [lindex $at_delay 1]]
@@ -217,29 +296,32 @@ proc irpec::ceff::solve {model cell pin when edge slew at_delay at_slew at_first
     set at_delay [irpec::driver::lookup $model $cell $pin $when $edge $slew [dict get $delay ceff]]
     set at_upper [irpec::driver::lookup $model $cell $pin $when $edge $slew [dict get $upper ceff]]
     lassign $at_first pi_first loads
+    lassign $at_window pi_window window_loads
     if {$loads ne ""} {
         set pi_first [{*}$loads [dict get $at_upper slew]]
+        set pi_window [{*}$window_loads [dict get $at_upper slew]]
     }
     dict create \
         ceff [dict get $delay ceff] ceff_slew [dict get $upper ceff] \
-        delay [dict get $at_delay delay] slew [near_slew $model $at_upper $edge [dict get $upper pi] $pi_first] \
+        delay [dict get $at_delay delay] slew [near_slew $model $at_upper $edge $pi_window $pi_first] \
         iterations [expr {max([dict get $delay iterations], [dict get $upper iterations])}] \
         converged [expr {[dict get $delay converged] && [dict get $upper converged]}] \
         extrapolated [expr {[dict get $at_delay extrapolated] || [dict get $at_upper extrapolated]}] \
-        pi [dict get $delay pi] pi_slew [dict get $upper pi] pi_first $pi_first
+        pi [dict get $delay pi] pi_slew [dict get $upper pi] pi_first $pi_first pi_window $pi_window
 }
 
 # One output edge of a net file, driven by the cell and pin of its driver
 # key at its slew, with its load pins taken by a receiver mode. Receiver
 # charges follow the driver's slew at each Ceff. The result is that of edge
-# with the final pis of the three thresholds (pi_first, pi, pi_slew).
+# with the final pis of the thresholds (pi_first, pi, pi_slew) and of the
+# window between the slew thresholds (pi_window).
 proc irpec::ceff::net_edge {model net when mode edge {limit ""}} {
     variable modes
     if {![dict exists $modes $mode]} {
         error "ceff: receivers are modelled by [join [dict keys $modes] {, }], not $mode"
     }
     set sources {}
-    foreach threshold {delay slew first} {
+    foreach threshold {delay slew first window} {
         if {$mode eq "charge"} {
             lappend sources [list "" [list irpec::ceff::net_pi $model $net $mode $edge $threshold]]
         } else {
@@ -290,6 +372,7 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers ch
         if {$spef} {
             set found [edge $model $cell $pin $when $edge $slew $pi]
             dict set found pi_first $pi
+            dict set found pi_window $pi
             dict set found pi $pi
             dict set found pi_slew $pi
         } else {
@@ -301,7 +384,7 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers ch
     # Lines
     set lines [list "receivers $receivers, each load pin [dict get $modes $receivers]"]
     set pis [dict map {edge found} $results {
-        lmap key {pi_first pi pi_slew} {pi_text [dict get $found $key]}
+        lmap key {pi_first pi pi_slew pi_window} {pi_text [dict get $found $key]}
     }]
     if {[llength [lsort -unique [concat {*}[dict values $pis]]]] == 1} {
         lappend lines "pi  [lindex [dict get $pis rise] 0]"
@@ -311,7 +394,7 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers ch
                 lappend lines [format "pi  %-4s  %s" $edge [lindex $texts 0]]
                 continue
             }
-            foreach text $texts threshold {"first slew" delay "later slew"} {
+            foreach text $texts threshold {"first slew" delay "later slew" window} {
                 lappend lines [format "pi  %-4s  %-10s  %s" $edge $threshold $text]
             }
         }

@@ -63,7 +63,7 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec study driver ?-corner CORNER?`                  | compares the Rd rules on the study nets and writes `build/study/driver.txt` |
 | `bin/irpec bench driver\|ceff ?-corner CORNER? ?-bound PERCENT?` | the driver or ceff bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it. The ceff bench judges irpec against the transistor cell with real receiver cells, and prints each item against linear Liberty capacitors beside |
 | `bin/irpec reduce NET.net\|NET.spef ?NAME?`                 | prints the pi model of a net and the first three transfer moments of its loads |
-| `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
+| `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold and between the slew thresholds, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
 | `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
