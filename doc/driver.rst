@@ -346,13 +346,19 @@ its Ceff by 20.4%.
 8. Sign-off
 ===========
 
-``make release`` on commit 1b3f681 (2026-12-20), held to six of the eight cores by ``taskset``,
+``make release`` on commit 711f1a4 (2026-12-20), held to six of the eight cores by ``taskset``,
 ended SIGNOFF PASS for ``signoff/irpec-release.toml`` with ``--release``. The bench runs of sections
-4 and 7 had filled the cache, so its benches took 49 s. The seven ``[[spec]]`` rows of both benches
+4 and 7 had filled the cache, so its benches took 54 s. The seven ``[[spec]]`` rows of both benches
 held at all nine corners, the three planted faults were caught, and the written Liberty was
 unchanged by the receiver charges (``[[rebuilt]]`` passed, and the kit medians were 2.67%, 3.07%
 and 2.23% at the three shipped corners, as before). The worst figures over the nine corners were
 3.857 and 2.269 for the lumped driver, 1.600 and 2.707 for the driver into the ladder, and 4.199,
-3.865 and 4.910 for Ceff and the near-end delay and slew with real receivers.
+3.865 and 4.838 for Ceff and the near-end delay and slew with real receivers.
 
-@CI@
+``bash .ci/run`` on a clean clone of the same commit, with an empty ``HOME`` and held to six cores
+by ``taskset -c 2-7``, passed in 1156 s: 516 unit tests passed, both CI configurations ended SIGNOFF
+PASS (``irpec``: spec 7 of 7 and faults 3 of 3, ``irpec-corners``: spec 7 of 7), and its 40
+sessions added up to 3954 s. The same script on another clean clone, held to two cores
+by ``taskset -c 0,1`` with nothing else running, passed in 2649 s (44.2 minutes) with the same
+verdicts. Its 40 sessions added up to 3863 s, about 32 minutes of characterisation on two cores,
+and its sign-off of the three shipped corners spent 287 s on the two benches.
