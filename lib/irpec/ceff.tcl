@@ -152,15 +152,6 @@ proc irpec::ceff::net_pi {model net mode edge threshold slew} {
     irpec::reduce::pi [irpec::reduce::from_net $loaded]
 }
 
-# Pi models for the first slew threshold, for the Ceff at the delay
-# threshold and for the one at the later slew threshold
-proc irpec::ceff::pis {model net mode edge {slew ""}} {
-    dict create \
-        first [net_pi $model $net $mode $edge first $slew] \
-        delay [net_pi $model $net $mode $edge delay $slew] \
-        slew  [net_pi $model $net $mode $edge slew $slew]
-}
-
 # ------------------------------------------------------------------------------
 # Iteration
 # ------------------------------------------------------------------------------
@@ -269,6 +260,7 @@ proc irpec::ceff::onward {rd dt pi start near far share} {
     }
     error "ceff: the near node never reaches $share of the swing"
 }
+
 # Ceff at the delay threshold and at the far slew threshold of one output
 # edge, the first matched on pi and the second on pi_slew (default pi). The
 # delay is the table's at the first. The slew is that of the driver of the

@@ -545,9 +545,8 @@ proc irpec::characterise::point_session {cell_name corner_name pairs folder {sta
 # fall carry the same charge. The same transient gives the receiver charges,
 # from the start of the edge to each of the input's slew thresholds and to
 # its delay threshold, and a transient at every other index slew gives them
-# there.
-# They grow with the input slew, because a slow input lets the receiver's
-# output move before the input crosses a threshold.
+# there. They grow with the input slew, because a slow input lets the
+# receiver's output move before the input crosses a threshold.
 proc irpec::characterise::pincap_measures {cell corner pin arc edge times} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]

@@ -362,9 +362,9 @@ proc irpec::driver::read {corner_name {path ""}} {
 # ------------------------------------------------------------------------------
 # Capacitance of a receiver pin on one input edge: its charge up to the
 # first slew, the delay or the later slew threshold over the step, at an
-# input slew (library slew, s), or its Liberty value. The charges are interpolated over the
-# cell's slew index and held at its end values beyond it, where they change
-# little.
+# input slew (library slew, s), or its Liberty value. The charges are
+# interpolated over the cell's slew index and held at its end values beyond
+# it, where they change little.
 proc irpec::driver::receiver {model cell pin edge kind {slew ""}} {
     if {$kind ni {first delay slew liberty}} {
         error "driver: a receiver is taken at first, delay, slew or liberty, not $kind"

@@ -361,7 +361,7 @@ proc irpec::reference::ramp_deck {corner_name net drivers} {
             if {$first eq ""} {
                 set first $farads
             }
-            set pi [dict get [irpec::ceff::pis $driver $net liberty $edge] delay]
+            set pi [irpec::ceff::net_pi $driver $net liberty $edge delay ""]
             set share [dict get $shares_of $edge middle]
             if {[catch {irpec::ceff::iterate $driver $cell $pin $when $edge $slew $pi $share} matched]
                     || ![dict get $matched converged]

@@ -46,16 +46,21 @@ proc irpec::table::linear {x0 x1 y0 y1 x} {
     expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}
 }
 
-# Value at a point of a table over one axis
-proc irpec::table::line {axis values value {extrapolate 0}} {
+# A row of numbers as long as its axis, or an error that says how it is not
+proc irpec::table::row {values axis what} {
     if {[llength $values] != [llength $axis]} {
-        error "table: [llength $values] values for [llength $axis] index values"
+        error "table: $what[llength $values] values for [llength $axis] index values"
     }
     foreach entry $values {
         if {![string is double -strict $entry]} {
             error "table: entry $entry is not a number"
         }
     }
+}
+
+# Value at a point of a table over one axis
+proc irpec::table::line {axis values value {extrapolate 0}} {
+    row $values $axis ""
     set k [interval $axis $value $extrapolate]
     linear [lindex $axis $k] [lindex $axis $k+1] [lindex $values $k] [lindex $values $k+1] $value
 }
@@ -66,15 +71,8 @@ proc irpec::table::lookup {first_axis second_axis values first second {extrapola
     if {[llength $values] != [llength $first_axis]} {
         error "table: [llength $values] rows for [llength $first_axis] index values"
     }
-    foreach row $values {
-        if {[llength $row] != [llength $second_axis]} {
-            error "table: a row of [llength $row] values for [llength $second_axis] index values"
-        }
-        foreach entry $row {
-            if {![string is double -strict $entry]} {
-                error "table: entry $entry is not a number"
-            }
-        }
+    foreach values_row $values {
+        row $values_row $second_axis "a row of "
     }
     set i [interval $first_axis $first $extrapolate]
     set j [interval $second_axis $second $extrapolate]
