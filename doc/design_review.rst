@@ -81,7 +81,10 @@ The findings and their state are listed in the table below.
      - high
      - The closed-ring run gives every stage's rise and fall delay, bound at 5% or 2 ps, and
        long_nmos must fail that stage bench.
-     - The stage bench and the long_nmos ``[[fault]]`` entry. Both are not built yet.
+     - The stage bench and the long_nmos ``[[fault]]`` entry, which names
+       ``long_wire.s3.fall/slow_1p08V_125C`` in its ``says``. Both built. The stage's error moved
+       from -14.80% to -19.97% at slow_1p08V_125C under the fault, where its stage delay, wire
+       included, rose by 6.5%.
    * - Design review, finding 7: the pi_swapped fault moves Ceff by less than 5% on short nets
      - Swapping Cnear and Cfar moved Ceff by 2.4% at 0.5 mm and 5.1% at 1 mm, and by 18% at 3 mm.
      - high
@@ -172,7 +175,9 @@ The findings and their state are listed in the table below.
      - 7 periods with the last 4 averaged and a settling check, 240 core seconds per corner for
        all benches at the three CI corners, and each fault as an own command at one corner.
      - CI's measured time and the bench seconds in each closing note. The driver and ceff benches
-       take about 100 core seconds a corner together. The rings are not built yet.
+       take about 100 core seconds a corner together, and the three closed rings the seconds of
+       ``doc/rings.rst``, section 5, run once a corner and shared by the ring and stage benches
+       through the cache. Built.
    * - Third review, finding 16: interpolating Rd leaves no driver solution between points
      - inv_1 fall at slow_1p08V_125C, 18.6 ps input. At 5.2 fF the interpolated Rd of 4.79 kohm
        gives ln4·Rd·C = 34.5 ps, over the interpolated slew of 33.9 ps, so no ramp fits.
@@ -190,7 +195,8 @@ The findings and their state are listed in the table below.
        reduction misses keeps its full D_NET and is named.
      - The reduced SPEF keeps the full D_NET of every ring net whose twin among the held-out nets
        stands in a bench-ceff row (the long_wire ring's n2 and n3), and ``irpec stages`` names them
-       (``doc/rings.rst``, section 2), both built. The ring and stage benches are not built yet.
+       (``doc/rings.rst``, section 2), both built. The ring and stage benches fail when a ring's
+       timing or closed run fails, and no ring stage is left out of them. Built.
    * - Third review, finding 18: halving Rd passes the driver and ceff benches
      - At lumped loads dt and t0 absorb any Rd. On inv_1 into 3 mm at the slow corner, Ceff is
        -2.9% against ngspice with the planned Rd and -1.4% with Rd halved.
@@ -314,7 +320,7 @@ The findings and their state are listed in the table below.
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
 transition degradation tables brought three more, the driver and ceff stages two, the
-receiver charges two and the far end one. Each changed the method of the irpec
+receiver charges two, the far end one and the closed rings three. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -554,3 +560,39 @@ below in the same form.
        inv_1's 672 and the line's 405.
      - ``stop-alter-1.0`` in ``tests/stop.test`` and ``irpec compare`` of the CI sample against
        the decks of commit 0b391f5 (``doc/characterisation.rst``, section 8). Built.
+   * - Stage rows hold to their measured error
+     - The inv_1 on 3 mm of the long_wire ring misses the stage bound by itself (-14.80% at
+       slow_1p08V_125C), so its row in ``signoff/pending`` would excuse the stage by name, and the
+       long_nmos fault on that very stage would pass the bench.
+     - high
+     - A ``bench-stage`` row states its measured error, and it excuses the stage only while the
+       error keeps its sense and stays within that figure and one point more. long_nmos moves
+       the stage to -19.97%, past the -15.10% that its row states.
+     - ``stage_kept`` tests in ``tests/ringbench.test`` and the long_nmos ``[[fault]]``. Built.
+   * - Table delays against the rings' own input edges
+     - In the closed rings at the three shipped corners, irpec's stage delay misses the bound on
+       26 stage edges at one corner or more, 70 edges and corners in all, each 5.1% to 15.4% under
+       the ring (irpec bench stage, 2026-12-21). Most of them are inv_1 and buf_8 stages, and
+       every one is slower in the ring. The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 and 27.25 ps
+       in the ring and 29.60 and 23.57 ps in a deck that drives it with a ramp at the ring's
+       measured slew, and 33.17 and 27.23 ps when an ideal source replays the ring's own input
+       waveform. The difference is the shape of the edge, which the characterisation's straight
+       ramp does not have.
+     - high
+     - None in this change. Each such stage stands in ``signoff/pending`` with its error and the
+       part that holds it, and the hand check of the irpec architecture stands there too. A
+       characterisation driven by a gate's own edge (signoff's ``[models] waveform`` and
+       Liberty's ``normalized_driver_waveform``) is the fix in view; it changes every table, so
+       it needs its own study against the kit's tables and the rings.
+     - ``closed-hand-1.0`` (listed) and ``closed-hand-1.1`` in ``tests/closed.test``, and the
+       stage bench. Not built yet.
+   * - One period more in the closed-ring run
+     - irpec's first estimate of the period is 5% to 7% short of the closed rings. A run of 7.5
+       estimated periods left the fanout ring at typ_1p20V_25C with six rising crossings at its
+       reference node, so ngspice ran it a second time, longer, within the session, and the
+       ring cost twice its run.
+     - low
+     - The first run lasts 8 estimated periods, enough while the estimate is up to an eighth
+       short, and the repeat stays for a larger shortfall.
+     - ``closed-run-1.1`` and the ring runs of the stage bench, none of which repeated at the
+       three shipped corners. Built.

@@ -164,7 +164,80 @@ OpenSTA's own Ceff on the hand-made pi of 20 fF, 2 kohm and 100 fF behind inv_1 
 12.1% over irpec's, against the 1% that the irpec architecture, section 9, asks. It stands in
 ``signoff/pending`` with those figures, and ``dcalc-handmade-1.0`` runs once the row is gone.
 
-5. Cost
+5. Closed rings
+===============
+
+``templates/ring.sp`` includes a ring's corner-free netlist with the corner's models, temperature
+and supply, and switches the enable on at 0.2 ns with a 10 ps edge. The run lasts 8 periods of
+irpec's predicted period with receiver charges at a 2 ps step, which ngspice also takes as its
+largest step. irpec's prediction is 5% to 7% short of the closed rings, so 7 periods fit inside
+the first run. Where fewer than 7 rising crossings of the reference node come, the control script
+repeats the run in the same ngspice process, longer by the share of periods that did not fit. The
+reference node is the first stage's input pin. The run writes the waveforms of every stage's
+input pin and driving point once, and irpec reads from them the crossings of the delay and slew
+thresholds of the corner's Liberty, linear between time points. The cache keeps the crossings, with
+the code that reads them in its key, and never the waveforms, which are deleted.
+
+The period is the mean of the last 4 periods between rising crossings of the reference node. The
+last two periods must agree within 0.1%, and a run with fewer than 7 rising crossings fails as not
+settled, so a ring that does not oscillate never gives a period. Every stage's rise and fall delay
+(by output edge) runs from the crossing at its input pin to the crossing at the next stage's input
+pin, averaged over the 4 crossings inside the last 4 periods, and splits at the driving point into
+cell and wire. The slews at the input pin, the driving point and the next pin are averaged alike.
+``irpec closed RING CORNER`` prints them.
+
+The ring bench sets the periods of OpenSTA on both SPEF forms and of irpec against the closed ring,
+in percent of the closed ring's period, bound at 10%. The stage bench sets irpec's stage delay,
+from the timing of section 3, against the closed ring per stage and output edge, in percent of the
+larger of the ring's delay and 40 ps, bound at 5. Each item is split into three parts that add up
+to its error, and the largest is its cause:
+
+* input slew: irpec's delay at its own input slew less irpec's delay at the ring's,
+* cell: irpec's delay to the driving point at the ring's input slew, which is the cell's table at
+  the stage's own slew and Ceff, less the ring's,
+* wire: irpec's far-end lag at the ring's input slew less the ring's lag from the driving point to
+  the next pin.
+
+The receiver charges act through Ceff and the far end, so their share lies inside the cell and wire
+parts. A stage that misses stands in ``signoff/pending`` under ``bench-stage:RING.STAGE.EDGE/*``
+with its measured error at each CI corner, and its row excuses it only while the error keeps its
+sense and stays within the worst of those and one point more.
+
+The ring bench (``irpec bench ring``, 2026-12-21, on the libraries of ``make shipped``) gave the
+periods listed in the table below, in ps, with the error of each prediction.
+
+========= =============== ========= ================ ================ ================
+ring      corner          ngspice   OpenSTA, D_NET   OpenSTA, R_NET   irpec
+========= =============== ========= ================ ================ ================
+bare      typ_1p20V_25C   925.4     920.3 (-0.55%)   923.6 (-0.19%)   871.4 (-5.83%)
+bare      fast_1p32V_m40C 613.7     609.8 (-0.63%)   611.7 (-0.32%)   579.4 (-5.58%)
+bare      slow_1p08V_125C 1466.8    1455.3 (-0.78%)  1460.0 (-0.46%)  1373.7 (-6.34%)
+long_wire typ_1p20V_25C   8441.5    7930.5 (-6.05%)  7933.7 (-6.02%)  7892.7 (-6.50%)
+long_wire fast_1p32V_m40C 6023.2    5738.3 (-4.73%)  5740.4 (-4.70%)  5701.1 (-5.35%)
+long_wire slow_1p08V_125C 12510.7   11731.9 (-6.23%) 11736.7 (-6.19%) 11695.9 (-6.51%)
+fanout    typ_1p20V_25C   3084.3    2948.9 (-4.39%)  2953.4 (-4.24%)  2907.0 (-5.75%)
+fanout    fast_1p32V_m40C 2016.6    1925.7 (-4.51%)  1928.3 (-4.38%)  1906.9 (-5.44%)
+fanout    slow_1p08V_125C 4930.1    4696.4 (-4.74%)  4703.2 (-4.60%)  4626.0 (-6.17%)
+========= =============== ========= ================ ================ ================
+
+Every prediction is short of the closed ring, the worst irpec's on the long_wire ring at
+slow_1p08V_125C (-6.51%). irpec's stage delays miss the bound on 26 of the 42 stage edges at one
+CI corner or more, each 5.1% to 15.4% short, among them 11 of the 12 inv_1 stage edges. The cell
+part is the largest on 22 of the 26, and the input slew part on the other four, each of which
+follows an inv_1 whose output edge irpec makes too fast. The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 ps to its rising output in the
+ring, 29.60 ps in a deck that drives it with a straight ramp at the ring's measured input slew and
+33.17 ps when an ideal source replays the ring's own input waveform (``closed-hand-1.1``). The
+tables are characterised with straight ramps, and a gate's real edge with the same 20% to 80% slew
+drives the next cell later. OpenSTA's periods on the bare ring lie closer because its Liberty pin
+capacitance, above the receiver charges, slows it by about as much. ``doc/design_review.rst``,
+section 2, holds the finding.
+
+The long_nmos fault doubles the NMOS length of the long_wire ring's inv_1 on 3 mm on a copy. At
+slow_1p08V_125C the stage's fall delay in the ring then rises by 6.5%, its error moves from -14.80%
+to -19.97%, past the -15.10% that its row states, and the stage bench fails on
+``long_wire.s3.fall/slow_1p08V_125C``.
+
+6. Cost
 =======
 
 ``make rings`` at the three shipped corners (SPEF, reading check, irpec's stage timing, OpenSTA on

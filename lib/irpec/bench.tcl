@@ -538,3 +538,281 @@ proc irpec::bench::far_end {corner folder {bound ""}} {
     lappend lines [format "bench far_end %s: %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
     list [join $lines \n] $over
 }
+
+# ------------------------------------------------------------------------------
+# Closed rings
+# ------------------------------------------------------------------------------
+# irpec's timing of each ring of the kit at the corner, with its receivers
+# by their charges, and the ring closed in ngspice for the periods of that
+# prediction, each ring in a folder of its own. The ring and stage benches
+# call it alike, and the second reads the crossings of the first from the
+# cache.
+proc irpec::bench::closed_rings {corner folder} {
+    set found [dict create]
+    foreach ring [irpec::rings::names] {
+        lassign [irpec::stages::timing $ring $corner charge] result
+        set predicted [irpec::stages::period $result]
+        dict set found $ring [dict create timing $result predicted $predicted \
+            closed [irpec::closed::run $ring $corner [file join $folder $ring] $predicted]]
+    }
+    return $found
+}
+
+# ngspice's seconds of the closed rings, as the runs measured them
+proc irpec::bench::closed_seconds {rings corner} {
+    set parts {}
+    set total 0.0
+    dict for {ring found} $rings {
+        set closed [dict get $found closed]
+        set total [expr {$total + [dict get $closed seconds]}]
+        lappend parts [format "%s %.1f s%s" $ring [dict get $closed seconds] \
+            [expr {[dict get $closed how] eq "cached" ? " (from the cache)" : ""}]]
+    }
+    format "closed rings at %s: %.1f s of one core in ngspice (%s)" $corner $total [join $parts {, }]
+}
+
+# The worst row of a column as the figure "COLUMN_pct = value" for
+# signoff, with the row and the item over the bound
+proc irpec::bench::worst_figure {rows column bound} {
+    set found [irpec::reference::worst $rows $column]
+    set value [format %.3f [expr {abs([dict get $found $column])}]]
+    set over {}
+    if {$bound ne "" && $value > $bound} {
+        lappend over "$column error $value% at [dict get $found item] is over $bound"
+    }
+    list $found "${column}_pct = $value" $over
+}
+
+# Last lines of a closed-ring bench: ngspice's seconds and the bench's own
+proc irpec::bench::closed_tail {rings corner bench started} {
+    list [closed_seconds $rings $corner] \
+        [format "bench %s %s: %.1f s" $bench $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Ring bench
+# ------------------------------------------------------------------------------
+# Period error of a prediction against the closed ring, in percent
+proc irpec::bench::period_pct {predicted closed} {
+    foreach value [list $predicted $closed] {
+        if {![irpec::reference::finite $value] || $value <= 0} {
+            error "bench: a period of $value is not a positive time"
+        }
+    }
+    expr {100.0 * ($predicted - $closed) / $closed}
+}
+
+# One row per ring and prediction: OpenSTA on both SPEF forms and irpec
+proc irpec::bench::ring_rows {rings corner} {
+    set rows {}
+    dict for {ring found} $rings {
+        set closed [dict get $found closed period]
+        set predictions [dict create]
+        foreach form {dnet rnet} {
+            dict set predictions "OpenSTA [dict get {dnet *D_NET rnet *R_NET} $form]" \
+                [dict get [irpec::sta::time $ring $corner $form] period]
+        }
+        dict set predictions irpec [dict get $found predicted]
+        dict for {source predicted} $predictions {
+            lappend rows [dict create item "$ring $source" ring $ring source $source closed $closed \
+                predicted $predicted period [period_pct $predicted $closed]]
+        }
+    }
+    return $rows
+}
+
+proc irpec::bench::ring_text {row} {
+    format "%s: %.3f ps against the closed ring's %.3f ps, %+.3f%%" [dict get $row item] \
+        [expr {[dict get $row predicted] * 1e12}] [expr {[dict get $row closed] * 1e12}] [dict get $row period]
+}
+
+# Every ring's period by OpenSTA on both SPEF forms and by irpec against
+# the closed ring. A ring that cannot be run, timed or closed fails the
+# bench: the period is an accuracy figure and never stands in
+# signoff/pending.
+proc irpec::bench::ring {corner folder {bound ""}} {
+    set started [clock milliseconds]
+    irpec::spef::write $corner [irpec::rings::names]
+    set rings [closed_rings $corner $folder]
+    set rows [ring_rows $rings $corner]
+    foreach row $rows {
+        puts "item [ring_text $row]"
+    }
+    lassign [worst_figure $rows period $bound] found line over
+    set lines [list $line \
+        [format "worst period: %+.3f%% at %s (%d items)" [dict get $found period] [dict get $found item] [llength $rows]]]
+    lappend lines {*}[closed_tail $rings $corner ring $started]
+    list [join $lines \n] $over
+}
+
+# ------------------------------------------------------------------------------
+# Stage bench
+# ------------------------------------------------------------------------------
+namespace eval irpec::bench {
+    # A row of signoff/pending excuses a stage up to the error that it
+    # states and this many points more, so a stage that moves further fails
+    variable stated_margin 1.0
+
+    # Parts of a stage's error, in the order that the cause is named in
+    variable parts {slew "input slew carried from the stage before" cell "cell table at the stage's own slew and Ceff" wire "wire from the driving point to the next pin"}
+}
+
+# irpec's stage rows of a launch result by stage and output edge
+proc irpec::bench::own_rows {result} {
+    set rows [dict create]
+    foreach launch {rise fall} {
+        foreach row [dict get $result $launch] {
+            dict set rows [dict get $row inst] [dict get $row edge] $row
+        }
+    }
+    return $rows
+}
+
+# Error of one stage and edge against the closed ring, in percent of the
+# larger of the ring's delay and the floor, split into parts that add up
+# to it: the input slew (irpec at its own slew against irpec at the ring's),
+# the cell (irpec's delay to the driving point at the ring's slew against
+# the ring's) and the wire (the rest of the delay alike). The cause is the
+# largest part.
+proc irpec::bench::stage_split {own at ring} {
+    variable parts
+    foreach {label figures} [list irpec $own "irpec at the ring's slew" $at "closed ring" $ring] {
+        foreach key {delay cell_delay wire_delay} {
+            if {[catch {dict get $figures $key} value] || ![irpec::reference::finite $value]} {
+                error "bench: the $label holds no $key"
+            }
+        }
+    }
+    set reference [dict get $ring delay]
+    set base [expr {max(abs($reference), $irpec::reference::floor)}]
+    set split [dict create \
+        slew [expr {100.0 * ([dict get $own delay] - [dict get $at delay]) / $base}] \
+        cell [expr {100.0 * ([dict get $at cell_delay] - [dict get $ring cell_delay]) / $base}] \
+        wire [expr {100.0 * ([dict get $at wire_delay] - [dict get $ring wire_delay]) / $base}]]
+    set cause ""
+    foreach {part words} $parts {
+        if {$cause eq "" || abs([dict get $split $part]) > abs([dict get $split $cause])} {
+            set cause $part
+        }
+    }
+    dict create delay [irpec::reference::share [dict get $own delay] $reference] parts $split \
+        cause $cause cause_words [dict get $parts $cause]
+}
+
+# One row per stage and output edge of a ring: irpec's stage delay at its
+# own slews against the closed ring, with the split of stage_split
+proc irpec::bench::stage_rows {model ring corner found} {
+    set stages [irpec::rings::stages $ring]
+    set nets [irpec::rings::nets $ring]
+    set own [own_rows [dict get $found timing]]
+    set closed [dict get $found closed stages]
+    if {[llength $closed] != [llength $stages]} {
+        error "bench: the closed ring $ring gives [llength $closed] stages, where the ring has [llength $stages]"
+    }
+    set rows {}
+    foreach stage $stages net $nets measured $closed {
+        set inst [dict get $stage inst]
+        if {[dict get $measured inst] ne $inst} {
+            error "bench: the closed ring $ring gives stage [dict get $measured inst] in the place of $inst"
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $own $inst $edge]} {
+                error "bench: irpec's timing of $ring has no $edge edge at $inst"
+            }
+            set ring_edge [dict get $measured edges $edge]
+            set mine [dict get $own $inst $edge]
+            set at [irpec::stages::stage $model $stage $net [dict get $ring_edge in_edge] [dict get $ring_edge slew] charge]
+            if {[dict get $at edge] ne $edge} {
+                error "bench: irpec gives $inst of $ring a [dict get $at edge] edge from a [dict get $ring_edge in_edge] input, where the ring has $edge"
+            }
+            set split [stage_split $mine $at $ring_edge]
+            lappend rows [dict merge $split [dict create item "$ring $inst $edge" key $ring.$inst.$edge \
+                cell [dict get $stage cell] irpec [dict get $mine delay] ring [dict get $ring_edge delay] \
+                irpec_slew [dict get $mine slew] ring_slew [dict get $ring_edge slew]]]
+        }
+    }
+    return $rows
+}
+
+proc irpec::bench::stage_text {row} {
+    set parts [dict get $row parts]
+    format "%s (%s): irpec %.3f ps at %.3f ps, closed ring %.3f ps at %.3f ps, %+.3f%%; input slew %+.3f, cell %+.3f, wire %+.3f; cause: %s" \
+        [dict get $row item] [string map {sg13g2_ {}} [dict get $row cell]] \
+        [expr {[dict get $row irpec] * 1e12}] [expr {[dict get $row irpec_slew] * 1e12}] \
+        [expr {[dict get $row ring] * 1e12}] [expr {[dict get $row ring_slew] * 1e12}] [dict get $row delay] \
+        [dict get $parts slew] [dict get $parts cell] [dict get $parts wire] [dict get $row cause_words]
+}
+
+# The error that a row of signoff/pending states, as "measured E%"
+proc irpec::bench::stated_error {reason} {
+    if {![regexp {measured ([+-]?[0-9]+(?:\.[0-9]+)?)%} $reason -> value]} {
+        error "bench: the row \"$reason\" states no measured error"
+    }
+    return $value
+}
+
+# A stage that a row of signoff/pending names is left out of the figure
+# while its error keeps the sense and stays within the stated error and
+# the margin. Returns {kept left problems}.
+proc irpec::bench::stage_kept {rows excused corner bound} {
+    variable stated_margin
+    set kept {}
+    set left {}
+    set problems {}
+    foreach row $rows {
+        set reason [excuse $excused [dict get $row key] $corner]
+        if {$reason eq ""} {
+            lappend kept $row
+            continue
+        }
+        set error [dict get $row delay]
+        if {[catch {stated_error $reason} stated]} {
+            lappend problems "[dict get $row key]/$corner: $stated"
+            continue
+        }
+        if {$error * $stated < 0} {
+            lappend problems [format "%s/%s: %+.3f%%, of the other sense from the %+.3f%% that signoff/pending states" \
+                [dict get $row key] $corner $error $stated]
+            continue
+        }
+        if {abs($error) > abs($stated) + $stated_margin} {
+            lappend problems [format "%s/%s: %+.3f%%, past the %+.3f%% that signoff/pending states" \
+                [dict get $row key] $corner $error $stated]
+            continue
+        }
+        lappend left $row
+        set note [expr {$bound ne "" && abs($error) <= $bound ? "; now within the bound, so its row can go" : ""}]
+        puts "left out by signoff/pending: [stage_text $row]$note"
+    }
+    list $kept $left $problems
+}
+
+# Every stage and output edge of every ring: irpec's stage delay against
+# the closed ring, in the form of 5% or 2 ps. A stage that misses stands in
+# signoff/pending by ring, stage and edge with its measured error, and a
+# stage that moves past that error fails the bench.
+proc irpec::bench::stage {corner folder {bound ""}} {
+    set started [clock milliseconds]
+    set model [irpec::driver::read $corner]
+    set rings [closed_rings $corner $folder]
+    set rows {}
+    dict for {ring found} $rings {
+        lappend rows {*}[stage_rows $model $ring $corner $found]
+    }
+    lassign [stage_kept $rows [excused stage] $corner $bound] kept left problems
+    if {[llength $problems]} {
+        error "bench: stages not excused by signoff/pending: [join $problems {; }]"
+    }
+    foreach row $kept {
+        puts "item [stage_text $row]"
+    }
+    if {![llength $kept]} {
+        error "bench: no stage was judged at $corner"
+    }
+    lassign [worst_figure $kept delay $bound] found line over
+    set lines [list $line \
+        [format "worst stage: %+.3f%% at %s (%d items, %d more left out by signoff/pending), cause: %s" \
+            [dict get $found delay] [dict get $found item] [llength $kept] [llength $left] [dict get $found cause_words]]]
+    lappend lines {*}[closed_tail $rings $corner stage $started]
+    list [join $lines \n] $over
+}

@@ -41,19 +41,24 @@ proc irpec::deck::circuit {cell corner} {
             {t2} {to_$node} {t2+ramp2} {from_$node})"
     }
     variable options
-    dict create \
+    dict merge [corner_values $corner] [dict create \
         CELL    [dict get $cell name] \
+        LEVELS  [join $levels \n] \
+        SOURCES [join $sources \n] \
+        PORTS   [join [lmap pin [dict get $cell pins] {node $pin}]] \
+        OUTPUT  [node [dict get $cell output]] \
+        OPTIONS $options]
+}
+
+# Models, cell netlist, temperature and supply of a corner
+proc irpec::deck::corner_values {corner} {
+    dict create \
         CORNER  [dict get $corner name] \
         MODELS  [irpec::kit::path models] \
         SECTION [dict get $corner section] \
         NETLIST [irpec::kit::path netlist] \
         TEMP    [dict get $corner temp] \
-        VDD     [dict get $corner vdd] \
-        LEVELS  [join $levels \n] \
-        SOURCES [join $sources \n] \
-        PORTS   [join [lmap pin [dict get $cell pins] {node $pin}]] \
-        OUTPUT  [node [dict get $cell output]] \
-        OPTIONS $options
+        VDD     [dict get $corner vdd]
 }
 
 # Control lines that set the side pins at their levels and the load in place.

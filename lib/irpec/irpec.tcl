@@ -26,7 +26,7 @@ proc irpec::write_file {path text} {
     return $path
 }
 
-foreach part {kit cells deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages sta dcalc compare pending mapping histogram} {
+foreach part {kit cells deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages closed sta dcalc compare pending mapping histogram} {
     source [file join $irpec::library $part.tcl]
 }
 
