@@ -63,9 +63,10 @@ The findings and their state are listed in the table below.
      - A subcircuit file under ``build`` that the scanner accepts, checked against the kit netlist,
        a model file per corner with ``.temp`` and the section, and the kit's ``.spiceinit`` beside
        the decks.
-     - The path_spice bench and a test that each corner's model file sets its temperature. Both
-       are not built yet. The model file with ``.temp`` comes with the sta stage, and only the
-       characterisation decks set ``.temp`` now.
+     - The path_spice bench, which checks ``build/path_spice/cells.sp`` against the kit's netlist
+       by one point per cell at every corner that it runs, and ``path_spice-models-1.0`` to
+       ``1.4`` in ``tests/path_spice.test``, which check that each corner's model file sets its
+       section and temperature. Built.
    * - Design review, finding 5: characterisation cost was five to eight times the plan
      - At 18.6 ps into 300 fF at the slow corner one two-edge transient took 1.1 s for inv_1 and
        5.4 s for mux2_1, 62 to 93 minutes on 2 cores for the full set.
@@ -251,8 +252,9 @@ The findings and their state are listed in the table below.
      - medium
      - irpec rewrites the ``.tran`` of each deck to the step of the closed ring and checks one
        deck against the unmodified one within 0.5% (the irpec architecture, sections 9 and 12).
-     - A test on one rewritten deck and the core seconds of the path_spice bench. Both are not
-       built yet (``irpec-plan:bench/path_spice``).
+     - ``path_spice-step-1.0``, where the bare ring's rising path at typ_1p20V_25C gave 458.45 ps
+       at 2 ps and 459.60 ps at the written step (-0.25%), and the core seconds of the path_spice
+       bench in ``doc/rings.rst``, section 6. Built.
    * - Fourth review, finding 22: report_dcalc does not say which timing group a path used
      - A Liberty with a default group (0.300 ns) and groups when B and when !B (0.300 ns and
        0.100 ns), with B tied low. report_checks uses 0.100 ns, but report_dcalc prints all three
@@ -320,7 +322,7 @@ The findings and their state are listed in the table below.
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
 transition degradation tables brought three more, the driver and ceff stages two, the
-receiver charges two, the far end one and the closed rings three. Each changed the method of the irpec
+receiver charges two, the far end one, the closed rings three and the path decks one. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -596,3 +598,15 @@ below in the same form.
        short, and the repeat stays for a larger shortfall.
      - ``closed-run-1.1`` and the ring runs of the stage bench, none of which repeated at the
        three shipped corners. Built.
+   * - The line that the subcircuit scanner reads
+     - The scanner of write_path_spice in sta 3.1.0 does not take the last word of each X line, as
+       the irpec architecture, section 9, has it, but the last word of the line that follows each
+       X statement. On the kit's netlist it asks for ``m=1`` and ``.ends``, and with each device's
+       parameters moved to a continuation line it asks for the line after that, so no change to
+       the device lines alone satisfies it.
+     - medium
+     - ``build/path_spice/cells.sp`` keeps the kit's cells line for line and writes after every
+       device statement a comment whose last word is the cell's own name, which the file
+       defines. One point per cell against the kit's netlist gave the same delays and slews.
+     - ``path_spice-subckt-1.1``, which reads the file as that scanner does, and the path_spice
+       bench's check of the file. Built.

@@ -237,7 +237,64 @@ slow_1p08V_125C the stage's fall delay in the ring then rises by 6.5%, its error
 to -19.97%, past the -15.10% that its row states, and the stage bench fails on
 ``long_wire.s3.fall/slow_1p08V_125C``.
 
-6. Cost
+6. OpenSTA's path decks
+=======================
+
+``write_path_spice`` writes a SPICE deck of one timed path with OpenSTA's own view of it: an ideal
+ramp at the port slew, the parasitics that OpenSTA read and the side inputs at the levels that
+sensitise the path. ``irpec path_spice RING CORNER`` times the opened ring in ``sta`` on its
+``*D_NET`` form with the port slew loop of section 4, and writes the decks of the rising and the
+falling launch. The scanner of sta 3.1.0 reads each X statement's called subcircuit from the last
+word of the line after it, so the kit's netlist is refused (it asks for ``m=1`` and ``.ends``).
+``build/path_spice/cells.sp`` holds the rings' six cells as the kit's netlist has them, with a
+comment after every device statement whose last word is the cell's own name. One point of each
+cell's first arc, a 50 ps ramp into 10 fF, runs with the kit's netlist and with the file at the
+bench's corner, and every delay and slew must agree within 0.1%. They are identical.
+``build/path_spice/CORNER/models.sp`` holds the corner's ``.lib`` section and ``.temp``, and the
+kit's ``.spiceinit`` is copied beside each deck.
+
+sta writes ``.tran`` with a 0.1 ps step and no maximum, which irpec sets to the closed ring's 2 ps.
+The ``.print`` line gives way to two measures, the port ``in`` at its launch edge and the port
+``out`` at its own, both at the input threshold, and the path delay is their difference. On the
+bare ring's rising path at typ_1p20V_25C the deck gave 458.45 ps at 2 ps and 459.60 ps at the written
+step (``path_spice-step-1.0``). The path_spice bench sets OpenSTA's path delay against its deck in
+ngspice, in percent of the deck's, bound at 10%, with the closed ring's sum of the same stages and
+edges beside.
+
+The path_spice bench (``irpec bench path_spice``, 2026-12-21, on the libraries of ``make shipped``)
+gave the path delays listed in the table below, in ps, with OpenSTA's error against its deck.
+
+========= ====== =============== ================== =========== ===========
+ring      launch corner          OpenSTA            deck        closed ring
+========= ====== =============== ================== =========== ===========
+bare      rise   typ_1p20V_25C   451.2 (-1.22%)     456.8       452.0
+bare      fall   typ_1p20V_25C   469.1 (-1.71%)     477.2       473.4
+long_wire rise   typ_1p20V_25C   4042.5 (-1.58%)    4107.4      4291.1
+long_wire fall   typ_1p20V_25C   3888.0 (-7.06%)    4183.1      4150.3
+fanout    rise   typ_1p20V_25C   1443.9 (-6.76%)    1548.6      1517.5
+fanout    fall   typ_1p20V_25C   1505.0 (-5.97%)    1600.6      1566.7
+bare      rise   fast_1p32V_m40C 300.2 (-1.42%)     304.5       301.3
+bare      fall   fast_1p32V_m40C 309.6 (-1.50%)     314.4       312.3
+long_wire rise   fast_1p32V_m40C 2891.1 (-2.25%)    2957.6      3036.6
+long_wire fall   fast_1p32V_m40C 2847.2 (-5.33%)    3007.4      2986.7
+fanout    rise   fast_1p32V_m40C 944.3 (-6.76%)     1012.8      993.4
+fanout    fall   fast_1p32V_m40C 981.4 (-6.08%)     1044.9      1023.2
+bare      rise   slow_1p08V_125C 720.2 (-1.08%)     728.1       722.7
+bare      fall   slow_1p08V_125C 735.1 (-1.94%)     749.7       744.1
+long_wire rise   slow_1p08V_125C 5988.4 (+1.23%)    5915.6      6346.6
+long_wire fall   slow_1p08V_125C 5743.6 (-7.83%)    6231.7      6164.1
+fanout    rise   slow_1p08V_125C 2314.7 (-7.06%)    2490.7      2439.9
+fanout    fall   slow_1p08V_125C 2381.7 (-6.22%)    2539.8      2490.2
+========= ====== =============== ================== =========== ===========
+
+The worst error is -7.83%, the long_wire ring's falling path at slow_1p08V_125C. The decks lie
+within 2.2% of the closed ring's sum except on the long_wire ring's rising path, where they lie
+4.28%, 2.60% and 6.79% under it. The first stage of the long_wire ring's decks, with the input ramp set to the
+ring's measured slew, lies within 5% of the closed ring (-4.71% and +0.62% at typ_1p20V_25C,
+``path_spice-stage-1.0``). The same comparison on the bare ring's first stage, which drives 10 um
+and follows the shape of its input edge, gave -5.46% and -4.50%.
+
+7. Cost
 =======
 
 ``make rings`` at the three shipped corners (SPEF, reading check, irpec's stage timing, OpenSTA on

@@ -352,6 +352,22 @@ proc time_ring::table {ring corner form count slews result} {
 }
 
 # ------------------------------------------------------------------------------
+# Path decks
+# ------------------------------------------------------------------------------
+# write_path_spice of both launches at the port slews of the last pass.
+# sta takes the file as a stem and writes FOLDER/path_EDGE_1.sp beside its
+# subcircuits.
+proc time_ring::path_decks {folder} {
+    variable port_in
+    variable port_out
+    foreach edge {rise fall} {
+        write_path_spice -path_args [list -unconstrained -path_delay max -${edge}_from $port_in -to $port_out] \
+            -spice_file [file join $folder path_$edge] -lib_subckt_file [setting IRPEC_SUBCKTS] \
+            -model_file [setting IRPEC_MODELS] -power VDD -ground VSS -simulator ngspice
+    }
+}
+
+# ------------------------------------------------------------------------------
 # SDF read-back
 # ------------------------------------------------------------------------------
 proc time_ring::read_back {} {
@@ -402,6 +418,9 @@ proc time_ring::main {} {
     reports $result
     if {[info exists ::env(IRPEC_SDF)]} {
         write_sdf -digits $digits -no_timestamp $::env(IRPEC_SDF)
+    }
+    if {[info exists ::env(IRPEC_PATH_SPICE)]} {
+        path_decks $::env(IRPEC_PATH_SPICE)
     }
 
     set path [setting IRPEC_TABLE]

@@ -816,3 +816,65 @@ proc irpec::bench::stage {corner folder {bound ""}} {
     lappend lines {*}[closed_tail $rings $corner stage $started]
     list [join $lines \n] $over
 }
+
+# ------------------------------------------------------------------------------
+# path_spice bench
+# ------------------------------------------------------------------------------
+# Sum of the closed ring's delays of the stages and output edges of a path
+proc irpec::bench::closed_sum {closed stages} {
+    set sum 0.0
+    foreach pair $stages {
+        lassign $pair inst edge
+        set found ""
+        foreach stage [dict get $closed stages] {
+            if {[dict get $stage inst] eq $inst} {
+                set found [dict get $stage edges $edge delay]
+            }
+        }
+        if {$found eq ""} {
+            error "bench: the closed ring has no stage $inst"
+        }
+        set sum [expr {$sum + $found}]
+    }
+    return $sum
+}
+
+proc irpec::bench::path_text {row} {
+    format "%s: OpenSTA %.3f ps, its deck in ngspice %.3f ps, %+.3f%%; closed ring %.3f ps over the same stages, the deck %+.3f%% from it; port slew %.3f ps" \
+        [dict get $row item] [expr {[dict get $row sta] * 1e12}] [expr {[dict get $row spice] * 1e12}] [dict get $row path] \
+        [expr {[dict get $row closed] * 1e12}] [expr {100.0 * ([dict get $row spice] - [dict get $row closed]) / [dict get $row closed]}] \
+        [expr {[dict get $row slew] * 1e12}]
+}
+
+# OpenSTA's path delay of both launches through every opened ring against
+# its own write_path_spice decks in ngspice, in percent of ngspice's, with
+# the closed ring's sum of the same stages beside. The subcircuit file is
+# checked against the kit's netlist at the corner first.
+proc irpec::bench::path_spice {corner folder {bound ""}} {
+    set started [clock milliseconds]
+    set cells [irpec::rings::cells]
+    set subckts [irpec::path_spice::write_subckts $cells]
+    foreach line [irpec::path_spice::check_subckts $cells $corner $subckts [file join $folder subckts]] {
+        puts "subcircuits $line"
+    }
+    set models [irpec::path_spice::write_models $corner]
+    irpec::path_spice::check_models $models $corner
+    irpec::spef::write $corner [irpec::rings::names]
+    set rings [closed_rings $corner $folder]
+
+    set rows {}
+    dict for {ring found} $rings {
+        set paths [irpec::path_spice::ring $ring $corner $subckts $models [file join $folder $ring path]]
+        dict for {launch path} $paths {
+            set row [dict create item "$ring $launch" sta [dict get $path sta] spice [dict get $path spice] \
+                closed [closed_sum [dict get $found closed] [dict get $path stages]] slew [dict get $path slew] \
+                path [period_pct [dict get $path sta] [dict get $path spice]]]
+            puts "item [path_text $row]"
+            lappend rows $row
+        }
+    }
+    lassign [worst_figure $rows path $bound] found line over
+    set lines [list $line [format "worst path: %+.3f%% at %s (%d items)" [dict get $found path] [dict get $found item] [llength $rows]]]
+    lappend lines {*}[closed_tail $rings $corner path_spice $started]
+    list [join $lines \n] $over
+}

@@ -16,6 +16,21 @@ proc irpec::read_file {path} {
     return $text
 }
 
+# The words of every line of a file that is neither blank nor a comment, as
+# {number words} with the line's number
+proc irpec::file_words {path comment} {
+    set lines {}
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] && [string index [lindex $words 0] 0] ne $comment} {
+            lappend lines [list $number $words]
+        }
+    }
+    return $lines
+}
+
 # Written under a temporary name and renamed, so a broken write leaves nothing
 proc irpec::write_file {path text} {
     set partial $path.[pid].partial
@@ -26,7 +41,7 @@ proc irpec::write_file {path text} {
     return $path
 }
 
-foreach part {kit cells deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages closed sta dcalc compare pending mapping histogram} {
+foreach part {kit cells deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages closed sta path_spice dcalc compare pending mapping histogram} {
     source [file join $irpec::library $part.tcl]
 }
 

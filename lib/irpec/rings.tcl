@@ -41,6 +41,18 @@ proc irpec::rings::names {{kit ""}} {
     return $names
 }
 
+# Every cell that the rings of a kit hold, the extra receiver among them
+proc irpec::rings::cells {{kit ""}} {
+    variable extra
+    set cells [list [lindex $extra 0]]
+    foreach ring [names $kit] {
+        foreach stage [stages $ring $kit] {
+            lappend cells [dict get $stage cell]
+        }
+    }
+    lsort -unique $cells
+}
+
 # Stages of a ring in order, each {index inst driver cell pin side sense net
 # wire}, stage k driving net nk into stage k+1 and the last into the first. A
 # ring whose inversion count is even is refused with its stages named.

@@ -93,7 +93,7 @@ proc irpec::sta::time {ring corner form} {
 
 # The timing of any opened ring RING_open, an SDF written to SDF where
 # given
-proc irpec::sta::run {ring corner form liberty netlist spef folder {sdf ""}} {
+proc irpec::sta::run {ring corner form liberty netlist spef folder {sdf ""} {settings_more {}}} {
     foreach path [list $liberty $netlist $spef] {
         if {![file readable $path]} {
             error "sta: cannot read $path"
@@ -110,6 +110,7 @@ proc irpec::sta::run {ring corner form liberty netlist spef folder {sdf ""}} {
         file delete $sdf
         lappend settings IRPEC_SDF $sdf
     }
+    lappend settings {*}$settings_more
     set text [run_script $settings $log]
     set table [read_table $path]
     foreach {key value} [list ring $ring corner $corner form $form] {
@@ -132,13 +133,9 @@ proc irpec::sta::read_table {path} {
     }
     set columns {inst cell pin output in_edge out_edge slew in_arrival out_arrival far_pin far_arrival far_slew}
     set table [dict create rows {rise {} fall {}}]
-    set count 0
-    foreach line [split [irpec::read_file $path] \n] {
-        incr count
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
-            continue
-        }
+    foreach numbered [irpec::file_words $path #] {
+        lassign $numbered count words
+        set line [join $words]
         lassign $words kind first second third fourth
         set numbers {}
         set edges {}
@@ -402,6 +399,7 @@ proc irpec::sta::result {table sections units log} {
     set farads [dict get $units *C_UNIT scale]
     set ohms [dict get $units *R_UNIT scale]
     set launches [dict create]
+    set paths [dict create]
     set period 0.0
     foreach launch {rise fall} {
         set rows {}
@@ -434,10 +432,11 @@ proc irpec::sta::result {table sections units log} {
                 c1          [expr {$pi eq "" ? "" : [lindex $pi 2] * $farads}]]
         }
         dict set launches $launch $rows
-        set period [expr {$period + [dict get $table launch $launch out] - [dict get $table launch $launch in]}]
+        dict set paths $launch [expr {[dict get $table launch $launch out] - [dict get $table launch $launch in]}]
+        set period [expr {$period + [dict get $paths $launch]}]
     }
     dict create ring [dict get $table ring] corner [dict get $table corner] form [dict get $table form] \
-        passes [dict get $table passes] port [dict get $table port] period $period launches $launches
+        passes [dict get $table passes] port [dict get $table port] period $period paths $paths launches $launches
 }
 
 # ------------------------------------------------------------------------------

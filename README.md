@@ -66,11 +66,12 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec stages RING CORNER`                             | times the opened ring with irpec's own models (input slew, Ceff, cell and wire delay and far-end slew per stage and edge, predicted period) into `build/rings/RING/CORNER/stages.txt`, and fails on a lookup outside its table that `signoff/pending` does not name |
 | `bin/irpec dcalc RING CORNER`                              | times the opened ring in `sta` on both SPEF forms (`sta/time_ring.tcl`) and sets OpenSTA's Ceff, cell and wire delay and slew per stage and edge beside irpec's, with the predicted periods, into `build/rings/RING/CORNER/dcalc.txt` |
 | `bin/irpec sdf RING CORNER`                                | writes the ring's SDF, reads it back with `read_sdf` and compares one stage with report_dcalc |
+| `bin/irpec path_spice RING CORNER`                         | writes `build/path_spice/cells.sp` (the rings' cells from the kit's netlist in the form that `write_path_spice` reads) and the corner's model file, times the opened ring in `sta` on its `*D_NET` form, writes the decks of both launches with `write_path_spice` into `build/path_spice/CORNER/RING/` and runs each in ngspice at the closed ring's step |
 | `bin/irpec closed RING CORNER`                             | runs the closed ring in ngspice (`templates/ring.sp`) for 8 periods of irpec's predicted period, and prints the period, the last periods and every stage's rise and fall delay, cell and wire delay and slews, averaged over the last 4 periods, into `build/rings/RING/CORNER/closed.txt` |
 | `bin/irpec nets -set study\|heldout`                       | writes the RC nets of the driver study or of the benches into `tests/cases/study` or `tests/cases/heldout` |
 | `bin/irpec study driver ?-corner CORNER?`                  | compares the Rd rules on the study nets and writes `build/study/driver.txt` |
 | `bin/irpec study far_end ?-corner CORNER?`                 | compares the driving-point waveforms of the far end on the study nets and writes `build/study/far_end.txt` |
-| `bin/irpec bench driver\|ceff\|far_end\|ring\|stage ?-corner CORNER? ?-bound PERCENT?` | the driver, ceff, far_end, ring or stage bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it. The ceff and far_end benches judge irpec against the transistor cell with real receiver cells, and print each item against linear Liberty capacitors beside. The ring bench judges the periods of OpenSTA on both SPEF forms and of irpec against the closed rings, and the stage bench irpec's stage delays, each split into input slew, cell and wire |
+| `bin/irpec bench driver\|ceff\|far_end\|ring\|stage\|path_spice ?-corner CORNER? ?-bound PERCENT?` | the driver, ceff, far_end, ring, stage or path_spice bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it. The ceff and far_end benches judge irpec against the transistor cell with real receiver cells, and print each item against linear Liberty capacitors beside. The ring bench judges the periods of OpenSTA on both SPEF forms and of irpec against the closed rings, the stage bench irpec's stage delays, each split into input slew, cell and wire, and the path_spice bench OpenSTA's path delays against its own decks in ngspice |
 | `bin/irpec reduce NET.net\|NET.spef ?NAME?`                 | prints the pi model of a net and the first three transfer moments of its loads |
 | `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold and between the slew thresholds, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges, then one line per load and edge with its far-end delay and slew, marked `d2m` where the two-pole fit gave way to D2M. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
 | `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
@@ -98,9 +99,9 @@ and the planted faults with the later benches and specification rows) are writte
 
 | configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
 |------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
-| `signoff/irpec.toml`         | every cell              | the three shipped | driver, ceff, far_end, ring and stage benches, planted faults, Liberty sample | CI, `make signoff` |
+| `signoff/irpec.toml`         | every cell              | the three shipped | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | CI, `make signoff` |
 | `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver, ceff and far_end benches | CI, `make signoff` |
-| `signoff/irpec-release.toml` | every cell              | all nine          | driver, ceff, far_end, ring and stage benches, planted faults, Liberty sample | `make release`     |
+| `signoff/irpec-release.toml` | every cell              | all nine          | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | `make release`     |
 
 The included parts are listed in the table below.
 
@@ -114,7 +115,7 @@ The included parts are listed in the table below.
 | `signoff/common-bench-driver.toml`      | the driver `[[bench]]` and its four `[[spec]]` rows    | all three                        |
 | `signoff/common-bench-ceff.toml`        | the ceff `[[bench]]` and its three `[[spec]]` rows     | all three                        |
 | `signoff/common-bench-far_end.toml`     | the far_end `[[bench]]` and its two `[[spec]]` rows    | all three                        |
-| `signoff/common-bench-rings.toml`       | the ring and stage `[[bench]]` entries and a `[[spec]]` row each, on the closed rings, which need every cell | `irpec`, `irpec-release` |
+| `signoff/common-bench-rings.toml`       | the ring, stage and path_spice `[[bench]]` entries and a `[[spec]]` row each, on the rings, which need every cell | `irpec`, `irpec-release` |
 
 ## 4. Outputs
 
@@ -131,6 +132,7 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/doc/`                   | kit histograms of CI's sign-off run                                          |
 | `build/driver/CORNER.tcl`      | driver models of a corner                                                    |
 | `build/rings/`                 | SPEF of each ring, logs of the reading check, `RING/CORNER/stages.txt` and the closed ring's deck and log with `closed.txt` |
+| `build/path_spice/`            | `cells.sp`, `CORNER/models.sp` and the decks and logs of `irpec path_spice`  |
 | `build/bench/`, `build/study/` | decks and logs of the benches and the studies, and the studies' tables        |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
 | `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
