@@ -301,3 +301,37 @@ and follows the shape of its input edge, gave -5.46% and -4.50%.
 both forms beside it and the SDF check, for three rings) took 64 s in ``bash .ci/run`` on a clean
 clone of commit 51a309e held to two cores (2026-12-20), within the 2 minutes that the budget table
 of the irpec architecture, section 12, gives rings, SPEF, STA and SDF on 2 cores.
+
+The closed rings ran once a corner in ``bash .ci/run`` on a clean clone of commit 4b34803 held to
+two cores (2026-12-21), and took the core seconds of ngspice listed in the table below, as the
+shell's ``times`` gave them. The ring bench ran them, and the stage bench read them from the cache,
+except at slow_1p08V_125C, where signoff ran both benches side by side and the long_wire ring ran
+twice (54.5 s more). Since then the first process claims a deck with a lock beside its cache entry,
+and the others wait for the entry.
+
+=============== ===== ========= ====== =====
+corner          bare  long_wire fanout total
+=============== ===== ========= ====== =====
+typ_1p20V_25C   4.2   28.4      51.3   83.9
+fast_1p32V_m40C 4.9   26.6      16.8   48.3
+slow_1p08V_125C 5.8   49.8      43.3   99.0
+=============== ===== ========= ====== =====
+
+The benches' own seconds in the same run are listed in the table below, with the path_spice bench
+from ``irpec bench path_spice`` on the 8-core machine (commit ed243cd), because that commit came
+after the run. The ring bench holds the closed rings and six OpenSTA runs, and the path_spice bench
+holds the check of the subcircuit file (12 small decks) and six path decks.
+
+=============== ====== ==== ======= ===== ===== ========== =====
+corner          driver ceff far_end ring  stage path_spice total
+=============== ====== ==== ======= ===== ===== ========== =====
+typ_1p20V_25C   35.4   50.3 4.4     93.5  8.5   30.8       222.9
+fast_1p32V_m40C 34.8   49.4 5.7     57.7  11.3  23.9       182.8
+slow_1p08V_125C 26.9   54.4 5.5     114.1 70.1  33.8       304.8
+=============== ====== ==== ======= ===== ===== ========== =====
+
+At slow_1p08V_125C the six benches come to 304.8 s with the second long_wire run and about 250 s
+without it, over the 240 core seconds a corner of the irpec architecture, section 12, which counted
+80 core seconds for the closed rings with 7 periods. The run with the lock gives the figures that
+stand. ``bash .ci/run`` took 1723 s on two cores (1555 s on commit 74e10f4, before the closed
+rings), characterisation and the rings step included (58 s).

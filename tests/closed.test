@@ -182,6 +182,35 @@ test closed-stage-1.2 {a window that holds three crossings of an edge fails} -bo
 } -returnCodes error -result {closed: s1 fall: 3 crossings inside the last 4 periods, not 4}
 
 # ------------------------------------------------------------------------------
+# One run among processes
+# ------------------------------------------------------------------------------
+set lock_key closed_test_[pid]
+
+test closed-lock-1.0 {the first claim holds the deck, a second is refused until the release} -body {
+    set found [list [irpec::closed::claim $lock_key] [irpec::closed::claim $lock_key] [irpec::closed::holder_alive $lock_key]]
+    irpec::closed::release $lock_key
+    lappend found [irpec::closed::claim $lock_key]
+} -cleanup {
+    irpec::closed::release $lock_key
+} -result {1 0 1 1}
+
+test closed-lock-1.1 {a lock whose process has gone is taken over, and this process then holds it} -body {
+    irpec::write_file [irpec::closed::lock $lock_key] "999999999\n"
+    list [irpec::closed::awaited $lock_key] [string trim [irpec::read_file [irpec::closed::lock $lock_key]]]
+} -cleanup {
+    irpec::closed::release $lock_key
+} -result [list {} [pid]]
+
+test closed-lock-1.2 {a cache entry that another process wrote is read while that process holds the lock} -body {
+    irpec::write_file [irpec::closed::lock $lock_key] "[pid]\n"
+    irpec::cache::put $lock_key "rises 7"
+    irpec::closed::awaited $lock_key
+} -cleanup {
+    irpec::closed::release $lock_key
+    file delete [file join [irpec::cache::folder] $lock_key.meas]
+} -result {rises 7}
+
+# ------------------------------------------------------------------------------
 # Runs in ngspice
 # ------------------------------------------------------------------------------
 # The bare ring with the first stage's enable on vss in place of en, on a

@@ -398,7 +398,7 @@ proc irpec::closed::simulate {ring corner estimate folder {netlist ""}} {
     file mkdir $folder
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
     set key [irpec::cache::key $text$extraction $folder [irpec::characterise::extra_files]]
-    set cached [irpec::cache::get $key]
+    set cached [awaited $key]
     if {$cached ne ""} {
         set stored $cached
         set how cached
@@ -411,21 +411,88 @@ proc irpec::closed::simulate {ring corner estimate folder {netlist ""}} {
         file delete [file join $folder $waves]
         # The shell's times gives the core seconds of ngspice, its child
         if {[catch {exec sh -c {cd "$1" && ngspice -b closed.sp > closed.log 2>&1 && times} sh $folder} times]} {
+            release $key
             error "closed: ngspice failed on $ring at [dict get $corner name] ($times); deck $deck_path, log $log_path"
         }
         set seconds [core_seconds $times]
         if {[catch {irpec::measure::parse [irpec::measure::read_log [irpec::read_file $log_path] \
                 [dict create first rises run {rises stop}]]} measured]} {
+            release $key
             error "closed: $measured; deck $deck_path, log $log_path"
         }
-        set crossings [read_waves [file join $folder $waves] $kinds $corner]
+        if {[catch {read_waves [file join $folder $waves] $kinds $corner} crossings]} {
+            release $key
+            error $crossings
+        }
         file delete [file join $folder $waves]
         set stored [list rises [dict get $measured run rises] first [dict get $measured first rises] \
             stop [dict get $measured run stop] seconds $seconds crossings $crossings]
         irpec::cache::put $key $stored
+        release $key
         set how run
     }
     dict create rows $rows stored $stored how $how
+}
+
+# ------------------------------------------------------------------------------
+# One run of a deck among processes
+# ------------------------------------------------------------------------------
+# signoff runs the ring, stage and path_spice benches of a corner side by
+# side, and each needs the same closed rings. The first process to ask for
+# a deck claims it with a lock file beside its cache entry, and the others
+# wait for the entry, polling once a second up to the count below. A lock
+# whose process has gone is taken over.
+namespace eval irpec::closed {
+    variable polls 1800
+}
+
+proc irpec::closed::lock {key} {
+    file join [irpec::cache::folder] $key.lock
+}
+
+proc irpec::closed::claim {key} {
+    file mkdir [irpec::cache::folder]
+    if {[catch {open [lock $key] {WRONLY CREAT EXCL}} stream]} {
+        return 0
+    }
+    puts $stream [pid]
+    close $stream
+    return 1
+}
+
+proc irpec::closed::release {key} {
+    file delete [lock $key]
+}
+
+proc irpec::closed::holder_alive {key} {
+    if {[catch {string trim [irpec::read_file [lock $key]]} holder] || ![string is integer -strict $holder]} {
+        return 0
+    }
+    file isdirectory /proc/$holder
+}
+
+# The cache entry of a deck, or empty once this process holds its claim
+proc irpec::closed::awaited {key} {
+    variable polls
+    for {set count 0} {$count <= $polls} {incr count} {
+        set cached [irpec::cache::get $key]
+        if {$cached ne ""} {
+            return $cached
+        }
+        if {[claim $key]} {
+            set cached [irpec::cache::get $key]
+            if {$cached ne ""} {
+                release $key
+            }
+            return $cached
+        }
+        if {![holder_alive $key]} {
+            release $key
+            continue
+        }
+        after 1000
+    }
+    error "closed: another process still runs the deck of cache entry $key after $polls polls"
 }
 
 # Period and stage figures of one ring at one corner. A run that did not
