@@ -302,36 +302,38 @@ both forms beside it and the SDF check, for three rings) took 64 s in ``bash .ci
 clone of commit 51a309e held to two cores (2026-12-20), within the 2 minutes that the budget table
 of the irpec architecture, section 12, gives rings, SPEF, STA and SDF on 2 cores.
 
-The closed rings ran once a corner in ``bash .ci/run`` on a clean clone of commit 4b34803 held to
-two cores (2026-12-21), and took the core seconds of ngspice listed in the table below, as the
-shell's ``times`` gave them. The ring bench ran them, and the stage bench read them from the cache,
-except at slow_1p08V_125C, where signoff ran both benches side by side and the long_wire ring ran
-twice (54.5 s more). Since then the first process claims a deck with a lock beside its cache entry,
-and the others wait for the entry.
+The closed rings run once a corner in ``bash .ci/run``. signoff runs the ring, stage and path_spice
+benches of a corner side by side, so the first process to ask for a ring claims its deck with a lock
+beside the cache entry, and the others wait for the entry. On a clean clone of commit 73e6002 held
+to two cores (2026-12-21) they took the core seconds of ngspice listed in the table below, as the
+shell's ``times`` gave them.
 
 =============== ===== ========= ====== =====
 corner          bare  long_wire fanout total
 =============== ===== ========= ====== =====
-typ_1p20V_25C   4.2   28.4      51.3   83.9
-fast_1p32V_m40C 4.9   26.6      16.8   48.3
-slow_1p08V_125C 5.8   49.8      43.3   99.0
+typ_1p20V_25C   3.9   26.9      44.6   75.4
+fast_1p32V_m40C 3.8   19.5      14.5   37.8
+slow_1p08V_125C 5.1   39.0      33.1   77.2
 =============== ===== ========= ====== =====
 
-The benches' own seconds in the same run are listed in the table below, with the path_spice bench
-from ``irpec bench path_spice`` on the 8-core machine (commit ed243cd), because that commit came
-after the run. The ring bench holds the closed rings and six OpenSTA runs, and the path_spice bench
-holds the check of the subcircuit file (12 small decks) and six path decks.
+The benches' own seconds in the same run are listed in the table below. Each bench runs in one
+process, so its seconds bound its core seconds. The ring bench holds the
+closed rings and six OpenSTA runs, and the path_spice bench the check of the subcircuit file (12
+small decks) and six path decks. The stage bench at slow_1p08V_125C waited 36.4 s, most of it for
+the ring bench's runs, and the total there counts it as it waited.
 
 =============== ====== ==== ======= ===== ===== ========== =====
 corner          driver ceff far_end ring  stage path_spice total
 =============== ====== ==== ======= ===== ===== ========== =====
-typ_1p20V_25C   35.4   50.3 4.4     93.5  8.5   30.8       222.9
-fast_1p32V_m40C 34.8   49.4 5.7     57.7  11.3  23.9       182.8
-slow_1p08V_125C 26.9   54.4 5.5     114.1 70.1  33.8       304.8
+typ_1p20V_25C   30.4   48.2 3.2     83.8  5.7   25.0       196.3
+fast_1p32V_m40C 30.1   47.8 3.6     45.6  6.9   23.2       157.2
+slow_1p08V_125C 32.1   46.7 3.1     88.8  36.4  32.0       239.1
 =============== ====== ==== ======= ===== ===== ========== =====
 
-At slow_1p08V_125C the six benches come to 304.8 s with the second long_wire run and about 250 s
-without it, over the 240 core seconds a corner of the irpec architecture, section 12, which counted
-80 core seconds for the closed rings with 7 periods. The run with the lock gives the figures that
-stand. ``bash .ci/run`` took 1723 s on two cores (1555 s on commit 74e10f4, before the closed
-rings), characterisation and the rings step included (58 s).
+The six benches stay under the 240 core seconds a corner of the irpec architecture, section 12, at
+every CI corner, by 0.9 s at slow_1p08V_125C when the stage bench's wait is counted. The closed
+rings take 77.2 of them there, against the 80 that the architecture counted. In the run before the
+lock (commit 4b34803) the ring and stage benches at slow_1p08V_125C ran the long_wire ring twice
+(54.5 s more).
+The whole ``bash .ci/run`` of that clone took 1707 s (28.5 minutes) on two cores, against 1555 s on
+commit 74e10f4 before the closed rings, with the rings step at 41 s.
