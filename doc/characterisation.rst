@@ -83,20 +83,25 @@ slow_1p08V_125C  mos_ss  1.08     125       slow_1p08V_125C  irpec_sg13g2_slow_1
 
 Each cell has an index of its own, which ``irpec grid`` writes into ``lib/irpec/grids.tcl``.
 Refinement starts from the kit's ``TIMING_DELAY_7x7ds1`` template, 7 slews from 18.6 ps to
-2507.4 ps and 7 loads from 1 fF to 300 fF. sg13g2_buf_8 also gets 600 fF, because it drives 5 mm of
-Metal2 (465 fF) in the long-wire ring. Each round simulates every cell at the three shipped corners,
+2507.4 ps and 7 loads from 1 fF to 300 fF. Every cell's slews also start at 6 ps, because the bare
+ring's stages switch at 9 ps to 17 ps (``doc/rings.rst``, section 3). sg13g2_buf_8 also gets
+600 fF, because it drives 5 mm of Metal2 (465 fF) in the long-wire ring. Each round simulates every cell at the three shipped corners,
 at its grid points and at the midpoint of every interval on every grid line of the other axis. A
 midpoint is inserted wherever linear interpolation between the ends of its interval misses ngspice by
 more than 1.5% of the larger of the value and 40 ps, which is 1.5% or 0.6 ps, in any table of any
 side state or of the slowest state of a pin. The worst intervals are inserted first while an axis
-holds fewer than 16 points. Refinement stops after three rounds or when nothing is inserted, and a
+has gained fewer than 9 points over its base, which allows 16 on the kit's 7 and 17 on the slews
+that start at 6 ps. Refinement stops after three rounds or when nothing is inserted, and a
 last round measures the midpoints of the final index. Each round runs only the points that no
 earlier round simulated, as one ngspice process per cell and corner (``irpec points``), and the
 union of the three corners' insertions is used at all nine. The line of section 7 is refined in
 the same run, on its slew and ``connect_delay`` axes.
 
 ``tclsh bin/irpec grid -jobs 7`` (2026-12-20) took 22 minutes and 6436 core seconds on the 8-core
-machine of section 8 and gave the index in the table below. The worst midpoint error is given on
+machine of section 8 and gave the index in the table below, then without the 6 ps slew.
+``tclsh bin/irpec grid -jobs 6`` (2026-12-21, with the 6 ps slew) took about 14 minutes on six
+cores and inserted nothing into the new interval. It gave every cell the same index as before with
+6 ps in front, and the line the same index. The worst midpoint error is given on
 the kit's template and on the final index, as a share of the larger of the value and 40 ps.
 
 ============== ===== ===== ====== ============ =========== ======================================================
@@ -110,6 +115,22 @@ sg13g2_xnor2_1 16    12    192    9.98%        2.81%       B fall_transition at 
 sg13g2_buf_8   12    8     96     4.09%        1.38%       cell_fall at 18.6 ps, 12.2 fF, slow_1p08V_125C
 line           14    13    182    6.50%        1.42%       fall degradation at 485.1 ps, 299.4 ps, typ_1p20V_25C
 ============== ===== ===== ====== ============ =========== ======================================================
+
+``irpec grid interval`` reads the last run's points and gives the worst midpoint of the interval
+from 6 ps to 18.6 ps (12.3 ps) per cell and corner, listed in the table below as a share of the
+larger of the value and 40 ps. Each worst lies at 1 fF, except buf_8's at 23.4 fF at the fast and
+slow corners and at 1 fF at the typical one.
+
+============== ============= =============== ===============
+cell           typ_1p20V_25C fast_1p32V_m40C slow_1p08V_125C
+============== ============= =============== ===============
+sg13g2_inv_1   0.36%         1.39%           0.35%
+sg13g2_nand2_2 0.55%         1.38%           0.68%
+sg13g2_o21ai_1 0.49%         0.58%           0.50%
+sg13g2_mux2_1  0.20%         0.29%           0.10%
+sg13g2_xnor2_1 0.53%         0.50%           0.39%
+sg13g2_buf_8   0.09%         0.13%           0.05%
+============== ============= =============== ===============
 
 Delay bends sharply at light loads, so the first load interval of the kit, 1 fF to 23.4 fF, is split
 at 12.2, 6.6 and 3.8 fF in the three rounds. Four cells end above 1.5% in the interval from 1 fF to
@@ -127,7 +148,11 @@ Delay runs from the input's to the output's threshold crossing, and slew is the 
 slew thresholds divided by the derate.
 
 The largest internal step of ngspice is the print step, one fiftieth of a first estimate of the
-output slew and at least 1 ps. The estimate is ln4·Rd·(C + 2 fF) plus a tenth of the input slew,
+output slew and at least 1 ps, or at least 0.25 ps at the 6 ps index slew. There the output edge
+into 1 fF lasts a few ps, and a 1 ps step moved inv_1's slew at fast_1p32V_m40C by 0.94% and buf_8's
+by 0.79% against a 0.25 ps step, which in turn moved them 0.06% against a 0.0625 ps step. The
+1 ps floor moves the slews at 18.6 ps into 1 fF as much (0.91% and 0.88% against 0.0625 ps), which
+``signoff/pending`` holds. The estimate is ln4·Rd·(C + 2 fF) plus a tenth of the input slew,
 where Rd is the cell's drive estimate. Each edge is followed by twice the cell's intrinsic delay
 estimate and eight estimated slews. Both estimates are given for the slow corner in the cell
 table, and the typical and fast corners take 0.65 and 0.45 of them. A point whose measured slew is
@@ -136,7 +161,9 @@ half the step. The decision and the repeat are written into the deck in ngspice'
 (``let``, ``if`` and ``alterparam``), so a repeat costs no second process. The log marks a repeated
 point, and its second set of measures replaces the first. At the middle point of the first side
 state every session also runs with a step four times finer, and both delays must move by less than
-0.3%. Each session line prints its repeat count and that move.
+0.3%. So must both delays and both slews of the point of the smallest slew and load. The finer runs
+repeat as their points do, at a quarter of the repeat's step, and every repeat keeps the step floor
+of its slew. Each session line prints its repeat count and the two moves.
 
 The stop time is only a limit. Every arc transient, the repeats and the step check among them, sets
 ngspice's ``stop when`` on its output at 98% of the swing in the direction of its output edge (above
@@ -322,6 +349,18 @@ from the cache and ended SIGNOFF PASS for ``signoff/irpec-release.toml`` with ``
 of 9 (the far_end rows among them), faults 3 of 3, rebuilt 1 of 1, and kit medians of 2.67%, 3.07%
 and 2.23%, as before.
 
+``make release`` on commit 7d2b849 with the 6 ps index slew and the repeat's own step floor in the
+working tree (2026-12-21, held to six cores by ``taskset -c 2-7`` with ``JOBS=6`` while a two-core CI
+run used the other two) characterised the six cells and the line at nine corners in 63 sessions
+that added up to 4487 s, three of them from the cache of a check run beside it (buf_8 at
+typ_1p20V_25C and fast_1p32V_m40C, mux2_1 at fast_1p32V_125C), in 758 s. Its first run, before the
+repeat kept the step floor of its slew, stopped buf_8 at seven corners and mux2_1 at one on the step
+check of the smallest slew and load (``doc/design_review.rst``, section 2).
+
+``tclsh bin/irpec datasheet`` wrote ``doc/cells.rst`` from the nine libraries of that run: each
+cell's area, the pin capacitance of every input and its delays and slews at two reference points
+at every corner.
+
 9. Sign-off
 ===========
 
@@ -344,6 +383,33 @@ worst arcs item                             inv_1 at fast_1p32V_m40C, A to Y ris
                                             against 66.42 ps from ngspice (1.62 ps, 2.43% of
                                             the 66.42 ps against a bound of 5%)
 =========================================== ==================================================
+
+With the 6 ps index slew, ``signoff run signoff/irpec-release.toml --release`` on the libraries of
+the run of section 8 (2026-12-21) gave kit medians of 2.67%, 3.07% and 2.23%, as before, because the
+kit's points and their values are unchanged, with 198 of 198 liberty, 54 of 54 logic and 1908 of
+1908 arcs items passed and faults 4 of 4. It ended SIGNOFF FAIL on two benches. The path_spice bench
+stopped at slow_1p08V_25C on a deck of the bare ring that met a singular matrix, which the port links
+of 1 mohm have since mended (``doc/rings.rst``, section 6), and the stage bench found stages at the
+six corners without CI past the errors that their rows then stated, which the rows now state at
+all nine corners. The driver bench's unseen lumped points of the first slew interval now lie
+between 6 ps and 18.6 ps, and its figures moved as listed in the table below, in percent against
+the run of 2026-12-20 on the index without the 6 ps slew (``doc/driver.rst``, section 4). Its
+ladder figures and every figure of the ceff bench came out the same, because the held-out nets'
+slews lie above 18.6 ps.
+
+================ ============ =========== ============== =============
+corner           lumped delay lumped slew before, delay  before, slew
+================ ============ =========== ============== =============
+typ_1p20V_25C    2.21         1.85        2.04           1.65
+fast_1p32V_m40C  2.19         1.61        2.19           1.45
+slow_1p08V_125C  2.20         1.73        2.05           1.66
+typ_1p20V_m40C   2.31         1.92        2.14           1.80
+typ_1p20V_125C   2.09         1.63        1.94           1.44
+fast_1p32V_25C   3.45         1.53        3.45           1.37
+fast_1p32V_125C  3.86         1.38        3.86           1.22
+slow_1p08V_m40C  1.82         2.22        1.82           2.22
+slow_1p08V_25C   1.98         2.27        1.89           2.27
+================ ============ =========== ============== =============
 
 The reference check compares only the three shipped corners, because the kit ships no tables at the
 other six. On the 13 by 15 grid the kit medians were 2.41%, 2.71% and 2.02%, and they moved because

@@ -177,7 +177,7 @@ The findings and their state are listed in the table below.
        all benches at the three CI corners, and each fault as an own command at one corner.
      - CI's measured time and the bench seconds in each closing note. The driver and ceff benches
        take about 100 core seconds a corner together, and the three closed rings the seconds of
-       ``doc/rings.rst``, section 5, run once a corner and shared by the ring and stage benches
+       ``doc/rings.rst``, section 8, run once a corner and shared by the ring and stage benches
        through the cache. Built.
    * - Third review, finding 16: interpolating Rd leaves no driver solution between points
      - inv_1 fall at slow_1p08V_125C, 18.6 ps input. At 5.2 fF the interpolated Rd of 4.79 kohm
@@ -252,9 +252,11 @@ The findings and their state are listed in the table below.
      - medium
      - irpec rewrites the ``.tran`` of each deck to the step of the closed ring and checks one
        deck against the unmodified one within 0.5% (the irpec architecture, sections 9 and 12).
-     - ``path_spice-step-1.0``, where the bare ring's rising path at typ_1p20V_25C gave 458.45 ps
-       at 2 ps and 459.60 ps at the written step (-0.25%), and the core seconds of the path_spice
-       bench in ``doc/rings.rst``, section 6. Built.
+     - ``path_spice-step-1.0``, where the bare ring's rising path at typ_1p20V_25C gave 460.70 ps
+       at 2 ps and 460.67 ps at the written step (+0.007%), and the core seconds of the path_spice
+       bench in ``doc/rings.rst``, section 8. Built. The deck as written ends in ngspice on a step
+       too small at its stop time, after its crossings, so the written step runs with a largest
+       step of 0.5 ps.
    * - Fourth review, finding 22: report_dcalc does not say which timing group a path used
      - A Liberty with a default group (0.300 ns) and groups when B and when !B (0.300 ns and
        0.100 ns), with B tied low. report_checks uses 0.100 ns, but report_dcalc prints all three
@@ -281,10 +283,13 @@ The findings and their state are listed in the table below.
        at fast_1p32V_m40C, under the index's 18.6 ps.
      - high
      - Every slew axis gains 6 ps, refined like any other interval, with receiver charges there.
-     - The lookup check of ``irpec stages``, built, which finds the bare ring's first three stages
-       and its buf_8's receiver at 9.0 ps to 16.7 ps at typ_1p20V_25C and fast_1p32V_m40C. They
-       stand in ``signoff/pending`` under ``ring-lookup:`` rows. The 6 ps index slew and OpenSTA's
-       half of the check are not built yet.
+       The new points take a step floor of 0.25 ps, because a 1 ps step moved inv_1's slew at 6 ps
+       into 1 fF by 0.94% at fast_1p32V_m40C, and each session checks its point of the smallest
+       slew and load at a step four times finer. A receiver charge taken beyond its slew index is
+       marked, and ``irpec ceff`` prints the mark.
+     - The lookup checks of ``irpec stages`` and ``irpec dcalc``, ``index-*`` in
+       ``tests/index.test``, and ``irpec grid interval``, whose worst midpoint in the new interval
+       is 1.39% (``doc/characterisation.rst``, section 4). Built.
    * - Fifth review, finding 25: the plan named the receiver thresholds by level, not by crossing
        order
      - For a falling edge the first slew threshold crossed is 80%, so thresholds taken by level
@@ -301,8 +306,8 @@ The findings and their state are listed in the table below.
      - medium
      - Five parts, with receiver capacitance beside receiver charges, and delay calculation
        compared with Liberty capacitance on both sides.
-     - The error split's sum check and the dcalc comparison. Not built yet
-       (``irpec-plan:stage/period``).
+     - ``irpec period`` and ``irpec worst`` (``doc/rings.rst``, section 7), with ``split-*`` in
+       ``tests/split.test``, whose hand-made stage has five parts that all differ. Built.
    * - Fifth review, finding 27: the cost projection halved work that the stop rule does not touch
      - The pin capacitance and receiver transients keep their stop time and are at least 6.9% of a
        session, so a session falls to about 0.54 of its time, not 0.5. ``delete all`` also removes
@@ -322,7 +327,8 @@ The findings and their state are listed in the table below.
 Four faults of the plan showed up in the first characterisation runs, a fifth in the job structure
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
 transition degradation tables brought three more, the driver and ceff stages two, the
-receiver charges two, the far end one, the closed rings three and the path decks one. Each changed the method of the irpec
+receiver charges two, the far end one, the closed rings three, the path decks two, the 6 ps
+index slew four and the error split one. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -567,15 +573,18 @@ below in the same form.
        slow_1p08V_125C), so its row in ``signoff/pending`` would excuse the stage by name, and the
        long_nmos fault on that very stage would pass the bench.
      - high
-     - A ``bench-stage`` row states its measured error, and it excuses the stage only while the
-       error keeps its sense and stays within that figure and one point more. long_nmos moves
-       the stage to -19.97%, past the -15.10% that its row states.
+     - A ``bench-stage`` row states its measured error at every corner, and it excuses the stage
+       only while the error keeps its sense and stays within the figure of its corner, or the
+       row's worst at a corner that it does not name, and one point more. long_nmos moves the
+       stage to -19.97% at slow_1p08V_125C, past the -14.79% that its row states there.
      - ``stage_kept`` tests in ``tests/ringbench.test`` and the long_nmos ``[[fault]]``. Built.
    * - Table delays against the rings' own input edges
      - In the closed rings at the three shipped corners, irpec's stage delay misses the bound on
        26 stage edges at one corner or more, 70 edges and corners in all, each 5.1% to 15.4% under
-       the ring (irpec bench stage, 2026-12-21). Most of them are inv_1 and buf_8 stages, and
-       every one is slower in the ring. The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 and 27.25 ps
+       the ring (irpec bench stage, 2026-12-21). At all nine corners, on the libraries of
+       ``make release`` with the 6 ps index slew, 31 stage edges miss, 214 edges and corners in
+       all, each 5.0% to 19.0% under the ring. Most of them are inv_1 and buf_8 stages, and every
+       one is slower in the ring. The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 and 27.25 ps
        in the ring and 29.60 and 23.57 ps in a deck that drives it with a ramp at the ring's
        measured slew, and 33.17 and 27.23 ps when an ideal source replays the ring's own input
        waveform. The difference is the shape of the edge, which the characterisation's straight
@@ -610,3 +619,59 @@ below in the same form.
        defines. One point per cell against the kit's netlist gave the same delays and slews.
      - ``path_spice-subckt-1.1``, which reads the file as that scanner does, and the path_spice
        bench's check of the file. Built.
+   * - Insertions counted over the base of an axis
+     - With 6 ps in front of the kit's 7 slews, o21ai_1 and xnor2_1 would start their refinement
+       at 8 slews under a cap of 16 points an axis, so the 6 ps slew would take the place of an
+       insertion that they had on the kit's template.
+     - low
+     - An axis may gain 9 points over its base, which is the 16 of the kit's 7, and 17 on the
+       slews that start at 6 ps. ``irpec grid`` gave every cell the same index as before with 6 ps
+       in front.
+     - ``grid-insert-*`` in ``tests/grid.test`` and the grid run of ``doc/characterisation.rst``,
+       section 4. Built.
+   * - What the five parts leave of a ring's error
+     - The five parts of the irpec architecture, section 10, are each taken against a transistor
+       run whose input is a straight ramp. On the bare ring at typ_1p20V_25C they add up to
+       -3.28 ps of irpec's -53.99 ps error against the closed ring, and 50.71 ps (5.48% of the
+       period) stay with the ring's own input edges, against the 1% that the parts may leave.
+     - medium
+     - The split keeps the five parts as defined and prints what they leave, named as the ring's
+       own input edges against the references' ramps (the transistor cell under a ramp at irpec's
+       slew into the full net with real receivers, against the closed ring), so the parts and the
+       rest add up exactly. The rest is the finding on table delays against the rings' own input
+       edges above.
+     - ``split-ring-1.0`` and ``split-text-1.0`` in ``tests/split.test``, and the split of every
+       ring at the CI corners in ``doc/rings.rst``, section 7. Built.
+   * - The repeat's own step floor
+     - The repeat branch wrote its 1 ps floor into every deck, so a 6 ps point that repeated ran at
+       1 ps, and the finer run of the step check never repeated. The first run of ``make release``
+       with the 6 ps slew stopped buf_8 at seven corners and mux2_1 at fast_1p32V_125C, whose
+       point of the smallest slew and load moved 0.36% to 0.85% (0.300% for mux2_1) at a step four
+       times finer.
+     - high
+     - A repeat takes the floor of its point's slew, and the finer runs repeat as their points do,
+       at a quarter of the repeat's step. buf_8 then moved 0.060% at fast_1p32V_m40C and 0.021% at
+       typ_1p20V_25C, and mux2_1 0.047% at fast_1p32V_125C.
+     - ``session-repeat-1.2`` in ``tests/session.test`` and the step check of every session. Built.
+   * - Port links of 0 ohm in the path decks
+     - The opened rings' SPEF joined the ports in and out to their pins by resistors of 0 ohm,
+       which write_path_spice copies into its decks and ngspice takes as 1e-12 ohm. The falling
+       path deck of the bare ring at slow_1p08V_25C printed ``Warning: singular
+       matrix`` in gmin stepping, which stopped the path_spice bench of ``make release``, and the
+       long_wire ring's rising path deck at slow_1p08V_125C gave 5.93 ns with ngspice's own options,
+       6.20 ns with gear and 6.46 ns with KLU.
+     - high
+     - Each port joins its pin by 1 mohm. Every solver and method then gave the long_wire path
+       6.31 ns in about 7 s, and the bare ring's deck ran without a warning.
+     - The path_spice bench at the CI corners (``doc/rings.rst``, section 6) and the reading check
+       of every SPEF. Built.
+   * - Net sets kept as generated
+     - The nets of ``tests/cases/heldout`` and ``tests/cases/study`` drew their input slews between
+       the first and last slew of the index, and their load pins took the capacitance of the Liberty sample, so the 6 ps slew and
+       the pin capacitance that its 6 ps ramp gives (3.51299 fF for inv_1 A, 3.51598 fF with the
+       18.6 ps ramp) would have redrawn every net, and every bench figure with it.
+     - medium
+     - The sets draw their slews over the kit's 18.6 ps to 2507.4 ps and keep the stand-in of
+       3.51598 fF with which they were generated. They regenerate to the byte. The new slew
+       interval is judged at the driver bench's unseen lumped points and by the rings.
+     - ``nets-sets-1.0``, ``nets-pin-1.0`` and ``rings-write-1.0``. Built.

@@ -204,7 +204,9 @@ receiver's output move before the input crosses a threshold, so the charges grow
 slew, and at the slowest slews the charge up to the later slew threshold passes the Liberty value.
 The charges are stored with the session results and with the driver models, by pin, edge,
 threshold and index slew, and they are interpolated linearly in the input slew and held at their
-end values beyond the index. The Liberty keeps its rise and fall capacitance.
+end values beyond the index. A charge taken beyond the index is marked, and ``irpec ceff`` names
+each such receiver with its slew beside the Ceff of the edge, as it marks a driver lookup outside
+its table. The Liberty keeps its rise and fall capacitance.
 
 ``tclsh bin/irpec receivers -corner typ_1p20V_25C`` (2026-12-20, after ``irpec driver``) gave the
 charges listed in the table below, in fF and in percent of the Liberty capacitance of the same edge,

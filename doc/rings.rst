@@ -96,23 +96,22 @@ cell, both Ceff values in its load index, and the slew at which the receiver cha
 in the slew index of every receiving cell. A stage that leaves a table fails the command unless
 ``signoff/pending`` names it under ``ring-lookup:RING.STAGE/CORNER`` with the value.
 
-``make rings`` (2026-12-20, on the libraries of ``make shipped``) gave the predicted periods listed in
-the table below, each after two passes. The largest Ceff iteration count was 6 (long_wire, the buf_8 on
-5 mm), and every Ceff converged.
+``irpec period`` (2026-12-21, on the libraries of ``make release`` with the 6 ps index slew) gave
+the predicted periods with receiver charges listed in the table below, each after two passes. The
+largest Ceff iteration count was 6 (long_wire, the buf_8 on 5 mm), and every Ceff converged.
 
 ========= ================== ==================== ====================
 ring      typ_1p20V_25C (ps) fast_1p32V_m40C (ps) slow_1p08V_125C (ps)
 ========= ================== ==================== ====================
-bare      871.4              579.4                1373.7
-long_wire 7892.7             5701.1               11695.9
-fanout    2907.0             1906.9               4626.0
+bare      871.9              580.0                1374.1
+long_wire 7893.0             5701.2               11696.2
+fanout    2908.2             1907.3               4627.2
 ========= ================== ==================== ====================
 
-The bare ring's first three stages and the receiver of its buf_8 see slews from 9.0 ps to 16.7 ps
-at typ_1p20V_25C and fast_1p32V_m40C, under the 18.6 ps at the start of every slew index, as the
-fifth review's finding 24 foresaw. They stand in ``signoff/pending`` with their values until the
-index gains its 6 ps slew. At slow_1p08V_125C every lookup of the three rings stays inside its
-table.
+Before the slew index gained 6 ps, the bare ring's first three stages and the receiver of its buf_8
+saw slews from 9.0 ps to 16.7 ps at typ_1p20V_25C and fast_1p32V_m40C, under the 18.6 ps at which
+the index started (``make rings``, 2026-12-20). With the 6 ps slew every lookup of the three rings
+stays inside its table at all nine corners (``make rings`` of ``make release``, 2026-12-21).
 
 4. OpenSTA's timing
 ===================
@@ -200,28 +199,31 @@ to its error, and the largest is its cause:
 
 The receiver charges act through Ceff and the far end, so their share lies inside the cell and wire
 parts. A stage that misses stands in ``signoff/pending`` under ``bench-stage:RING.STAGE.EDGE/*``
-with its measured error at each CI corner, and its row excuses it only while the error keeps its
-sense and stays within the worst of those and one point more.
+with its measured error at each of the nine corners, and its row excuses it only while the error
+keeps its sense and stays within the figure of its corner and one point more.
 
-The ring bench (``irpec bench ring``, 2026-12-21, on the libraries of ``make shipped``) gave the
-periods listed in the table below, in ps, with the error of each prediction.
+The periods of ``irpec period`` (2026-12-21, on the libraries of ``make release`` with the 6 ps
+index slew, the figures of the ring bench) are listed in the table below, in ps, with the error of
+each prediction against the closed ring.
 
-========= =============== ========= ================ ================ ================
-ring      corner          ngspice   OpenSTA, D_NET   OpenSTA, R_NET   irpec
-========= =============== ========= ================ ================ ================
-bare      typ_1p20V_25C   925.4     920.3 (-0.55%)   923.6 (-0.19%)   871.4 (-5.83%)
-bare      fast_1p32V_m40C 613.7     609.8 (-0.63%)   611.7 (-0.32%)   579.4 (-5.58%)
-bare      slow_1p08V_125C 1466.8    1455.3 (-0.78%)  1460.0 (-0.46%)  1373.7 (-6.34%)
-long_wire typ_1p20V_25C   8441.5    7930.5 (-6.05%)  7933.7 (-6.02%)  7892.7 (-6.50%)
-long_wire fast_1p32V_m40C 6023.2    5738.3 (-4.73%)  5740.4 (-4.70%)  5701.1 (-5.35%)
-long_wire slow_1p08V_125C 12510.7   11731.9 (-6.23%) 11736.7 (-6.19%) 11695.9 (-6.51%)
-fanout    typ_1p20V_25C   3084.3    2948.9 (-4.39%)  2953.4 (-4.24%)  2907.0 (-5.75%)
-fanout    fast_1p32V_m40C 2016.6    1925.7 (-4.51%)  1928.3 (-4.38%)  1906.9 (-5.44%)
-fanout    slow_1p08V_125C 4930.1    4696.4 (-4.74%)  4703.2 (-4.60%)  4626.0 (-6.17%)
-========= =============== ========= ================ ================ ================
+========= =============== ======= ================ ================ ================
+ring      corner          ngspice OpenSTA, D_NET   OpenSTA, R_NET   irpec
+========= =============== ======= ================ ================ ================
+bare      typ_1p20V_25C   925.4   921.0 (-0.47%)   924.3 (-0.12%)   871.9 (-5.78%)
+bare      fast_1p32V_m40C 613.7   611.5 (-0.35%)   613.5 (-0.04%)   580.0 (-5.49%)
+bare      slow_1p08V_125C 1466.8  1455.5 (-0.77%)  1460.3 (-0.44%)  1374.1 (-6.32%)
+long_wire typ_1p20V_25C   8441.5  7930.5 (-6.05%)  7933.8 (-6.01%)  7893.0 (-6.50%)
+long_wire fast_1p32V_m40C 6023.2  5738.4 (-4.73%)  5740.5 (-4.69%)  5701.2 (-5.35%)
+long_wire slow_1p08V_125C 12510.7 11732.0 (-6.22%) 11736.9 (-6.18%) 11696.2 (-6.51%)
+fanout    typ_1p20V_25C   3084.3  2949.2 (-4.38%)  2953.5 (-4.24%)  2908.2 (-5.71%)
+fanout    fast_1p32V_m40C 2016.6  1926.0 (-4.50%)  1928.6 (-4.37%)  1907.3 (-5.42%)
+fanout    slow_1p08V_125C 4930.1  4697.2 (-4.72%)  4703.9 (-4.59%)  4627.2 (-6.14%)
+========= =============== ======= ================ ================ ================
 
 Every prediction is short of the closed ring, the worst irpec's on the long_wire ring at
-slow_1p08V_125C (-6.51%). irpec's stage delays miss the bound on 26 of the 42 stage edges at one
+slow_1p08V_125C (-6.51%). Over all nine corners of ``make release`` the worst is irpec's on the
+long_wire ring at slow_1p08V_m40C (-8.34%), with OpenSTA's there at -7.67% (D_NET) and -7.63%
+(R_NET). irpec's stage delays miss the bound on 26 of the 42 stage edges at one
 CI corner or more, each 5.1% to 15.4% short, among them 11 of the 12 inv_1 stage edges. The cell
 part is the largest on 22 of the 26, and the input slew part on the other four, each of which
 follows an inv_1 whose output edge irpec makes too fast. The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 ps to its rising output in the
@@ -234,7 +236,7 @@ section 2, holds the finding.
 
 The long_nmos fault doubles the NMOS length of the long_wire ring's inv_1 on 3 mm on a copy. At
 slow_1p08V_125C the stage's fall delay in the ring then rises by 6.5%, its error moves from -14.80%
-to -19.97%, past the -15.10% that its row states, and the stage bench fails on
+to -19.97%, past the -14.79% that its row states there, and the stage bench fails on
 ``long_wire.s3.fall/slow_1p08V_125C``.
 
 6. OpenSTA's path decks
@@ -254,47 +256,117 @@ bench's corner, and every delay and slew must agree within 0.1%. They are identi
 kit's ``.spiceinit`` is copied beside each deck.
 
 sta writes ``.tran`` with a 0.1 ps step and no maximum, which irpec sets to the closed ring's 2 ps.
+The ports of the opened ring join their pins by 1 mohm in the SPEF, because ngspice takes a resistor
+of 0 ohm as 1e-12 ohm, and its 1e12 S left the long_wire ring's rising path between 5.93 ns and
+6.46 ns at slow_1p08V_125C by the solver and integration method.
 The ``.print`` line gives way to two measures, the port ``in`` at its launch edge and the port
 ``out`` at its own, both at the input threshold, and the path delay is their difference. On the
-bare ring's rising path at typ_1p20V_25C the deck gave 458.45 ps at 2 ps and 459.60 ps at the written
-step (``path_spice-step-1.0``). The path_spice bench sets OpenSTA's path delay against its deck in
+bare ring's rising path at typ_1p20V_25C the deck gave 460.70 ps at 2 ps and 460.67 ps at the
+written step of 0.1 ps (``path_spice-step-1.0``). As sta writes it, with no largest step, that deck
+ends in ngspice on a step too small at its stop time, after every crossing, so the written step runs
+with a largest step of 0.5 ps. The path_spice bench sets OpenSTA's path delay against its deck in
 ngspice, in percent of the deck's, bound at 10%, with the closed ring's sum of the same stages and
 edges beside.
 
-The path_spice bench (``irpec bench path_spice``, 2026-12-21, on the libraries of ``make shipped``)
-gave the path delays listed in the table below, in ps, with OpenSTA's error against its deck.
+The path_spice bench (``irpec bench path_spice``, 2026-12-21, on the libraries of ``make release``
+with the 6 ps index slew and the SPEF with 1 mohm port links) gave the path delays listed in the
+table below, in ps, with OpenSTA's error against its deck.
 
-========= ====== =============== ================== =========== ===========
-ring      launch corner          OpenSTA            deck        closed ring
-========= ====== =============== ================== =========== ===========
-bare      rise   typ_1p20V_25C   451.2 (-1.22%)     456.8       452.0
-bare      fall   typ_1p20V_25C   469.1 (-1.71%)     477.2       473.4
-long_wire rise   typ_1p20V_25C   4042.5 (-1.58%)    4107.4      4291.1
-long_wire fall   typ_1p20V_25C   3888.0 (-7.06%)    4183.1      4150.3
-fanout    rise   typ_1p20V_25C   1443.9 (-6.76%)    1548.6      1517.5
-fanout    fall   typ_1p20V_25C   1505.0 (-5.97%)    1600.6      1566.7
-bare      rise   fast_1p32V_m40C 300.2 (-1.42%)     304.5       301.3
-bare      fall   fast_1p32V_m40C 309.6 (-1.50%)     314.4       312.3
-long_wire rise   fast_1p32V_m40C 2891.1 (-2.25%)    2957.6      3036.6
-long_wire fall   fast_1p32V_m40C 2847.2 (-5.33%)    3007.4      2986.7
-fanout    rise   fast_1p32V_m40C 944.3 (-6.76%)     1012.8      993.4
-fanout    fall   fast_1p32V_m40C 981.4 (-6.08%)     1044.9      1023.2
-bare      rise   slow_1p08V_125C 720.2 (-1.08%)     728.1       722.7
-bare      fall   slow_1p08V_125C 735.1 (-1.94%)     749.7       744.1
-long_wire rise   slow_1p08V_125C 5988.4 (+1.23%)    5915.6      6346.6
-long_wire fall   slow_1p08V_125C 5743.6 (-7.83%)    6231.7      6164.1
-fanout    rise   slow_1p08V_125C 2314.7 (-7.06%)    2490.7      2439.9
-fanout    fall   slow_1p08V_125C 2381.7 (-6.22%)    2539.8      2490.2
-========= ====== =============== ================== =========== ===========
+========= ====== =============== =============== ====== ===========
+ring      launch corner          OpenSTA         deck   closed ring
+========= ====== =============== =============== ====== ===========
+bare      rise   typ_1p20V_25C   451.6 (-1.63%)  459.1  452.0
+bare      fall   typ_1p20V_25C   469.4 (-1.57%)  476.9  473.4
+long_wire rise   typ_1p20V_25C   4042.5 (-5.26%) 4266.9 4291.1
+long_wire fall   typ_1p20V_25C   3888.0 (-6.34%) 4151.3 4150.3
+fanout    rise   typ_1p20V_25C   1444.0 (-6.61%) 1546.2 1517.5
+fanout    fall   typ_1p20V_25C   1505.2 (-6.01%) 1601.5 1566.7
+bare      rise   fast_1p32V_m40C 301.2 (-1.40%)  305.5  301.3
+bare      fall   fast_1p32V_m40C 310.3 (-1.24%)  314.2  312.3
+long_wire rise   fast_1p32V_m40C 2891.1 (-4.48%) 3026.5 3036.6
+long_wire fall   fast_1p32V_m40C 2847.3 (-4.88%) 2993.3 2986.7
+fanout    rise   fast_1p32V_m40C 944.5 (-6.65%)  1011.8 993.4
+fanout    fall   fast_1p32V_m40C 981.5 (-6.11%)  1045.4 1023.2
+bare      rise   slow_1p08V_125C 720.3 (-1.81%)  733.6  722.7
+bare      fall   slow_1p08V_125C 735.2 (-1.82%)  748.8  744.1
+long_wire rise   slow_1p08V_125C 5988.4 (-5.02%) 6305.1 6346.6
+long_wire fall   slow_1p08V_125C 5743.7 (-6.60%) 6149.3 6164.1
+fanout    rise   slow_1p08V_125C 2315.0 (-6.81%) 2484.1 2439.9
+fanout    fall   slow_1p08V_125C 2382.1 (-6.27%) 2541.6 2490.2
+========= ====== =============== =============== ====== ===========
 
-The worst error is -7.83%, the long_wire ring's falling path at slow_1p08V_125C. The decks lie
-within 2.2% of the closed ring's sum except on the long_wire ring's rising path, where they lie
-4.28%, 2.60% and 6.79% under it. The first stage of the long_wire ring's decks, with the input ramp set to the
-ring's measured slew, lies within 5% of the closed ring (-4.71% and +0.62% at typ_1p20V_25C,
-``path_spice-stage-1.0``). The same comparison on the bare ring's first stage, which drives 10 um
-and follows the shape of its input edge, gave -5.46% and -4.50%.
+The worst error is -6.81%, the fanout ring's rising path at slow_1p08V_125C. The decks lie within
+2.3% of the closed ring's sum of the same stages and edges. The first stage of the long_wire ring's
+decks, with the input ramp set to the ring's measured slew, lies within 5% of the closed ring
+(``path_spice-stage-1.0``). The same comparison on the bare ring's first stage, which drives 10 um
+and follows the shape of its input edge, gave -5.46% and -4.50% with the port links of 0 ohm.
 
-7. Cost
+7. Period table and error split
+===============================
+
+``irpec period --measured FILE.csv`` sets, for every ring at every corner that holds all the rings'
+cells, the periods of OpenSTA on both SPEF forms, of irpec with receiver charges and of the closed
+ring beside the measured frequency of the CSV, with each prediction's error against the closed
+ring and each period's error against the measured one. The CSV names its columns ``ring``,
+``corner`` and ``frequency_mhz`` in a header, may hold others, may quote fields and may end its
+lines in CRLF. A missing column, an unknown ring or corner, a repeated ring and corner or a
+frequency that is not a positive number stops the command with the line number before anything
+is printed, and a ring without a measured frequency prints a blank there, never a zero.
+``tests/cases/measured_example.csv`` shows the form, its values marked as examples. The table goes
+to ``build/period/period.txt`` and ``period.csv``.
+
+Beneath the table each ring's error against the closed ring is split, stage by stage and edge by
+edge, into the parts listed in the table below. Every part compares two figures of the same stage
+and edge. The references are ngspice runs of the stage's transistor cell under a straight ramp at
+irpec's input slew, into the stage's full net with real receiver cells (real) or with the Liberty
+capacitance of the corner (linear), and into a lumped load of irpec's Ceff with Liberty capacitance
+(lumped).
+
+==================== ======================================================================== ==============
+part                 figure                                                                   prediction
+==================== ======================================================================== ==============
+delay calculation    OpenSTA less irpec, both with Liberty capacitance                        OpenSTA
+receiver capacitance irpec with Liberty capacitance less irpec with receiver charges          OpenSTA
+cell tables          irpec's delay to the driving point less lumped                           OpenSTA, irpec
+wires                irpec with Liberty capacitance less linear, less the cell tables         OpenSTA, irpec
+receiver charges     irpec's move from Liberty capacitance to charges less real's from linear OpenSTA, irpec
+==================== ======================================================================== ==============
+
+What the five parts leave of an error is the reference with real receivers less the closed ring,
+the ring's own input edges against the references' ramps, and it is printed beside them with its
+share of the period. The parts may leave 1% of the period, and the split says by how much they
+leave more. ``irpec worst RING CORNER`` names the stage and edge with the least and with the
+greatest value of each part.
+
+``irpec period --measured tests/cases/measured_example.csv -corners "typ_1p20V_25C fast_1p32V_m40C
+slow_1p08V_125C"`` (2026-12-21, on the libraries of ``make release``) gave the errors and parts
+listed in the table below, in ps against the closed ring, OpenSTA's on its ``*D_NET`` form. irpec's
+error holds the cell tables, wires and receiver charges parts, and OpenSTA's all five. The last
+column is what the parts leave, the same for both predictions, with its share of the period.
+
+========= =============== ======== ======== =========== ============= =========== ======= ================ =================
+ring      corner          irpec    OpenSTA  delay calc. receiver cap. cell tables wires   receiver charges left
+========= =============== ======== ======== =========== ============= =========== ======= ================ =================
+bare      typ_1p20V_25C   -53.520  -4.397   -4.566      +53.688       -2.211      +0.070  -0.933           -50.446 (5.451%)
+long_wire typ_1p20V_25C   -548.511 -510.963 +25.448     +12.100       -18.847     +31.882 -5.517           -556.030 (6.587%)
+fanout    typ_1p20V_25C   -176.122 -135.105 -12.094     +53.111       -1.764      +3.799  +1.658           -179.815 (5.830%)
+bare      fast_1p32V_m40C -33.684  -2.167   -2.801      +34.319       -1.330      +0.073  -1.238           -31.190 (5.082%)
+long_wire fast_1p32V_m40C -321.993 -284.870 +30.233     +6.890        -20.305     +37.860 -5.804           -333.745 (5.541%)
+fanout    fast_1p32V_m40C -109.306 -90.644  -9.899      +28.562       -1.641      +3.872  +3.081           -114.619 (5.684%)
+bare      slow_1p08V_125C -92.683  -11.242  -5.690      +87.131       -4.503      +0.066  -1.220           -87.027 (5.933%)
+long_wire slow_1p08V_125C -814.517 -778.689 +16.760     +19.069       -30.844     +35.656 -3.805           -815.523 (6.519%)
+fanout    slow_1p08V_125C -302.866 -232.921 -16.642     +86.587       -11.494     +3.707  +4.451           -299.530 (6.076%)
+========= =============== ======== ======== =========== ============= =========== ======= ================ =================
+
+The parts leave 5.1% to 6.6% of every period, over the 1% they may, and the split says so. The
+ring's own input edges hold most of each error, as the bare ring's s2 of section 5 showed by its
+replayed input waveform. OpenSTA comes closer on the bare and fanout rings because its Liberty
+capacitance makes up about as much (the receiver capacitance part, +53.7 ps on the bare ring at
+typ_1p20V_25C). At typ_1p20V_25C the greatest input-edge part of a stage is the long_wire ring's
+inv_1 on 3 mm on its falling output (-190.7 ps), and the greatest delay calculation part is the
+same stage (+66.1 ps, where OpenSTA puts more of the stage in the cell than irpec does).
+
+8. Cost
 =======
 
 ``make rings`` at the three shipped corners (SPEF, reading check, irpec's stage timing, OpenSTA on

@@ -50,6 +50,12 @@ test grid-base-1.0 {buf_8 runs on to 600 fF, inv_1 stops at the kit's 300 fF} -b
         [femto [dict get [irpec::grid::base $attributes sg13g2_buf_8] loads]]
 } -result {{1 23.4 39 64.8 108 180 300} {1 23.4 39 64.8 108 180 300 600}}
 
+test grid-base-1.1 {every cell's slews start at 6 ps before the kit's 18.6 ps, the line's at the kit's} -body {
+    set attributes [dict get [irpec::kit::corner typ_1p20V_25C] attributes]
+    list [lmap value [lrange [dict get [irpec::grid::base $attributes sg13g2_inv_1] slews] 0 2] {format %.4g [expr {$value * 1e12}]}] \
+        [format %.4g [expr {[lindex [dict get [irpec::grid::base $attributes line] slews] 0] * 1e12}]]
+} -result {{6 18.6 96.6} 18.6}
+
 # ------------------------------------------------------------------------------
 # Insertion
 # ------------------------------------------------------------------------------
@@ -76,6 +82,11 @@ test grid-insert-2.1 {the same with the worse interval second} -body {
     set axis [irpec::grid::insert $fifteen $errors]
     list [llength $axis] [lsearch -real $axis 2.5] [lsearch -real $axis 9.5]
 } -result {16 -1 10}
+
+test grid-insert-2.3 {with a cap of 17, an axis of 16 points gains the worse interval only} -body {
+    set axis [irpec::grid::insert [concat $fifteen 15.0] [lreplace [lrepeat 15 0.0] 0 1 9.0 9.5] 17]
+    list [llength $axis] [lindex $axis 2]
+} -result {17 1.5}
 
 test grid-insert-2.2 {an axis of 16 points gains none} -body {
     llength [irpec::grid::insert [concat $fifteen 15.0] [lreplace [lrepeat 15 0.0] 0 0 9.0]]

@@ -53,7 +53,7 @@ proc load_nodes {net} {
 }
 
 proc wire_capacitance {net} {
-    expr {[irpec::nets::total $net] - [llength [dict get $net loads]] * [irpec::nets::pin_capacitance]}
+    expr {[irpec::nets::total $net] - [llength [dict get $net loads]] * [irpec::nets::stand_in]}
 }
 
 # ------------------------------------------------------------------------------
@@ -329,9 +329,9 @@ test nets-elmore-1.2 {the Elmore delay of a node that the tree lacks is refused}
 # ------------------------------------------------------------------------------
 # Stand-in load pin
 # ------------------------------------------------------------------------------
-test nets-pin-1.0 {inv_1 A of the Liberty sample, 0.00351598 pF} -body {
-    femtofarads [irpec::nets::pin_capacitance]
-} -result 3.52
+test nets-pin-1.0 {inv_1 A of the Liberty sample, 0.00351299 pF, and the stand-in of the sets, 3.51598 fF} -body {
+    list [femtofarads [irpec::nets::pin_capacitance]] [format %.5f [expr {[irpec::nets::stand_in] * 1e15}]]
+} -result {3.51 3.51598}
 
 test nets-pin-1.1 {a pin that the sample lacks is refused} -body {
     irpec::nets::pin_capacitance "" sg13g2_inv_1 B

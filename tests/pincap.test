@@ -13,7 +13,10 @@ set pincap_folder      [file join $root build test pincap]
 set pincap_tolerance   0.005
 set receiver_tolerance 0.01
 
-# Index slew of the separate deck's slow ramp (s)
+# Index slews of the separate deck's ramps (s): the smallest, at which the
+# pin capacitance is measured, the kit's smallest and a slow one
+set least_slew         6e-12
+set fast_slew          18.6e-12
 set slow_slew          251.7e-12
 
 # Written capacitance of pin B in farads
@@ -29,16 +32,19 @@ proc written_capacitance {text edge scale} {
 # Separate simulation
 # ------------------------------------------------------------------------------
 # The source reaches pin B through a 0 V source used as an ammeter, with A
-# held high. The ramp is 18.6 ps between 20% and 80%, so 31 ps over the full
-# swing of 1.2 V, and each edge starts at 100 ps from the operating point in a
-# transient of its own. Each charge runs from the start of the ramp to the
-# output's far slew threshold (0.24 V falling, 0.96 V rising) or the ramp's
-# end, whichever is later. The receiver charges run from the start of the ramp
-# to the input's first slew threshold at 106.2 ps (0.24 V rising, 0.96 V
-# falling, a step of 0.24 V), to its 50% crossing at 115.5 ps (a step of
-# 0.6 V) and to its later slew threshold at 124.8 ps (0.96 V rising, 0.24 V
-# falling, a step of 0.96 V).
-# A second pair of transients ramps over 419.5 ps, the full swing of the index
+# held high. The first pair of transients ramps over 10 ps, the full swing of
+# the smallest index slew of 6 ps, and gives the pin capacitance: the charge
+# from the start of the ramp to the output's far slew threshold (0.24 V
+# falling, 0.96 V rising) or the ramp's end, whichever is later. It runs at a
+# step of 0.05 ps at most, because the ramp lasts 10 ps.
+# In the second pair the ramp is 18.6 ps between 20% and 80%, so 31 ps over
+# the full swing of 1.2 V. Every edge starts at 100 ps from the operating
+# point in a transient of its own. The receiver charges run from the start of
+# the ramp to the input's first slew threshold at 106.2 ps (0.24 V rising,
+# 0.96 V falling, a step of 0.24 V), to its 50% crossing at 115.5 ps (a step
+# of 0.6 V) and to its later slew threshold at 124.8 ps (0.96 V rising,
+# 0.24 V falling, a step of 0.96 V).
+# A third pair of transients ramps over 419.5 ps, the full swing of the index
 # slew 251.7 ps, and gives the receiver charges to the 50% crossing at
 # 309.75 ps and to the later slew threshold at 435.6 ps.
 set pincap_deck {* nand2_2 pin B charge over each input edge
@@ -57,10 +63,24 @@ cload y 0 1f
 
 .control
 set num_threads=1
-tran 0.1p 1n 0 0.5p
+alterparam ramp_end=110p
+reset
+tran 0.01p 1n 0 0.05p
 meas tran yfall when v(y)=0.24 fall=1 td=100p
-meas tran qramprise integ i(vsense) from=100p to=131p
+meas tran qramprise integ i(vsense) from=100p to=110p
 meas tran qoutrise integ i(vsense) from=100p to=$&yfall
+alterparam first=1.2
+alterparam second=0
+reset
+tran 0.01p 1n 0 0.05p
+meas tran yrise when v(y)=0.96 rise=1 td=100p
+meas tran qrampfall integ i(vsense) from=100p to=110p
+meas tran qoutfall integ i(vsense) from=100p to=$&yrise
+alterparam first=0
+alterparam second=1.2
+alterparam ramp_end=131p
+reset
+tran 0.1p 1n 0 0.5p
 meas tran qfirstrise integ i(vsense) from=100p to=106.2p
 meas tran qdelayrise integ i(vsense) from=100p to=115.5p
 meas tran qslewrise integ i(vsense) from=100p to=124.8p
@@ -68,9 +88,6 @@ alterparam first=1.2
 alterparam second=0
 reset
 tran 0.1p 1n 0 0.5p
-meas tran yrise when v(y)=0.96 rise=1 td=100p
-meas tran qrampfall integ i(vsense) from=100p to=131p
-meas tran qoutfall integ i(vsense) from=100p to=$&yrise
 meas tran qfirstfall integ i(vsense) from=100p to=106.2p
 meas tran qdelayfall integ i(vsense) from=100p to=115.5p
 meas tran qslewfall integ i(vsense) from=100p to=124.8p
@@ -121,8 +138,8 @@ proc separate_run {} {
         }
         set $name $value
     }
-    set rise [expr {$yfall > 131e-12 ? $qoutrise : $qramprise}]
-    set fall [expr {$yrise > 131e-12 ? $qoutfall : $qrampfall}]
+    set rise [expr {$yfall > 110e-12 ? $qoutrise : $qramprise}]
+    set fall [expr {$yrise > 110e-12 ? $qoutfall : $qrampfall}]
     dict create \
         capacitance [dict create rise [expr {$rise / 1.2}] fall [expr {-$fall / 1.2}]] \
         receivers   [dict create \
@@ -150,7 +167,7 @@ proc outside {value reference tolerance} {
 # ------------------------------------------------------------------------------
 # Written and separate values
 # ------------------------------------------------------------------------------
-test pincap-written-1.0 {the session measures pin B at 18.6 ps and 1 fF} -body {
+test pincap-written-1.0 {the session measures pin B at 6 ps and 1 fF, and its receiver charges at 18.6 ps next} -body {
     irpec::characterise::session sg13g2_nand2_2 $pincap_corner
     set result [irpec::liberty::read_result sg13g2_nand2_2 $pincap_corner]
     set corner [irpec::kit::corner $pincap_corner]
@@ -158,8 +175,9 @@ test pincap-written-1.0 {the session measures pin B at 18.6 ps and 1 fF} -body {
     set written [irpec::liberty::cell_text $result $corner]
     set written_rise [written_capacitance $written rise $scale]
     set written_fall [written_capacitance $written fall $scale]
-    list [format %.6g [lindex [dict get $result grid slews] 0]] [format %.6g [lindex [dict get $result grid loads] 0]]
-} -result {1.86e-11 1e-15}
+    set fast_index [lsearch -exact [lmap slew [dict get $result grid slews] {expr {abs($slew / $fast_slew - 1) < 1e-9}}] 1]
+    list [format %.6g [lindex [dict get $result grid slews] 0]] [format %.6g [lindex [dict get $result grid loads] 0]] $fast_index
+} -result {6e-12 1e-15 1}
 
 test pincap-written-1.1 {written rise and fall differ by more than twice the tolerance} -body {
     set difference [expr {abs($written_rise - $written_fall) / $written_fall}]
@@ -179,28 +197,28 @@ test pincap-separate-1.1 {written fall capacitance within tolerance of the separ
 # Receiver charges
 # ------------------------------------------------------------------------------
 proc first_comparison {edge} {
-    set session [lindex [dict get $::result receivers B $edge first] 0]
+    set session [lindex [dict get $::result receivers B $edge first] $::fast_index]
     set separate [dict get $::separate receivers $edge first]
     puts [format "nand2_2 B %-4s first slew threshold at %.1f ps  session %.4f fF  separate %.4f fF  %+.2f%%" \
-        $edge [expr {[lindex [dict get $::result grid slews] 0] * 1e12}] [expr {$session * 1e15}] \
+        $edge [expr {[lindex [dict get $::result grid slews] $::fast_index] * 1e12}] [expr {$session * 1e15}] \
         [expr {$separate * 1e15}] [expr {100 * ($session / $separate - 1)}]]
     within $session $separate $::receiver_tolerance
 }
 
 test pincap-receiver-1.0 {rise charge of pin B to the delay threshold within 1% of the separate run} -body {
-    within [lindex [dict get $result receivers B rise delay] 0] [dict get $separate receivers rise delay] $receiver_tolerance
+    within [lindex [dict get $result receivers B rise delay] $fast_index] [dict get $separate receivers rise delay] $receiver_tolerance
 } -result within
 
 test pincap-receiver-1.1 {fall charge of pin B to the delay threshold within 1% of the separate run} -body {
-    within [lindex [dict get $result receivers B fall delay] 0] [dict get $separate receivers fall delay] $receiver_tolerance
+    within [lindex [dict get $result receivers B fall delay] $fast_index] [dict get $separate receivers fall delay] $receiver_tolerance
 } -result within
 
 test pincap-receiver-1.2 {rise charge of pin B to the slew threshold within 1% of the separate run} -body {
-    within [lindex [dict get $result receivers B rise slew] 0] [dict get $separate receivers rise slew] $receiver_tolerance
+    within [lindex [dict get $result receivers B rise slew] $fast_index] [dict get $separate receivers rise slew] $receiver_tolerance
 } -result within
 
 test pincap-receiver-1.3 {fall charge of pin B to the slew threshold within 1% of the separate run} -body {
-    within [lindex [dict get $result receivers B fall slew] 0] [dict get $separate receivers fall slew] $receiver_tolerance
+    within [lindex [dict get $result receivers B fall slew] $fast_index] [dict get $separate receivers fall slew] $receiver_tolerance
 } -result within
 
 test pincap-receiver-1.4 {rise charge of pin B to the first slew threshold within 1% of the separate run} -body {
@@ -213,7 +231,7 @@ test pincap-receiver-1.5 {fall charge of pin B to the first slew threshold withi
 
 test pincap-receiver-2.0 {delay-threshold rise and fall lie under 2% apart, so a swapped edge and a factor of 2 must each miss the separate run by over 1%} -body {
     set session [dict map {edge kinds} [dict get $result receivers B] {
-        dict map {kind values} $kinds {lindex $values 0}
+        dict map {kind values} $kinds {lindex $values $fast_index}
     }]
     set other [dict get $separate receivers]
     list \
@@ -226,13 +244,13 @@ test pincap-receiver-2.0 {delay-threshold rise and fall lie under 2% apart, so a
 } -result {{under twice the tolerance} outside outside outside outside}
 
 test pincap-receiver-2.1 {slew-threshold rise and fall differ by more than twice the tolerance} -body {
-    set difference [relative_error [lindex [dict get $result receivers B rise slew] 0] [lindex [dict get $result receivers B fall slew] 0]]
+    set difference [relative_error [lindex [dict get $result receivers B rise slew] $fast_index] [lindex [dict get $result receivers B fall slew] $fast_index]]
     expr {$difference > 2 * $receiver_tolerance ? "apart" : "only [format %.3f%% [expr {100 * $difference}]] apart"}
 } -result apart
 
 test pincap-receiver-2.2 {first-threshold rise and fall lie over 2% apart, and each misses the other edge of the separate run} -body {
-    set rise [lindex [dict get $result receivers B rise first] 0]
-    set fall [lindex [dict get $result receivers B fall first] 0]
+    set rise [lindex [dict get $result receivers B rise first] $fast_index]
+    set fall [lindex [dict get $result receivers B fall first] $fast_index]
     list [expr {[relative_error $rise $fall] > 2 * $receiver_tolerance ? "apart" : "under twice the tolerance"}] \
         [outside $rise [dict get $separate receivers fall first] $receiver_tolerance] \
         [outside $fall [dict get $separate receivers rise first] $receiver_tolerance]
@@ -241,9 +259,9 @@ test pincap-receiver-2.2 {first-threshold rise and fall lie over 2% apart, and e
 test pincap-receiver-2.3 {at 18.6 ps pin B charges more per volt to each later threshold of the edge} -body {
     set found {}
     foreach edge {rise fall} {
-        lassign [lmap kind {first delay slew} {lindex [dict get $result receivers B $edge $kind] 0}] first delay slew
+        lassign [lmap kind {first delay slew} {lindex [dict get $result receivers B $edge $kind] $fast_index}] first delay slew
         puts [format "nand2_2 B %-4s at %.1f ps  first %.4f fF  delay %.4f fF  slew %.4f fF" \
-            $edge [expr {[lindex [dict get $result grid slews] 0] * 1e12}] [expr {$first * 1e15}] \
+            $edge [expr {[lindex [dict get $result grid slews] $fast_index] * 1e12}] [expr {$first * 1e15}] \
             [expr {$delay * 1e15}] [expr {$slew * 1e15}]]
         lappend found $edge [expr {$first < $delay && $delay < $slew ? "growing" : "not growing"}]
     }
@@ -276,7 +294,7 @@ test pincap-slow-1.0 {the slow ramp is the full swing of an index slew of nand2_
     list $slow_index [format %.6g [expr {[lindex $slews $slow_index] * 1e12}]] \
         [format %.6g [expr {[irpec::characterise::ramp $attributes $slow_slew rise] * 1e12}]] \
         [format %.6g [expr {[irpec::characterise::ramp $attributes $slow_slew fall] * 1e12}]]
-} -result {6 251.7 419.5 419.5}
+} -result {7 251.7 419.5 419.5}
 
 proc slow_comparison {edge} {
     set session [lindex [dict get $::result receivers B $edge delay] $::slow_index]
@@ -305,8 +323,8 @@ test pincap-slow-2.0 {at the slow ramp rise and fall lie over 2% apart, and each
                ? "apart" : "under twice the tolerance"}] \
         [outside [dict get $session rise] [dict get $other fall delay] $receiver_tolerance] \
         [outside [dict get $session fall] [dict get $other rise delay] $receiver_tolerance] \
-        [outside [lindex [dict get $result receivers B rise delay] 0] [dict get $other rise delay] $receiver_tolerance] \
-        [outside [lindex [dict get $result receivers B fall delay] 0] [dict get $other fall delay] $receiver_tolerance]
+        [outside [lindex [dict get $result receivers B rise delay] $fast_index] [dict get $other rise delay] $receiver_tolerance] \
+        [outside [lindex [dict get $result receivers B fall delay] $fast_index] [dict get $other fall delay] $receiver_tolerance]
 } -result {apart outside outside outside outside}
 
 test pincap-slow-3.0 {every charge of pin B grows from the first to the last index slew} -body {
@@ -319,6 +337,6 @@ test pincap-slow-3.0 {every charge of pin B grows from the first to the last ind
         }
     }
     return $found
-} -result {rise first 14 grows rise delay 14 grows rise slew 14 grows fall first 14 grows fall delay 14 grows fall slew 14 grows}
+} -result {rise first 15 grows rise delay 15 grows rise slew 15 grows fall first 15 grows fall delay 15 grows fall slew 15 grows}
 
 cleanupTests

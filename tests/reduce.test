@@ -84,7 +84,7 @@ test reduce-pi-1.4 {the ladder in SPEF, plain and with a name map and scaled uni
 # and Cnear = y1 - Cfar carries about five times the relative error of Cfar, so
 # the three are bound at 0.2%.
 test reduce-pi-2.0 {inv_1_3mm and buf_8_5mm lie within 0.2% of the pi of the uniform line} -body {
-    set load [irpec::nets::pin_capacitance]
+    set load [irpec::nets::stand_in]
     lmap name {inv_1_3mm buf_8_5mm} {
         set net [irpec::nets::read [file join $root tests cases heldout $name.net]]
         set ohm [tcl::mathop::+ {*}[lmap resistor [dict get $net resistors] {lindex $resistor 2}]]

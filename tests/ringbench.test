@@ -86,6 +86,12 @@ test ringbench-stated-1.0 {the measured error of a row of signoff/pending is rea
         [irpec::bench::stated_error "not met; measured +3.25% at worst"]
 } -result {-14.80 +3.25}
 
+test ringbench-stated-1.2 {a row's own figure for the corner comes before its worst, whose figure stands for a corner it lacks} -body {
+    set reason "not met; measured -9.44% at worst, ...: typ_1p20V_25C -6.20%, fast_1p32V_m40C -3.51% (irpec bench stage)"
+    list [irpec::bench::stated_error $reason fast_1p32V_m40C] [irpec::bench::stated_error $reason typ_1p20V_25C] \
+        [irpec::bench::stated_error $reason slow_1p08V_125C]
+} -result {-3.51 -6.20 -9.44}
+
 test ringbench-stated-1.1 {a reason without a measured error is refused} -body {
     irpec::bench::stated_error "not met; see the ring bench"
 } -returnCodes error -result {bench: the row "not met; see the ring bench" states no measured error}
@@ -127,6 +133,12 @@ test ringbench-kept-2.0 {just past the stated error and the margin is a problem}
     # 11.01 against 10.00 + 1.0
     kept_text [list [excused_row fall -11.01]] $stated
 } -output "" -result {{} {} {{bare.s2.fall/typ_1p20V_25C: -11.010%, past the -10.000% that signoff/pending states}}}
+
+test ringbench-kept-2.3 {past the corner's own figure and the margin is a problem though within the worst} -body {
+    # 8.21 against 7.20 + 1.0 at typ_1p20V_25C, where the worst is 12.00
+    kept_text [list [excused_row fall -8.21]] \
+        [dict create bare.s2.fall/* "not met; measured -12.00% at worst: typ_1p20V_25C -7.20%, slow_1p08V_125C -12.00%"]
+} -output "" -result {{} {} {{bare.s2.fall/typ_1p20V_25C: -8.210%, past the -7.200% that signoff/pending states}}}
 
 test ringbench-kept-2.1 {an error of the other sense than the stated one is a problem} -body {
     kept_text [list [excused_row fall 2.0]] $stated

@@ -10,7 +10,7 @@ package require irpec
 
 set session_folder    [file join $root build test session]
 set session_corner    [irpec::kit::corner typ_1p20V_25C]
-set session_grid      {slews {18.6e-12 1263e-12} loads {1e-15 180e-15 300e-15}}
+set session_grid      {slews {6e-12 1263e-12} loads {1e-15 180e-15 300e-15}}
 set session_cell      [irpec::cells::cell sg13g2_inv_1]
 set low_cell          [source [file join $root tests cases inv_1_low_estimate.tcl]]
 set session_tolerance 0.001
@@ -135,6 +135,17 @@ test session-repeat-1.1 {every delay and slew within 0.1% of a run at the cell t
         count worst place
     list $count [expr {$worst < $session_tolerance ? "within" : "off by [format %.3f%% [expr {100 * $worst}]] at $place"}]
 } -result {24 within}
+
+# The low estimate repeats the points of the step check too, each at a
+# quarter of its repeat's step, and a 6 ps point's repeat keeps the step
+# floor of its slew
+test session-repeat-1.2 {the finer points of the step check repeat at a quarter of the step, with the 6 ps floor} -body {
+    set deck [irpec::read_file [file join $session_folder low session.sp]]
+    set log [irpec::read_file [file join $session_folder low session.log]]
+    set floors [lsort -unique [regexp -all -inline {if irpec_step lt [0-9.e-]+} $deck]]
+    list [regexp {irpec-repeat fine\M} $log] [regexp {irpec-repeat fine_least\M} $log] \
+        [regexp {let irpec_step = irpec_slew / 200} $deck] $floors
+} -result {1 1 1 {{if irpec_step lt 1e-12} {if irpec_step lt 2.5e-13} {if irpec_step lt 6.25e-14}}}
 
 # ------------------------------------------------------------------------------
 # Failure inside the repeat branch

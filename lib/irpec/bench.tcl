@@ -743,9 +743,14 @@ proc irpec::bench::stage_text {row} {
         [dict get $parts slew] [dict get $parts cell] [dict get $parts wire] [dict get $row cause_words]
 }
 
-# The error that a row of signoff/pending states, as "measured E%"
-proc irpec::bench::stated_error {reason} {
-    if {![regexp {measured ([+-]?[0-9]+(?:\.[0-9]+)?)%} $reason -> value]} {
+# The error that a row of signoff/pending states for a corner, as "CORNER
+# E%", or else as "measured E%"
+proc irpec::bench::stated_error {reason {corner ""}} {
+    set number {([+-]?[0-9]+(?:\.[0-9]+)?)%}
+    if {$corner ne "" && [regexp "\\m$corner $number" $reason -> value]} {
+        return $value
+    }
+    if {![regexp "measured $number" $reason -> value]} {
         error "bench: the row \"$reason\" states no measured error"
     }
     return $value
@@ -766,7 +771,7 @@ proc irpec::bench::stage_kept {rows excused corner bound} {
             continue
         }
         set error [dict get $row delay]
-        if {[catch {stated_error $reason} stated]} {
+        if {[catch {stated_error $reason $corner} stated]} {
             lappend problems "[dict get $row key]/$corner: $stated"
             continue
         }

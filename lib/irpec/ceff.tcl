@@ -324,8 +324,27 @@ proc irpec::ceff::net_edge {model net when mode edge {limit ""}} {
             lappend sources [list [net_pi $model $net $mode $edge $threshold ""] ""]
         }
     }
-    solve $model [dict get $net driver cell] [dict get $net driver pin] $when $edge [dict get $net slew] \
-        {*}$sources $limit
+    set found [solve $model [dict get $net driver cell] [dict get $net driver pin] $when $edge [dict get $net slew] \
+        {*}$sources $limit]
+    dict set found receivers_outside [expr {$mode eq "charge" ? [receivers_outside $model $net $when $edge $found] : {}}]
+    return $found
+}
+
+# Receivers whose charges were taken at a slew beyond their cell's slew
+# index, as {cell pin slew}: the driver's slews at both Ceff values
+proc irpec::ceff::receivers_outside {model net when edge found} {
+    set outside {}
+    foreach ceff [list [dict get $found ceff] [dict get $found ceff_slew]] {
+        set slew [dict get [irpec::driver::lookup $model [dict get $net driver cell] [dict get $net driver pin] $when $edge \
+            [dict get $net slew] $ceff] slew]
+        foreach load [dict get $net loads] {
+            lassign $load node cell pin
+            if {[irpec::driver::receiver_outside $model $cell $slew]} {
+                lappend outside [list $cell $pin [format %.6g $slew]]
+            }
+        }
+    }
+    lsort -unique $outside
 }
 
 # ------------------------------------------------------------------------------
@@ -401,11 +420,7 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers ch
         }
     }
     dict for {edge found} $results {
-        lappend lines [format "%-4s  Ceff %.6g fF  Ceff at the slew threshold %.6g fF  delay %.6g ps  slew %.6g ps  %d iterations  %s%s" \
-            $edge [expr {[dict get $found ceff] * 1e15}] [expr {[dict get $found ceff_slew] * 1e15}] \
-            [expr {[dict get $found delay] * 1e12}] [expr {[dict get $found slew] * 1e12}] \
-            [dict get $found iterations] [expr {[dict get $found converged] ? "converged" : "not converged"}] \
-            [expr {[dict get $found extrapolated] ? ", outside the table" : ""}]]
+        lappend lines [edge_line $edge $found]
     }
     dict for {edge figures} $loads {
         foreach load $figures {
@@ -416,6 +431,26 @@ proc irpec::ceff::report {corner cell pin when slew path {name ""} {receivers ch
         }
     }
     join $lines \n
+}
+
+# One edge's line of irpec ceff, marked where the driver lookup left its
+# table and where a receiver's charge was taken beyond its slew index
+proc irpec::ceff::edge_line {edge found} {
+    set marks {}
+    if {[dict get $found extrapolated]} {
+        lappend marks "outside the table"
+    }
+    if {[dict exists $found receivers_outside]} {
+        foreach receiver [dict get $found receivers_outside] {
+            lassign $receiver cell pin slew
+            lappend marks [format "receiver %s %s outside its slew index at %.6g ps" $cell $pin [expr {$slew * 1e12}]]
+        }
+    }
+    format "%-4s  Ceff %.6g fF  Ceff at the slew threshold %.6g fF  delay %.6g ps  slew %.6g ps  %d iterations  %s%s" \
+        $edge [expr {[dict get $found ceff] * 1e15}] [expr {[dict get $found ceff_slew] * 1e15}] \
+        [expr {[dict get $found delay] * 1e12}] [expr {[dict get $found slew] * 1e12}] \
+        [dict get $found iterations] [expr {[dict get $found converged] ? "converged" : "not converged"}] \
+        [join [lmap mark $marks {string cat ", " $mark}] ""]
 }
 
 proc irpec::ceff::pi_text {pi} {

@@ -38,6 +38,14 @@ proc irpec::characterise::grid {attributes cell} {
         error "characterise: lib/irpec/grids.tcl holds no index for $cell; run irpec grid"
     }
     set index [dict get $::irpec::grids::index $cell]
+    foreach {axis unit} {slews_ps ps loads_ff fF} {
+        set values [dict get $index $axis]
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            if {![string is double -strict $low] || ![string is double -strict $high] || $high <= $low || $low <= 0} {
+                error "characterise: the index of $cell in lib/irpec/grids.tcl is not strictly rising from above zero: [lindex [split $axis _] 0] {$values} $unit"
+            }
+        }
+    }
     dict create \
         slews [lmap value [dict get $index slews_ps] {expr {$value * 1e-12}}] \
         loads [lmap value [dict get $index loads_ff] {expr {$value * 1e-15}}]
@@ -71,11 +79,27 @@ proc irpec::characterise::ramp {attributes slew edge} {
     expr {$slew * [dict get $attributes slew_derate_from_library] / $span}
 }
 
+# Least print step. At the 6 ps index slew the output edge into 1 fF lasts a
+# few ps, and a 1 ps step moved inv_1's slew at fast_1p32V_m40C by 0.94%
+# against a 0.25 ps step, which moved it 0.06% against 0.0625 ps.
+namespace eval irpec::characterise {
+    variable step_floor  1e-12
+    variable fast_slew   6e-12
+    variable fast_floor  0.25e-12
+}
+
+proc irpec::characterise::step_floor {slew} {
+    variable step_floor
+    variable fast_slew
+    variable fast_floor
+    expr {$slew <= $fast_slew * (1.0 + 1e-9) ? $fast_floor : $step_floor}
+}
+
 # Each edge starts at t1 in a transient of its own and is followed by twice
 # the intrinsic delay and eight expected output slews.
 proc irpec::characterise::times {attributes slew estimate intrinsic {refine 1}} {
     variable settle
-    set step [expr {max(1e-12, $estimate / 50.0) / $refine}]
+    set step [expr {max([step_floor $slew], $estimate / 50.0) / $refine}]
     set rise [ramp $attributes $slew rise]
     set fall [ramp $attributes $slew fall]
     set wait [expr {2 * $intrinsic + $settle * $estimate}]
@@ -235,10 +259,12 @@ proc irpec::characterise::repeat_branch {cell corner point} {
     variable settle
     set times [dict get $point times]
     set derate [dict get $corner attributes slew_derate_from_library]
+    set refine [expr {[dict exists $point refine] ? [dict get $point refine] : 1}]
+    set floor [number [expr {[step_floor [dict get $point slew]] / $refine}]]
     set body [list \
         "echo irpec-repeat [dict get $point id]" \
         [format "let irpec_wait = %.6g + %d * irpec_slew" [expr {2 * [dict get $cell intrinsic]}] $settle] \
-        "let irpec_step = irpec_slew / 50" "if irpec_step lt 1e-12" "let irpec_step = 1e-12" "end"]
+        "let irpec_step = irpec_slew / [expr {50 * $refine}]" "if irpec_step lt $floor" "let irpec_step = $floor" "end"]
     foreach edge {rise fall} {
         lappend body [format "let irpec_stop_$edge = %.6g + irpec_wait" \
             [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]]
@@ -292,19 +318,21 @@ proc irpec::characterise::points {cell corner grid arcs} {
     }
 }
 
-# The middle point of the first state again, at a step four times finer
-proc irpec::characterise::fine_point {cell points grid attributes} {
-    set middle [expr {[llength [dict get $grid slews]] / 2}]
-    set column [expr {[llength [dict get $grid loads]] / 2}]
+# A point of the first state again, at a step four times finer: the middle
+# point, or with least the point of the smallest slew and load. It repeats
+# as the point does, at a step four times finer than the repeat's.
+proc irpec::characterise::fine_point {cell points grid attributes {least 0}} {
+    set middle [expr {$least ? 0 : [llength [dict get $grid slews]] / 2}]
+    set column [expr {$least ? 0 : [llength [dict get $grid loads]] / 2}]
     foreach point $points {
         if {[dict get $point state] == 0 && [dict get $point i] == $middle && [dict get $point j] == $column} {
-            dict set point id fine
-            dict set point repeat 0
+            dict set point id [expr {$least ? "fine_least" : "fine"}]
+            dict set point refine 4
             dict set point times [times $attributes [dict get $point slew] [dict get $point estimate] [dict get $cell intrinsic] 4]
             return $point
         }
     }
-    error "characterise: no middle point for the step check"
+    error "characterise: no [expr {$least ? {smallest} : {middle}}] point for the step check"
 }
 
 proc irpec::characterise::edge_figures {values attributes} {
@@ -388,10 +416,11 @@ proc irpec::characterise::simulate {cell corner grid folder} {
     # Deck
     set points [points $cell $corner $grid $arcs]
     set fine [fine_point $cell $points $grid $attributes]
+    set fine_least [fine_point $cell $points $grid $attributes 1]
     set pincap_times [pincap_times $cell $corner $grid]
     set runs [list [stop_start]]
     set expected [dict create]
-    foreach point [concat $points [list $fine]] {
+    foreach point [concat $points [list $fine $fine_least]] {
         lappend runs {*}[arc_point $cell $corner $point]
         dict set expected [dict get $point id] $arc_names
     }
@@ -413,12 +442,19 @@ proc irpec::characterise::simulate {cell corner grid folder} {
         expr {[dict exists $values [dict get $point id] repeated] ? 1 : [continue]}
     }]]
 
-    # Step check
+    # Step check: the delay of the middle point, and the delay and slew of
+    # the point of the smallest slew and load
     set coarse [edge_figures [dict get $values s0_i[dict get $fine i]_j[dict get $fine j]] $attributes]
     set step_error [step_error $coarse [edge_figures [dict get $values fine] $attributes]]
     if {![step_passes $step_error]} {
         error [format "%s %s: delay moved %.3f%% at a step four times finer (limit %.1f%%); deck %s" \
             $cell_name $corner_name [expr {100 * $step_error}] [expr {100 * $fine_limit}] [file join $folder session.sp]]
+    }
+    set coarse [edge_figures [dict get $values s0_i0_j0] $attributes]
+    set least_error [step_error $coarse [edge_figures [dict get $values fine_least] $attributes] {0 1 2 3}]
+    if {![step_passes $least_error]} {
+        error [format "%s %s: delay or slew of the smallest slew and load moved %.3f%% at a step four times finer (limit %.1f%%); deck %s" \
+            $cell_name $corner_name [expr {100 * $least_error}] [expr {100 * $fine_limit}] [file join $folder session.sp]]
     }
 
     # Pin capacitance, and receiver charges at every index slew
@@ -444,17 +480,19 @@ proc irpec::characterise::simulate {cell corner grid folder} {
 
     set tables [tables $points $values $arcs $grid $attributes]
     set result [dict create cell $cell_name corner $corner_name grid $grid arcs $arcs \
-        tables $tables pincap $pincap receivers $receivers step_error $step_error repeated $repeated]
+        tables $tables pincap $pincap receivers $receivers step_error $step_error least_step_error $least_error \
+        repeated $repeated]
     irpec::write_file [file join $folder result.tcl] $result\n
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%%  %d ngspice" \
-        $cell_name $corner_name $seconds $status $repeated [expr {100 * $step_error}] $processes]
+    return [format "session %-16s %-16s %7.1f s  %-6s  %4d repeated  step %.3f%% %.3f%%  %d ngspice" \
+        $cell_name $corner_name $seconds $status $repeated [expr {100 * $step_error}] [expr {100 * $least_error}] $processes]
 }
 
-# Largest relative move of either delay between two step sizes
-proc irpec::characterise::step_error {coarse finer} {
+# Largest relative move of either delay, or of the figures at the indices
+# given, between two step sizes
+proc irpec::characterise::step_error {coarse finer {indices {0 2}}} {
     set worst 0.0
-    foreach index {0 2} {
+    foreach index $indices {
         set moved [expr {abs([lindex $coarse $index] - [lindex $finer $index]) / abs([lindex $finer $index])}]
         set worst [expr {max($worst, $moved)}]
     }

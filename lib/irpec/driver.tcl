@@ -387,6 +387,16 @@ proc irpec::driver::receiver {model cell pin edge kind {slew ""}} {
     irpec::table::line $slews $values $slew
 }
 
+# A receiver slew beyond the slew index of its cell, where the charge is
+# taken at the index's end
+proc irpec::driver::receiver_outside {model cell slew} {
+    if {![dict exists $model cells $cell grid slews]} {
+        error "driver: no slew index of $cell at [dict get $model corner]"
+    }
+    set slews [dict get $model cells $cell grid slews]
+    expr {$slew < [lindex $slews 0] || $slew > [lindex $slews end]}
+}
+
 proc irpec::driver::group {model cell pin when} {
     if {![dict exists $model cells $cell]} {
         error "driver: no model of $cell"

@@ -7,7 +7,13 @@ namespace eval irpec::grid {
     variable limit_pct   1.5
     variable floor       40e-12
     variable rounds      3
-    variable most_points 16
+
+    # Points an axis may gain over its base: 16 on the kit's 7
+    variable most_added  9
+
+    # Every cell's slews start below the kit's 18.6 ps, because the bare
+    # ring's stages switch at 9 ps to 17 ps
+    variable least_slew  6e-12
 
     # buf_8 drives 5 mm of Metal2 (465 fF) in the long-wire ring, so its
     # base load axis runs on to 600 fF.
@@ -23,6 +29,7 @@ namespace eval irpec::grid {
 # The line's second axis holds connect delays in seconds.
 proc irpec::grid::base {attributes cell} {
     variable long_loads
+    variable least_slew
     if {$cell eq "line"} {
         set line [irpec::degradation::base $attributes]
         return [dict create slews [dict get $line slews] loads [dict get $line delays]]
@@ -33,9 +40,11 @@ proc irpec::grid::base {attributes cell} {
     if {[dict exists $long_loads $cell]} {
         lappend loads [dict get $long_loads $cell]
     }
-    dict create \
-        slews [lmap value [dict get $attributes index_1] {expr {$value * $time}}] \
-        loads [lsort -real -unique $loads]
+    set slews [lmap value [dict get $attributes index_1] {expr {$value * $time}}]
+    if {$least_slew < [lindex $slews 0]} {
+        set slews [linsert $slews 0 $least_slew]
+    }
+    dict create slews $slews loads [lsort -real -unique $loads]
 }
 
 proc irpec::grid::key {slew load} {
@@ -82,11 +91,15 @@ proc irpec::grid::values {measured corner slew load} {
     dict get $measured $key
 }
 
-# Worst error of each interval of both axes over every corner and table.
-# measured holds one dict a corner, from point key to table values.
-proc irpec::grid::scores {axes measured} {
+# Worst error of each interval of both axes, or of the axes in only, over
+# every corner and table. measured holds one dict a corner, from point key
+# to table values.
+proc irpec::grid::scores {axes measured {only {slews loads}}} {
     set result [dict create worst [dict create pct -1.0]]
     foreach axis {slews loads} other {loads slews} {
+        if {$axis ni $only} {
+            continue
+        }
         set line [dict get $axes $axis]
         set worsts [lrepeat [expr {[llength $line] - 1}] 0.0]
         set corner 0
@@ -127,9 +140,8 @@ proc irpec::grid::scores {axes measured} {
 
 # The axis with the midpoint of every interval over the bound inserted,
 # worst first, while the axis holds fewer than the most points
-proc irpec::grid::insert {axis errors} {
+proc irpec::grid::insert {axis errors {most_points 16}} {
     variable limit_pct
-    variable most_points
     set over {}
     foreach pct $errors interval [lsearch -all $errors *] {
         if {$pct > $limit_pct} {
@@ -154,6 +166,10 @@ proc irpec::grid::insert {axis errors} {
 # round after the last that inserts only measures the final axes.
 proc irpec::grid::refine {axes_by_cell evaluate} {
     variable rounds
+    variable most_added
+    set most [dict map {cell axes} $axes_by_cell {
+        dict map {axis values} $axes {expr {[llength $values] + $most_added}}
+    }]
     set report [dict create]
     set active [dict keys $axes_by_cell]
     for {set round 1} {[llength $active]} {incr round} {
@@ -177,8 +193,8 @@ proc irpec::grid::refine {axes_by_cell evaluate} {
                 continue
             }
             set next [dict create \
-                slews [insert [dict get $axes slews] [dict get $scores slews]] \
-                loads [insert [dict get $axes loads] [dict get $scores loads]]]
+                slews [insert [dict get $axes slews] [dict get $scores slews] [dict get $most $cell slews]] \
+                loads [insert [dict get $axes loads] [dict get $scores loads] [dict get $most $cell loads]]]
             if {$next ne $axes} {
                 dict set axes_by_cell $cell $next
                 lappend still $cell
@@ -319,4 +335,31 @@ proc irpec::grid::report_text {report corners} {
     set text [join $lines \n]
     irpec::write_file [file join $irpec::root build grid report.txt] $text\n
     return $text
+}
+
+# ------------------------------------------------------------------------------
+# One slew interval after a run
+# ------------------------------------------------------------------------------
+# Worst midpoint error of one slew interval of each cell's index in
+# lib/irpec/grids.tcl, per corner, from the points that the rounds of the
+# last run left in build/grid: {cell {corner {pct P table T load L}}}
+proc irpec::grid::interval_worst {cells corners interval} {
+    set found [dict create]
+    foreach cell $cells {
+        set grid [irpec::characterise::grid {} $cell]
+        foreach corner $corners {
+            set measured [dict create]
+            foreach path [lsort [glob -nocomplain -directory [folder $cell $corner] round_*.tcl]] {
+                dict for {key tables} [string trim [irpec::read_file $path]] {
+                    dict set measured $key $tables
+                }
+            }
+            if {![dict size $measured]} {
+                error "grid: no round results of $cell at $corner in [folder $cell $corner]; run irpec grid"
+            }
+            set axes [dict create slews [lrange [dict get $grid slews] $interval $interval+1] loads [dict get $grid loads]]
+            dict set found $cell $corner [dict get [scores $axes [list $measured] slews] worst]
+        }
+    }
+    return $found
 }

@@ -6,11 +6,14 @@ namespace eval irpec::nets {
     variable margin     0.03
     variable draws      100
 
-    # Stand-in load pin, inv_1 A with the pin capacitance of the project's
-    # Liberty sample at typ_1p20V_25C. It is also the receiver of every end
-    # that a table leaves unnamed.
-    variable sample [file join $irpec::root doc samples typ_1p20V_25C_inv_1.lib]
-    variable load   {sg13g2_inv_1 A}
+    # Stand-in load pin, inv_1 A. It is also the receiver of every end that a
+    # table leaves unnamed. Its capacitance is the one that the Liberty
+    # sample at typ_1p20V_25C held when the sets and rings were generated,
+    # measured then with the 18.6 ps ramp, so that they regenerate to the
+    # byte as the sample follows the index (3.51299 fF with the 6 ps ramp).
+    variable sample   [file join $irpec::root doc samples typ_1p20V_25C_inv_1.lib]
+    variable load     {sg13g2_inv_1 A}
+    variable stand_in 3.51598e-15
 
     # Fixed capacitor on the output of every real receiver (F)
     variable receiver_load 5e-15
@@ -130,9 +133,6 @@ proc irpec::nets::pin_capacitance {{liberty ""} {cell ""} {pin ""}} {
 # off, to the rounding of the file's six digits.
 proc irpec::nets::stand_in {} {
     variable stand_in
-    if {![info exists stand_in]} {
-        set stand_in [pin_capacitance]
-    }
     return $stand_in
 }
 
@@ -209,6 +209,13 @@ proc irpec::nets::axes {cell} {
     dict create \
         slews [lmap value [dict get $entry slews_ps] {expr {$value / 1e12}}] \
         loads [lmap value [dict get $entry loads_ff] {expr {$value / 1e15}}]
+}
+
+# First and last slew of the kit's delay template, in ps
+proc irpec::nets::slew_span {} {
+    set attributes [dict get [irpec::kit::corner [lindex $irpec::grid::shipped 0]] attributes]
+    set slews [lmap value [dict get $attributes index_1] {expr {$value * [dict get $attributes time_scale] * 1e12}}]
+    list [lindex $slews 0] [lindex $slews end]
 }
 
 # Empty when the value lies strictly inside the axis and the margin away from
@@ -351,7 +358,7 @@ proc irpec::nets::generate {set_name} {
     }
     variable $set_name
     set per_metre [irpec::wire::per_metre]
-    set pin_capacitance [pin_capacitance]
+    set pin_capacitance [stand_in]
     expr {srand([dict get $seeds $set_name])}
 
     set nets {}
@@ -360,9 +367,9 @@ proc irpec::nets::generate {set_name} {
         set axes [axes [dict get $driver cell]]
         set pins [load_pins $name $receivers [expr {max(1, [llength $branches])}]]
 
-        # Input slew
-        set low [expr {[lindex [dict get $axes slews] 0] * 1e12}]
-        set high [expr {[lindex [dict get $axes slews] end] * 1e12}]
+        # Input slew, drawn over the kit's slews, on which the sets were
+        # generated, so an index that grows below them leaves the sets alone
+        lassign [slew_span] low high
         set reason "no draw"
         for {set draw 0} {$draw < $draws && $reason ne ""} {incr draw} {
             set picoseconds [expr {round(exp(log($low) + rand() * (log($high) - log($low))) * 10) / 10.0}]

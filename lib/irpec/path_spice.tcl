@@ -2,9 +2,10 @@
 # path_spice.tcl    write_path_spice decks of the opened rings in ngspice
 # ------------------------------------------------------------------------------
 namespace eval irpec::path_spice {
-    # sta 3.1.0 writes .tran with a 0.1 ps step and no maximum, which the
-    # decks run at the closed ring's step instead
-    variable written_step 1e-13
+    # A deck at the 0.1 ps step that sta writes, with no largest step, ends
+    # in ngspice on a step too small at its stop time, after its crossings.
+    # At the written step it runs with this largest step (s).
+    variable written_most 0.5e-12
 
     # The point of each cell that checks the subcircuit file against the
     # kit's netlist, and the share by which the two may differ
@@ -208,9 +209,11 @@ proc irpec::path_spice::check_models {path corner_name} {
 # A deck as sta wrote it, with its .tran line at STEP and its .print line
 # replaced by the measures of the path: the port in crossing at its edge and
 # the port out at its own, both at the corner's input threshold, and any
-# more as {name node edge}. A deck without exactly one of each line fails.
+# more as {name node edge}. An empty step keeps the written one, with the
+# largest step of written_most. A deck without exactly one of each line
+# fails.
 proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
-    variable written_step
+    variable written_most
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set lines {}
@@ -224,7 +227,9 @@ proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
                         || ![string is double -strict [lindex $words 2]]} {
                     error "path_spice: the deck's .tran line is not a step and a stop: $line"
                 }
-                if {$step ne ""} {
+                if {$step eq ""} {
+                    set line [format ".tran %s %s 0 %.6g" [lindex $words 1] [lindex $words 2] $written_most]
+                } else {
                     set line [format ".tran %.6g %s" $step [lindex $words 2]]
                 }
                 incr trans

@@ -13,6 +13,13 @@ namespace eval irpec::spef {
 
     # Format of written values
     variable digits    %.9g
+
+    # Resistor that joins a port of an opened ring to its pin (ohm). ngspice
+    # takes 0 ohm as 1e-12 ohm, and its 1e12 S left the write_path_spice
+    # deck of the long_wire ring's rising path at slow_1p08V_125C between
+    # 5.93 ns and 6.46 ns by the solver and integration method, where each
+    # of them gave 6.31 ns with 1 mohm.
+    variable port_link 1e-3
 }
 
 # ------------------------------------------------------------------------------
@@ -159,7 +166,7 @@ proc irpec::spef::d_net {net named units} {
     }
     foreach pair [dict get $named ports] {
         lassign $pair port node
-        lappend lines "[incr k] [dict get $names $node] $port 0"
+        lappend lines "[incr k] [dict get $names $node] $port [value $irpec::spef::port_link *R_UNIT $units]"
     }
     lappend lines *END
     join $lines \n
@@ -202,8 +209,8 @@ proc irpec::spef::lumped {name driver cell farads units} {
 # Opened ring
 # ------------------------------------------------------------------------------
 # The ports in and out stand at the first stage's input, so each joins its
-# pin by a resistor of 0 ohm. irpec::reduce refuses such a resistor, so the
-# closing net of RING.spef does not read back there.
+# pin by a resistor of port_link.
+
 proc irpec::spef::stage_net {stages stage net} {
     set driver [dict get $stage inst]:[dict get [irpec::cells::cell [dict get $stage cell]] output]
     set pins [irpec::rings::load_pins $stages $stage]
@@ -237,7 +244,7 @@ proc irpec::spef::other_nets {stages units} {
     lappend nets [lumped copy_y [dict get $first inst]_copy:$output [dict get $first cell] 0 $units]
     set pin [dict get $first inst]:[dict get $first pin]
     lappend nets [join [list "*D_NET in 0" *CONN "*P in I" "*I $pin I *D [dict get $first cell]" \
-        *RES "1 in $pin 0" *END] \n]
+        *RES "1 in $pin [value $irpec::spef::port_link *R_UNIT $units]" *END] \n]
 }
 
 proc irpec::spef::header {design units command} {

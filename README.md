@@ -55,6 +55,7 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
 | `bin/irpec line CORNER`                                    | runs the ngspice session of the Metal2 line at one corner for the transition degradation tables |
 | `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) and writes `lib/irpec/grids.tcl` |
+| `bin/irpec grid interval -cells LIST -corners LIST -index N` | prints the worst midpoint error of slew interval N (default 0, from 6 ps) of each cell's index per corner, from the points that the last `irpec grid` left in `build/grid` |
 | `bin/irpec points CELL\|line CORNER PAIRS RESULT`           | simulates one cell, or the line, at the slew and load pairs of a file, a job of `irpec grid` |
 | `bin/irpec sample CORNER CELLS PATH`                       | writes a Liberty file of the cells at the corner to PATH |
 | `bin/irpec driver ?-corners LIST?`                         | writes the driver model of every timing group and edge of each written Liberty (default every one) to `build/driver/CORNER.tcl`, and fails on any grid point whose solve fails |
@@ -67,13 +68,16 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec dcalc RING CORNER`                              | times the opened ring in `sta` on both SPEF forms (`sta/time_ring.tcl`) and sets OpenSTA's Ceff, cell and wire delay and slew per stage and edge beside irpec's, with the predicted periods, into `build/rings/RING/CORNER/dcalc.txt` |
 | `bin/irpec sdf RING CORNER`                                | writes the ring's SDF, reads it back with `read_sdf` and compares one stage with report_dcalc |
 | `bin/irpec path_spice RING CORNER`                         | writes `build/path_spice/cells.sp` (the rings' cells from the kit's netlist in the form that `write_path_spice` reads) and the corner's model file, times the opened ring in `sta` on its `*D_NET` form, writes the decks of both launches with `write_path_spice` into `build/path_spice/CORNER/RING/` and runs each in ngspice at the closed ring's step |
+| `bin/irpec period ?--measured FILE.csv? ?-corners LIST?`   | sets the periods of OpenSTA on both SPEF forms, of irpec and of the closed ring, with the measured frequency of the CSV (columns `ring`, `corner`, `frequency_mhz`, as in `tests/cases/measured_example.csv`) and every error, one row per ring and corner that holds every ring cell, and splits each ring's error against the closed ring into delay calculation, receiver capacitance, cell tables, wires and receiver charges, into `build/period/period.txt` and `period.csv`. A bad CSV stops it with the line number before anything is printed |
+| `bin/irpec datasheet ?-out PATH?`                          | writes the per-cell datasheet (area, pin capacitance, delay and slew at two reference points) of the nine libraries in `build/liberty` into `doc/cells.rst` |
+| `bin/irpec worst RING CORNER`                              | names the stage and edge with the least and with the greatest value of each part of the split |
 | `bin/irpec closed RING CORNER`                             | runs the closed ring in ngspice (`templates/ring.sp`) for 8 periods of irpec's predicted period, and prints the period, the last periods and every stage's rise and fall delay, cell and wire delay and slews, averaged over the last 4 periods, into `build/rings/RING/CORNER/closed.txt` |
 | `bin/irpec nets -set study\|heldout`                       | writes the RC nets of the driver study or of the benches into `tests/cases/study` or `tests/cases/heldout` |
 | `bin/irpec study driver ?-corner CORNER?`                  | compares the Rd rules on the study nets and writes `build/study/driver.txt` |
 | `bin/irpec study far_end ?-corner CORNER?`                 | compares the driving-point waveforms of the far end on the study nets and writes `build/study/far_end.txt` |
 | `bin/irpec bench driver\|ceff\|far_end\|ring\|stage\|path_spice ?-corner CORNER? ?-bound PERCENT?` | the driver, ceff, far_end, ring, stage or path_spice bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it. The ceff and far_end benches judge irpec against the transistor cell with real receiver cells, and print each item against linear Liberty capacitors beside. The ring bench judges the periods of OpenSTA on both SPEF forms and of irpec against the closed rings, the stage bench irpec's stage delays, each split into input slew, cell and wire, and the path_spice bench OpenSTA's path delays against its own decks in ngspice |
 | `bin/irpec reduce NET.net\|NET.spef ?NAME?`                 | prints the pi model of a net and the first three transfer moments of its loads |
-| `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold and between the slew thresholds, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges, then one line per load and edge with its far-end delay and slew, marked `d2m` where the two-pole fit gave way to D2M. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
+| `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold and between the slew thresholds, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges, marked `outside the table` where the driver lookup left its table and with each receiver whose charge was taken beyond its cell's slew index named, then one line per load and edge with its far-end delay and slew, marked `d2m` where the two-pole fit gave way to D2M. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
 | `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec compare OLD_BUILD NEW_BUILD`                    | compares every value of `liberty/*.lib` and `driver/*.tcl` of two build folders word by word, prints the count that differ and the largest relative difference per file, and fails on a move over 0.01% or any other difference |
@@ -132,6 +136,7 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/doc/`                   | kit histograms of CI's sign-off run                                          |
 | `build/driver/CORNER.tcl`      | driver models of a corner                                                    |
 | `build/rings/`                 | SPEF of each ring, logs of the reading check, `RING/CORNER/stages.txt` and the closed ring's deck and log with `closed.txt` |
+| `build/period/`                | `period.txt` and `period.csv` of `irpec period`, and the reference runs of the split |
 | `build/path_spice/`            | `cells.sp`, `CORNER/models.sp` and the decks and logs of `irpec path_spice`  |
 | `build/bench/`, `build/study/` | decks and logs of the benches and the studies, and the studies' tables        |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
