@@ -116,7 +116,9 @@ sg13g2_buf_8   12    8     96     4.09%        1.38%       cell_fall at 18.6 ps,
 line           14    13    182    6.50%        1.42%       fall degradation at 485.1 ps, 299.4 ps, typ_1p20V_25C
 ============== ===== ===== ====== ============ =========== ======================================================
 
-``irpec grid interval`` reads the last run's points and gives the worst midpoint of the interval
+That run came before a repeated point kept the step floor of its slew (section 5), so any 6 ps
+point of it that repeated ran at a 1 ps step. ``irpec grid interval`` reads the last run's points
+and gives the worst midpoint of the interval
 from 6 ps to 18.6 ps (12.3 ps) per cell and corner, listed in the table below as a share of the
 larger of the value and 40 ps. Each worst lies at 1 fF, except buf_8's at 23.4 fF at the fast and
 slow corners and at 1 fF at the typical one.

@@ -252,11 +252,12 @@ The findings and their state are listed in the table below.
      - medium
      - irpec rewrites the ``.tran`` of each deck to the step of the closed ring and checks one
        deck against the unmodified one within 0.5% (the irpec architecture, sections 9 and 12).
-     - ``path_spice-step-1.0``, where the bare ring's rising path at typ_1p20V_25C gave 460.70 ps
-       at 2 ps and 460.67 ps at the written step (+0.007%), and the core seconds of the path_spice
-       bench in ``doc/rings.rst``, section 8. Built. The deck as written ends in ngspice on a step
-       too small at its stop time, after its crossings, so the written step runs with a largest
-       step of 0.5 ps.
+     - ``path_spice-step-1.0``, where the bare ring's rising path at typ_1p20V_25C gave 460.60 ps
+       at 2 ps and 460.57 ps at the written step (+0.007%), and the core seconds of the path_spice
+       bench in ``doc/rings.rst``, section 8. Built. ngspice ended that deck at the written step,
+       and the long_wire ring's falling path at slow_1p08V_m40C at 2 ps, on a step too small at
+       the stop time after every crossing, so each deck's transient ends once the port out has
+       passed 98% of its swing.
    * - Fourth review, finding 22: report_dcalc does not say which timing group a path used
      - A Liberty with a default group (0.300 ns) and groups when B and when !B (0.300 ns and
        0.100 ns), with B tied low. report_checks uses 0.100 ns, but report_dcalc prints all three

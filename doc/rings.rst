@@ -261,10 +261,11 @@ of 0 ohm as 1e-12 ohm, and its 1e12 S left the long_wire ring's rising path betw
 6.46 ns at slow_1p08V_125C by the solver and integration method.
 The ``.print`` line gives way to two measures, the port ``in`` at its launch edge and the port
 ``out`` at its own, both at the input threshold, and the path delay is their difference. On the
-bare ring's rising path at typ_1p20V_25C the deck gave 460.70 ps at 2 ps and 460.67 ps at the
-written step of 0.1 ps (``path_spice-step-1.0``). As sta writes it, with no largest step, that deck
-ends in ngspice on a step too small at its stop time, after every crossing, so the written step runs
-with a largest step of 0.5 ps. The path_spice bench sets OpenSTA's path delay against its deck in
+bare ring's rising path at typ_1p20V_25C the deck gave 460.60 ps at 2 ps and 460.57 ps at the
+written step of 0.1 ps (``path_spice-step-1.0``). Each transient ends once the port ``out`` has
+passed 98% of its swing, as the characterisation's do, because ngspice ended some decks on a step
+too small at their stop time, after every crossing (that deck at the written step, and the long_wire
+ring's falling path at slow_1p08V_m40C at 2 ps). The path_spice bench sets OpenSTA's path delay against its deck in
 ngspice, in percent of the deck's, bound at 10%, with the closed ring's sum of the same stages and
 edges beside.
 

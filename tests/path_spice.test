@@ -177,11 +177,11 @@ proc ring_paths {ring} {
     dict get $::ring_paths $ring
 }
 
-test path_spice-step-1.0 {a deck at the closed ring's step lies within 0.5% of the same deck at the step that sta wrote, with a largest step of 0.5 ps} -body {
+test path_spice-step-1.0 {a deck at the closed ring's step lies within 0.5% of the same deck at the step that sta wrote} -body {
     set path [dict get [ring_paths bare] rise]
     set written [irpec::path_spice::run_deck [dict get $path deck] $::typ rise fall written]
     set share [expr {([dict get $path spice] - [dict get $written delay]) / [dict get $written delay]}]
-    puts [format "path_spice-step-1.0: bare rise at 2 ps %.3f ps, at 0.1 ps with 0.5 ps at most %.3f ps, %+.4f%%" \
+    puts [format "path_spice-step-1.0: bare rise at 2 ps %.3f ps, at 0.1 ps %.3f ps, %+.4f%%" \
         [expr {[dict get $path spice] * 1e12}] [expr {[dict get $written delay] * 1e12}] [expr {100.0 * $share}]]
     expr {abs($share) <= 0.005}
 } -result 1

@@ -2,11 +2,6 @@
 # path_spice.tcl    write_path_spice decks of the opened rings in ngspice
 # ------------------------------------------------------------------------------
 namespace eval irpec::path_spice {
-    # A deck at the 0.1 ps step that sta writes, with no largest step, ends
-    # in ngspice on a step too small at its stop time, after its crossings.
-    # At the written step it runs with this largest step (s).
-    variable written_most 0.5e-12
-
     # The point of each cell that checks the subcircuit file against the
     # kit's netlist, and the share by which the two may differ
     variable check_slew  50e-12
@@ -209,11 +204,11 @@ proc irpec::path_spice::check_models {path corner_name} {
 # A deck as sta wrote it, with its .tran line at STEP and its .print line
 # replaced by the measures of the path: the port in crossing at its edge and
 # the port out at its own, both at the corner's input threshold, and any
-# more as {name node edge}. An empty step keeps the written one, with the
-# largest step of written_most. A deck without exactly one of each line
-# fails.
+# more as {name node edge}. An empty step keeps the written one. The
+# transient ends once the port out has passed the characterisation's stop
+# level, because ngspice ended some decks on a step too small at their stop
+# time, after every crossing. A deck without exactly one of each line fails.
 proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
-    variable written_most
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set lines {}
@@ -227,9 +222,7 @@ proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
                         || ![string is double -strict [lindex $words 2]]} {
                     error "path_spice: the deck's .tran line is not a step and a stop: $line"
                 }
-                if {$step eq ""} {
-                    set line [format ".tran %s %s 0 %.6g" [lindex $words 1] [lindex $words 2] $written_most]
-                } else {
+                if {$step ne ""} {
                     set line [format ".tran %.6g %s" $step [lindex $words 2]]
                 }
                 incr trans
@@ -241,7 +234,8 @@ proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
             .end {
                 set in_level [expr {$vdd * [irpec::characterise::fraction $attributes input_threshold_pct_$in_edge]}]
                 set out_level [expr {$vdd * [irpec::characterise::fraction $attributes input_threshold_pct_$out_edge]}]
-                lappend lines ".control" "set num_threads=1" "run" "echo irpec-point path" \
+                lappend lines ".control" "set num_threads=1" \
+                    "stop [irpec::characterise::stop_when $corner {out} $out_edge]" "run" "echo irpec-point path" \
                     [format "meas tran path_in when v(in)=%.6g %s=1" $in_level $in_edge] \
                     [format "meas tran path_out when v(out)=%.6g %s=1" $out_level $out_edge]
                 foreach measure $more {
