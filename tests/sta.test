@@ -203,15 +203,25 @@ test sta-sdf-1.0 {the pair's SDF reads back, and the IOPATH of s2 equals report_
     lmap edge {rise fall} {expr {[dict get $checked $edge sdf] == [dict get $checked $edge dcalc]}}
 } -result {1 1}
 
-test sta-sdf-1.1 {an IOPATH of s2 one printed unit off report_dcalc fails} -body {
-    set result [pair_run dnet $pair_sdf]
-    set text [irpec::read_file $pair_sdf]
-    set rise [dict get [lindex [irpec::sta::iopath $text s2 A $pair_sdf] 0] rise]
-    set changed [format %.6f [expr {$rise + 1e-6}]]
-    set shifted [file join $sta_scratch sdf shifted.sdf]
+# The IOPATH of s2 moved by UNITS of its last printed digit
+proc shifted_sdf {units} {
+    set text [irpec::read_file $::pair_sdf]
+    set rise [dict get [lindex [irpec::sta::iopath $text s2 A $::pair_sdf] 0] rise]
+    set changed [format %.6f [expr {$rise + $units * 1e-6}]]
+    set shifted [file join $::sta_scratch sdf shifted_$units.sdf]
     irpec::write_file $shifted [string map [list "::$rise)" "::$changed)"] $text]
-    irpec::sta::check_sdf $shifted $pair_liberty $pair_netlist pair_open $result s2 [file join $sta_scratch sdf shifted.log]
+}
+
+test sta-sdf-1.1 {an IOPATH of s2 two printed units off report_dcalc fails} -body {
+    set result [pair_run dnet $pair_sdf]
+    irpec::sta::check_sdf [shifted_sdf 2] $pair_liberty $pair_netlist pair_open $result s2 [file join $sta_scratch sdf shifted.log]
 } -returnCodes error -match glob -result {sta: the SDF IOPATH A of s2, rise *, differs from report_dcalc's *}
+
+test sta-sdf-1.4 {one printed unit off, which the two roundings give, passes} -body {
+    set result [pair_run dnet $pair_sdf]
+    dict exists [irpec::sta::check_sdf [shifted_sdf 1] $pair_liberty $pair_netlist pair_open $result s2 \
+        [file join $sta_scratch sdf shifted.log]] rise
+} -result 1
 
 test sta-sdf-1.2 {an SDF without the IOPATH of s2 fails} -body {
     irpec::sta::iopath "(DELAYFILE\n (TIMESCALE 1ns)\n (CELL\n  (INSTANCE s2)\n )\n)" s2 A nothing.sdf

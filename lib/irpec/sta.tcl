@@ -485,8 +485,11 @@ proc irpec::sta::check_sdf {sdf liberty netlist design result inst log} {
         set edge [dict get $row out_edge]
         set printed [dict get $delays $edge]
         set value [expr {$printed * $scale}]
+        # Both the SDF and report_dcalc round to the printed unit on their
+        # own, so one unit between them is rounding (0.257123 ns against
+        # 0.257124 ns for the fanout ring's s2 at slow_1p08V_125C)
         regexp {\.([0-9]+)$} $printed -> decimals
-        if {abs($value - [dict get $row cell_delay]) > 0.5 * 10.0 ** -[string length $decimals] * $scale} {
+        if {abs($value - [dict get $row cell_delay]) > (1.0 + 1e-6) * 10.0 ** -[string length $decimals] * $scale} {
             error [format "sta: the SDF IOPATH %s of %s, %s %s, differs from report_dcalc's %.6g s" \
                 [dict get $row pin] $inst $edge $printed [dict get $row cell_delay]]
         }
