@@ -359,7 +359,12 @@ typ_1p20V_25C and fast_1p32V_m40C, mux2_1 at fast_1p32V_125C), in 758 s. Its fir
 repeat kept the step floor of its slew, stopped buf_8 at seven corners and mux2_1 at one on the step
 check of the smallest slew and load (``doc/design_review.rst``, section 2).
 
-``tclsh bin/irpec datasheet`` wrote ``doc/cells.rst`` from the nine libraries of that run: each
+In ``bash .ci/run`` held to two cores the 40 sessions of the CI sample added up to 1494 s on commit
+73e6002 and 1770 s on commit 4b34803 before the 6 ps slew, and to 1991 s on commit 09566e0 with it,
+while a second CI of that commit ran on the other six cores. The whole run took 2054 s (34.2
+minutes) there.
+
+``tclsh bin/irpec datasheet`` wrote ``doc/cells.rst`` from the nine libraries of that ``make release``: each
 cell's area, the pin capacitance of every input and its delays and slews at two reference points
 at every corner.
 

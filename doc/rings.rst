@@ -410,3 +410,19 @@ lock (commit 4b34803) the ring and stage benches at slow_1p08V_125C ran the long
 (54.5 s more).
 The whole ``bash .ci/run`` of that clone took 1707 s (28.5 minutes) on two cores, against 1555 s on
 commit 74e10f4 before the closed rings, with the rings step at 41 s.
+
+On commit 09566e0, with the 6 ps index slew and the path_spice bench, ``bash .ci/run`` held to two
+cores passed in 2054 s (34.2 minutes) while a second clean clone of the same commit ran on the other
+six cores (1116 s), so the two shared the machine's memory. Its benches took the seconds listed in
+the table below, with the closed rings at 96.9, 40.3 and 90.4 s of ngspice.
+
+=============== ====== ==== ======= ===== ===== ========== =====
+corner          driver ceff far_end ring  stage path_spice total
+=============== ====== ==== ======= ===== ===== ========== =====
+typ_1p20V_25C   34.3   56.1 4.6     109.8 10.7  31.5       247.0
+fast_1p32V_m40C 38.1   57.4 4.6     49.5  10.2  23.2       183.0
+slow_1p08V_125C 30.9   62.3 5.4     104.0 27.0  36.0       265.6
+=============== ====== ==== ======= ===== ===== ========== =====
+
+In that run the six benches passed the 240 core seconds a corner at typ_1p20V_25C and
+slow_1p08V_125C, which ``signoff/pending`` holds.
