@@ -398,7 +398,11 @@ kit's points and their values are unchanged, with 198 of 198 liberty, 54 of 54 l
 stopped at slow_1p08V_25C on a deck of the bare ring that met a singular matrix, which the port links
 of 1 mohm have since mended (``doc/rings.rst``, section 6), and the stage bench found stages at the
 six corners without CI past the errors that their rows then stated, which the rows now state at
-all nine corners. The driver bench's unseen lumped points of the first slew interval now lie
+all nine corners. On the same libraries, with those changes and the path decks' stop at the
+characterisation's stop level, ``signoff run signoff/irpec-release.toml --release`` (commit 0f0f345,
+2026-12-21) ended SIGNOFF PASS: spec 12 of 12, faults 4 of 4, rebuilt 1 of 1, arcs 1908 of 1908, with
+the worst period error 8.35% (slow_1p08V_m40C), the worst judged stage 4.68% (fast_1p32V_125C) and
+the worst path 8.03% (slow_1p08V_m40C). The driver bench's unseen lumped points of the first slew interval now lie
 between 6 ps and 18.6 ps, and its figures moved as listed in the table below, in percent against
 the run of 2026-12-20 on the index without the 6 ps slew (``doc/driver.rst``, section 4). Its
 ladder figures and every figure of the ceff bench came out the same, because the held-out nets'
