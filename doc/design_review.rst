@@ -676,3 +676,14 @@ below in the same form.
        3.51598 fF with which they were generated. They regenerate to the byte. The new slew
        interval is judged at the driver bench's unseen lumped points and by the rings.
      - ``nets-sets-1.0``, ``nets-pin-1.0`` and ``rings-write-1.0``. Built.
+   * - SDF read-back at two roundings
+     - The read-back check held the SDF's IOPATH within half a printed unit of report_dcalc's delay,
+       but both are printed to six decimals on their own. On the fanout ring at slow_1p08V_125C the
+       SDF gave 0.257123 ns and report_dcalc 0.257124 ns for the same arc, and CI stopped.
+     - medium
+     - The check allows one printed unit, the most that two roundings of one value can leave. It
+       is looser than before by half a unit, and two units still fail. Printing report_dcalc with
+       more digits would keep the half unit, and is not done, because the block matching of
+       section 9 of the irpec architecture reads six.
+     - ``sta-sdf-1.1`` (two units fail) and ``sta-sdf-1.4`` (one unit passes) in ``tests/sta.test``.
+       Built.

@@ -204,7 +204,10 @@ keeps its sense and stays within the figure of its corner and one point more.
 
 The periods of ``irpec period`` (2026-12-21, on the libraries of ``make release`` with the 6 ps
 index slew, the figures of the ring bench) are listed in the table below, in ps, with the error of
-each prediction against the closed ring.
+each prediction against the closed ring. That run took the stand-in of the nets from the Liberty
+sample with the 6 ps ramp (3.51299 fF), before the stand-in was held at 3.51598 fF, which moves the
+predictions by 0.03% at most (the bare ring's irpec period at typ_1p20V_25C is 871.65 ps with the
+held stand-in).
 
 ========= =============== ======= ================ ================ ================
 ring      corner          ngspice OpenSTA, D_NET   OpenSTA, R_NET   irpec
@@ -341,7 +344,8 @@ greatest value of each part.
 
 ``irpec period --measured tests/cases/measured_example.csv -corners "typ_1p20V_25C fast_1p32V_m40C
 slow_1p08V_125C"`` (2026-12-21, on the libraries of ``make release``) gave the errors and parts
-listed in the table below, in ps against the closed ring, OpenSTA's on its ``*D_NET`` form. irpec's
+listed in the table below, in ps against the closed ring, OpenSTA's on its ``*D_NET`` form, with
+the stand-in of the run of section 5. irpec's
 error holds the cell tables, wires and receiver charges parts, and OpenSTA's all five. The last
 column is what the parts leave, the same for both predictions, with its share of the period.
 

@@ -188,19 +188,13 @@ proc irpec::period::ring_corners {} {
     return $found
 }
 
-# One row of a ring at a corner: the periods of OpenSTA on both SPEF forms,
-# of irpec and of the closed ring, in s, and the measured frequency in Hz
-# or empty
-proc irpec::period::row {ring corner folder measured} {
-    lassign [irpec::stages::timing $ring $corner charge] result
-    set irpec [irpec::stages::period $result]
-    set closed [dict get [irpec::closed::run $ring $corner [file join $folder $ring closed] $irpec] period]
-    set row [dict create ring $ring corner $corner irpec $irpec closed $closed \
-        measured [expr {[dict exists $measured "$ring $corner"] ? [dict get $measured "$ring $corner"] : ""}]]
-    foreach form {dnet rnet} {
-        dict set row $form [dict get [irpec::sta::time $ring $corner $form] period]
-    }
-    return $row
+# One row of a ring at a corner from its split: the periods of OpenSTA on
+# both SPEF forms, of irpec and of the closed ring, in s, and the measured
+# frequency in Hz or empty
+proc irpec::period::row {found measured} {
+    set key "[dict get $found ring] [dict get $found corner]"
+    dict merge [dict create ring [dict get $found ring] corner [dict get $found corner]] [dict get $found periods] \
+        [dict create measured [expr {[dict exists $measured $key] ? [dict get $measured $key] : ""}]]
 }
 
 # Errors of a row in percent: each prediction against the closed ring, and
@@ -268,9 +262,9 @@ proc irpec::period::run {corners measured_path} {
     set splits {}
     foreach corner $corners {
         foreach ring [irpec::rings::names] {
-            lappend rows [row $ring $corner $folder $measured]
-            lappend splits [irpec::split::text [irpec::split::ring_parts \
-                [irpec::split::stages $ring $corner [file join $folder $ring $corner]]]]
+            set found [irpec::split::stages $ring $corner [file join $folder $ring $corner]]
+            lappend rows [row $found $measured]
+            lappend splits [irpec::split::text [irpec::split::ring_parts $found]]
         }
     }
     set text "[table $rows]\n\nerror split in ps against the closed ring\n[join $splits \n]"

@@ -70,7 +70,8 @@ proc irpec::split::alone {model corner_name net out_edge slew mode folder} {
 # split, in s: the closed ring's delay, irpec's with receiver charges and
 # with Liberty capacitance at their own slews, OpenSTA's on both SPEF forms,
 # the transistor cell into the full net at each irpec slew with real
-# receivers and with Liberty capacitance, and into the lumped Ceff
+# receivers and with Liberty capacitance, and into the lumped Ceff. periods
+# holds the ring's period by irpec, OpenSTA on both forms and the closed ring.
 proc irpec::split::stages {ring corner folder} {
     set model [irpec::driver::read $corner]
     set nets [irpec::rings::nets $ring]
@@ -81,9 +82,12 @@ proc irpec::split::stages {ring corner folder} {
     set charge_rows [irpec::bench::own_rows $charge]
     set liberty_rows [irpec::bench::own_rows $liberty]
     set sta [dict create]
+    set periods [dict create irpec [irpec::stages::period $charge] closed [dict get $closed period]]
     foreach form {dnet rnet} {
+        set timed [irpec::sta::time $ring $corner $form]
+        dict set periods $form [dict get $timed period]
         foreach launch {rise fall} {
-            foreach row [dict get [irpec::sta::time $ring $corner $form] launches $launch] {
+            foreach row [dict get $timed launches $launch] {
                 dict set sta $form [dict get $row inst] [dict get $row out_edge] [dict get $row delay]
             }
         }
@@ -114,7 +118,7 @@ proc irpec::split::stages {ring corner folder} {
                 lumped        [dict get $lumped $edge]]
         }
     }
-    dict create ring $ring corner $corner period [dict get $closed period] rows $rows
+    dict create ring $ring corner $corner period [dict get $closed period] periods $periods rows $rows
 }
 
 # ------------------------------------------------------------------------------
