@@ -4,8 +4,9 @@ Design review record
 
 This table is the project's record of the findings on its plan. It holds the eight findings of the
 design review of the irpec architecture, the five cases of a second review of the plan, the five
-findings of a third review, the four findings of a fourth review and the five findings of a fifth
-review, each with its failing case, its fix and the tests or runs that cover it. The second review gave its cases no severity, so they are
+findings of a third review, the four findings of a fourth review, the five findings of a fifth
+review and the six findings of a sixth review, each with its failing case, its fix and the tests or
+runs that cover it. The second review gave its cases no severity, so they are
 entered as not graded. A covering test or run that does not exist yet is marked "not built yet" and
 stands in ``signoff/pending`` under an ``irpec-plan:`` key.
 
@@ -321,6 +322,72 @@ The findings and their state are listed in the table below.
        the in-place values, 1.96 times less, with every value of its Liberty and driver models the
        same. The two-core CI runs stand there too, and ``irpec-plan:budget/characterisation``
        keeps their figure while the characterisation stays over 16 minutes.
+   * - Sixth review, finding 28: the tables are characterised with a straight ramp, and no ring
+       stage sees one
+     - The bare ring's inv_1 s2 at typ_1p20V_25C takes 33.20 and 27.26 ps in the closed ring,
+       29.60 and 23.58 ps under a ramp at the ring's measured 20-80 slew, and 33.17 and 27.23 ps
+       when the ring's own input is replayed. irpec's period was 5.5% to 8.3% short at the nine
+       corners.
+     - high
+     - Every deck that drives a cell input takes the corner's gate edge from ``irpec waveform``,
+       scaled to its index slew, and each library carries it as ``normalized_driver_waveform``
+       and gives it to sign-off as ``[models] waveform`` (the irpec architecture, sections 3.2, 4
+       and 11.1).
+     - The stage and ring benches at the nine corners of ``make release`` (``doc/rings.rst``),
+       ``closed-hand-1.0``, the kit medians of ``doc/characterisation.rst``, and
+       ``gate_edge-point-*`` in ``tests/gate_edge.test``, an arc point against a plain PWL deck of
+       the same edge. Built.
+   * - Sixth review, finding 29: one typical waveform misses the slow corner's tails
+     - The mean edge reaches 99% of the swing 2.08 spans after the delay threshold at
+       typ_1p20V_25C and 2.35 at slow_1p08V_m40C. inv_1 into 4 fF and one inv_1 at
+       slow_1p08V_m40C took 60.45 ps under the typical mean and 64.98 ps under that corner's own
+       rising edge (-7.0%).
+     - high
+     - The edge is measured at each corner and used in that corner's decks and Liberty. Sign-off
+       runs one configuration per corner through the ``corner`` entry of ``[vars]``, which
+       includes that corner's ``[[corner]]`` entry and ``build/waveform/CORNER.toml``.
+     - The stage bench at the nine corners of ``make release``, and the waveform table of
+       ``doc/characterisation.rst``. Built.
+   * - Sixth review, finding 30: the waveform generator could give two answers
+     - The edge at the inv_1 input first moves 9.5% to 13.9% of the swing the wrong way, so the
+       0.5% share is crossed three times and its first crossing puts a 2-span foot on the
+       waveform. A two-stage chain gave the 99% point at 2.08 and 1.74 spans under 10 ps and
+       300 ps sources.
+     - medium
+     - The chain grows until its edge moves less than 0.02 spans between 10 ps and 1 ns sources.
+       Shares below one half are taken at their last crossing before the delay threshold and the
+       others at their first crossing after it. ``lib/irpec/grids.tcl`` holds the SHA-256 of the
+       waveform files that it was refined on, and a session at one of those corners fails on
+       another.
+     - ``waveform-*`` in ``tests/waveform.test`` (a non-monotone synthetic edge and the chain under
+       both sources at typ_1p20V_25C), and ``grid-waveform-*`` in ``tests/grid.test``. Built.
+   * - Sixth review, finding 31: negative waveform times break OpenSTA's path decks with only a
+       warning
+     - With time zero at the delay threshold, sta 3.1.0 writes the points below one half after its
+       own ``0 0`` point, ngspice 45 prints "non-increasing PWL time points" and steps the port,
+       and the path delay came out 2.9% long.
+     - medium
+     - The Liberty waveform's times start at zero and rise strictly, every log reader fails on
+       that warning, and the path-deck test checks the port's source times and its simulated
+       20-80 slew.
+     - ``path_spice-edge-*`` in ``tests/path_spice.test`` and ``measure-log-*`` in
+       ``tests/measure.test``. Built.
+   * - Sixth review, finding 32: sky130's typical index is too short for the long_wire ring
+     - The shipped typical inv_1 index of sky130_fd_sc_hd stops at 1.5 ns and 181 fF, while
+       3 mm of met2 is 2.68 kohm and 234 fF, so the inv_1 stage and the o21ai_1 after it would
+       look up outside their tables at ss_100C_1v60.
+     - high
+     - A sky130 cell's base grid is the union of its shipped indexes over the shipped corners,
+       refined, and a ring length changes only where a release corner still leaves a table
+       (the irpec architecture, section 15.1).
+     - The ring lookup check at every corner of the sky130 release run, not built yet.
+   * - Sixth review, finding 33: three sky130 CI corners break the 60 minutes
+     - Six sky130 cells at three corners are about 12 minutes on 2 cores, not 4, and two more
+       corners of benches add 4, which takes CI to about 66 minutes.
+     - medium
+     - CI runs sky130 at tt_025C_1v80 with every cell and bench, and the release run all nine
+       (the irpec architecture, sections 12 and 15.1).
+     - The two-core CI run of the sky130 characterisation, not built yet.
 
 2. Changes made while building
 ==============================

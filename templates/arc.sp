@@ -9,8 +9,7 @@
 * ------------------------------------------------------------------------------
 * Stimulus and load
 * ------------------------------------------------------------------------------
-.param vdd=@VDD@ t1=10p t2=1n ramp1=10p ramp2=10p cload=1f
-@LEVELS@
+.param vdd=@VDD@ cload=1f
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 @SOURCES@

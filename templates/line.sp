@@ -1,10 +1,10 @@
 * irpec line deck: @SEGMENTS@ segments of @LAYER@ at @CORNER@
 * ------------------------------------------------------------------------------
-* Ramp and line
+* Near-end source and line
 * ------------------------------------------------------------------------------
 .temp @TEMP@
-.param vdd=@VDD@ rseg=1 cseg=1f chalf=0.5f
-vnear n0 0 pwl(0 0 10p 0 20p {vdd})
+.param rseg=1 cseg=1f chalf=0.5f
+vnear n0 0 pwl(@NEAR@)
 @LADDER@
 
 .option @OPTIONS@

@@ -59,6 +59,14 @@ test measure-log-2.5 {a measure that is not a number voids the log} -body {
 
 # ------------------------------------------------------------------------------
 # Repeat blocks
+# ngspice 45 takes a PWL whose times fall back with this warning alone and
+# steps the source there.
+test measure-log-2.6 {a non-increasing PWL warning voids the log} -body {
+    set text [string map {"No. of Data Rows : 402\n"
+        "No. of Data Rows : 402\nWarning : voltage source va has non-increasing PWL time points.\n"} $log_text]
+    irpec::measure::read_log $text $log_expected
+} -returnCodes error -result {measure: ngspice reports "Warning : voltage source va has non-increasing PWL time points." at line 35}
+
 # ------------------------------------------------------------------------------
 # Point s0_i0_j0 runs again after its first values, s0_i0_j1 runs once.
 test measure-repeat-1.0 {a repeat block replaces the point's values and is marked} -body {

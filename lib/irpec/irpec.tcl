@@ -41,7 +41,7 @@ proc irpec::write_file {path text} {
     return $path
 }
 
-foreach part {kit cells deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages closed sta path_spice split dcalc period compare pending mapping histogram datasheet} {
+foreach part {kit cells waveform deck cache measure table wire nets reduce characterise grid degradation liberty driver ceff far_end reference study bench rings spef stages closed sta path_spice split dcalc period compare pending mapping histogram datasheet} {
     source [file join $irpec::library $part.tcl]
 }
 

@@ -26,6 +26,9 @@ namespace eval irpec::kit {
         slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
     }
     variable template TIMING_DELAY_7x7ds1
+
+    # Cell of the gate edge chain
+    variable edge_cell sg13g2_inv_1
 }
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # measure.tcl    ngspice log reader
 # ------------------------------------------------------------------------------
 namespace eval irpec::measure {
-    variable errors {^\s*(error|fatal)\M|\merror:|failed!|timestep too small|simulation\(s\) aborted|no such vector|cannot open|unable to open|undefined (parameter|subcircuit)|singular matrix|too (few|many) parameters}
+    variable errors {^\s*(error|fatal)\M|\merror:|failed!|timestep too small|simulation\(s\) aborted|no such vector|cannot open|unable to open|undefined (parameter|subcircuit)|singular matrix|too (few|many) parameters|non-increasing PWL time points}
 }
 
 # Point blocks of a log as "POINT NAME VALUE" lines, one per measure. A
