@@ -166,7 +166,7 @@ The findings and their state are listed in the table below.
        ``signoff/irpec-corners.toml`` (inv_1 and buf_8 at the other six), each whole, and
        ``make release`` runs ``signoff/irpec-release.toml`` with every cell at every corner. The
        three share their corners, kit and faults through included files.
-     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 9.
+     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 10.
        Built for inv_1 and nand2_2. buf_8 joins ``signoff/irpec-corners.toml`` with the six-cell
        characterisation.
    * - Third review, finding 15: the closed rings alone use up the bench budget
@@ -317,7 +317,7 @@ The findings and their state are listed in the table below.
      - low
      - The projections use 0.55, the stop rule's issue measures old and new side by side, and the
        breakpoint is deleted by its number.
-     - The side-by-side run of ``doc/characterisation.rst``, section 8, built: the CI sample's
+     - The side-by-side run of ``doc/characterisation.rst``, section 9, built: the CI sample's
        sessions took 4073.5 s with the decks of commit 0b391f5 and 2078.0 s with the stop rule and
        the in-place values, 1.96 times less, with every value of its Liberty and driver models the
        same. The two-core CI runs stand there too, and ``irpec-plan:budget/characterisation``
@@ -370,7 +370,7 @@ The findings and their state are listed in the table below.
      - The Liberty waveform's times start at zero and rise strictly, every log reader fails on
        that warning, and the path-deck test checks the port's source times and its simulated
        20-80 slew.
-     - ``path_spice-edge-*`` in ``tests/path_spice.test`` and ``measure-log-*`` in
+     - ``path_spice-waveform-*`` and ``path_spice-rewrite-*`` in ``tests/path_spice.test`` and ``measure-log-2.6`` in
        ``tests/measure.test``. Built.
    * - Sixth review, finding 32: sky130's typical index is too short for the long_wire ring
      - The shipped typical inv_1 index of sky130_fd_sc_hd stops at 1.5 ns and 181 fF, while
@@ -635,7 +635,7 @@ below in the same form.
        gave it (t1, the ramp's end and 1 s). All 3532 values then came out the same, and so did
        inv_1's 672 and the line's 405.
      - ``stop-alter-1.0`` in ``tests/stop.test`` and ``irpec compare`` of the CI sample against
-       the decks of commit 0b391f5 (``doc/characterisation.rst``, section 8). Built.
+       the decks of commit 0b391f5 (``doc/characterisation.rst``, section 9). Built.
    * - Stage rows hold to their measured error
      - The inv_1 on 3 mm of the long_wire ring misses the stage bound by itself (-14.80% at
        slow_1p08V_125C), so its row in ``signoff/pending`` would excuse the stage by name, and the

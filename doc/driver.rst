@@ -458,7 +458,7 @@ cores) signoff ran the three benches side by side, so the far_end bench ran its 
 took 23.6 to 23.8 s at the shipped corners, beside 75 to 76 s for the driver bench and 93 to 95 s
 for the ceff bench, and 2.9 to 3.7 s at the six corners of the CI sample. In the two-core run of
 commit 51a309e, whose reference decks end at the stop level of ``doc/characterisation.rst``,
-section 5, the far_end bench ran after the ceff bench and took 5.4 to 5.6 s at the shipped corners
+section 6, the far_end bench ran after the ceff bench and took 5.4 to 5.6 s at the shipped corners
 and 2.1 to 2.2 s at the others, beside 43 to 46 s for the driver bench and 72 to 75 s for the ceff
 bench. The three benches together stay under 200 of the 240 core seconds that the irpec
 architecture, section 12, gives all benches at a CI corner.

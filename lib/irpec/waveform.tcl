@@ -155,6 +155,7 @@ namespace eval irpec::waveform {
     # Chain lengths tried, and the move of a normalised time between the two
     # source ramps (spans) under which a length is long enough
     variable fewest   2
+    variable usual    5
     variable most     8
     variable moved    0.02
 
@@ -520,9 +521,12 @@ proc irpec::waveform::chain {corner stages folder} {
 # The shortest chain whose edges move by less than the limit between the
 # two source ramps, and the mean of the rising and falling edge behind the
 # 10 ps source ramp, which is the one written. At that length the edges
-# behind the 1 ns ramp lie within the limit of it.
+# behind the 1 ns ramp lie within the limit of it. The search starts at the
+# usual length and walks down while the shorter chain still passes, or up
+# until one passes, because every chain run costs 10 s to 20 s.
 proc irpec::waveform::measure {corner_name folder {fewest ""} {most ""}} {
     variable moved
+    variable usual
     if {$fewest eq ""} {
         set fewest $irpec::waveform::fewest
     }
@@ -530,19 +534,32 @@ proc irpec::waveform::measure {corner_name folder {fewest ""} {most ""}} {
         set most $irpec::waveform::most
     }
     set corner [irpec::kit::corner $corner_name]
-    for {set stages $fewest} {$stages <= $most} {incr stages} {
+    set runs [dict create]
+    set passed ""
+    set stages [expr {min(max($usual, $fewest), $most)}]
+    while {$stages >= $fewest && $stages <= $most} {
         set edges [chain $corner $stages $folder]
         set apart [apart [dict get $edges steep] [dict get $edges shallow]]
+        dict set runs $stages [list $edges $apart]
         if {[close_enough $apart]} {
-            set times [mean [dict get $edges steep rise] [dict get $edges steep fall] "$corner_name, the mean edge,"]
-            return [dict create corner $corner_name cell $irpec::kit::edge_cell stages $stages \
-                times [rounded $times "$corner_name, the mean edge"] apart $apart edges $edges]
+            set passed $stages
+            incr stages -1
+        } elseif {$passed ne ""} {
+            break
+        } else {
+            incr stages
         }
     }
-    error [format "waveform: at %s the %s edge of %d stages still moves %.4g spans at share %s between the\
-        %s and the %s source ramp, not less than %g" $corner_name \
-        [expr {[dict get $apart edge] eq "rise" ? "rising" : "falling"}] $most \
-        [dict get $apart largest] [dict get $apart share] [source_label steep] [source_label shallow] $moved]
+    if {$passed eq ""} {
+        error [format "waveform: at %s the %s edge of %d stages still moves %.4g spans at share %s between the\
+            %s and the %s source ramp, not less than %g" $corner_name \
+            [expr {[dict get $apart edge] eq "rise" ? "rising" : "falling"}] $most \
+            [dict get $apart largest] [dict get $apart share] [source_label steep] [source_label shallow] $moved]
+    }
+    lassign [dict get $runs $passed] edges apart
+    set times [mean [dict get $edges steep rise] [dict get $edges steep fall] "$corner_name, the mean edge,"]
+    dict create corner $corner_name cell $irpec::kit::edge_cell stages $passed \
+        times [rounded $times "$corner_name, the mean edge"] apart $apart edges $edges
 }
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 irpec characterises IHP SG13G2 standard cells in ngspice and writes one Liberty library per corner.
 Later stages build driver models, reduce RC nets to pi models, compute effective capacitance, write
 SPEF and compare OpenSTA's ring-oscillator timing with ngspice. Every number in a model comes from
-the project's own ngspice runs.
+the project's own ngspice runs. Each deck drives a cell input with the kit's own gate edge, measured
+at each corner on a chain of inv_1, which every library carries as `normalized_driver_waveform` and
+sign-off takes as its input edge.
 
 ## 1. Fresh machine
 
@@ -52,9 +54,10 @@ The `irpec` command has the subcommands listed in the table below.
 | command                                                    | action                                                   |
 |------------------------------------------------------------|----------------------------------------------------------|
 | `bin/irpec characterise -cells LIST -corners LIST -jobs N -runner R` | characterises the cells at the corners with N workers (default `nproc`) under `xargs` or `parallel` and writes one Liberty file per corner |
-| `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
+| `bin/irpec waveform ?-corners LIST?`                       | measures the gate edge of each corner (default the three shipped) on a chain of inv_1 and writes `build/waveform/CORNER.tcl` for the decks and `build/waveform/CORNER.toml` for sign-off |
+| `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner, and fails when the corner's gate edge differs from the one that `lib/irpec/grids.tcl` was refined on |
 | `bin/irpec line CORNER`                                    | runs the ngspice session of the Metal2 line at one corner for the transition degradation tables |
-| `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) and writes `lib/irpec/grids.tcl` |
+| `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) under their gate edges and writes `lib/irpec/grids.tcl` with the SHA-256 of each corner's `build/waveform/CORNER.tcl` |
 | `bin/irpec grid interval -cells LIST -corners LIST -index N` | prints the worst midpoint error of slew interval N (default 0, from 6 ps) of each cell's index per corner, from the points that the last `irpec grid` left in `build/grid` |
 | `bin/irpec points CELL\|line CORNER PAIRS RESULT`           | simulates one cell, or the line, at the slew and load pairs of a file, a job of `irpec grid` |
 | `bin/irpec sample CORNER CELLS PATH`                       | writes a Liberty file of the cells at the corner to PATH |
@@ -83,7 +86,11 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec compare OLD_BUILD NEW_BUILD`                    | compares every value of `liberty/*.lib` and `driver/*.tcl` of two build folders word by word, prints the count that differ and the largest relative difference per file, and fails on a move over 0.01% or any other difference |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
 
-`irpec characterise` writes one line per cell and corner to `build/jobs/characterise.jobs`, the cells
+Every deck that drives a cell input takes the corner's gate edge, scaled so that its span between
+the slew thresholds is the index slew times `slew_derate_from_library`, as a PWL source of 20 points
+that is altered in place from point to point. `irpec characterise` first measures the gate edge of
+each of its corners (`build/jobs/waveform.jobs`, one `irpec waveform` a corner), so nothing measured
+is committed, then writes one line per cell and corner to `build/jobs/characterise.jobs`, the cells
 with more side states first, and runs that list with `xargs -P N` or, with `-runner parallel`, with
 GNU parallel. CI runs the six corners without shipped tables through GNU parallel. Across several
 machines GNU parallel takes the same list with `--sshloginfile`, which has not been run (it stands in
@@ -139,7 +146,9 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | path                           | contents                                                                     |
 |--------------------------------|------------------------------------------------------------------------------|
 | `build/liberty/CORNER.lib`     | Liberty library `irpec_sg13g2_CORNER`                                        |
+| `build/jobs/waveform.jobs`     | job list of the gate edges, one line per corner                              |
 | `build/jobs/characterise.jobs` | job list, one line per cell and corner and one per corner for the line       |
+| `build/waveform/CORNER.tcl`    | gate edge of a corner in spans at 17 shares of the swing, read by every deck and by the Liberty writer |
 | `build/run/CELL/CORNER/`       | working folder of one session (`session.sp`, `session.log`, `result.tcl`)    |
 | `build/run/line/CORNER/`       | working folder of the line session                                           |
 | `build/grid/`                  | job lists, point files and `report.txt` of `irpec grid`                      |
@@ -166,7 +175,7 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 
 CI characterises every cell at every corner while the measured projection for 2 cores stays under
 25 minutes (the irpec architecture, section 3.5). On the refined index the six cells at nine corners
-project at 57.5 minutes (`doc/characterisation.rst`, section 8), so CI characterises the sample
+project at 57.5 minutes (`doc/characterisation.rst`, section 9), so CI characterises the sample
 listed in the table below, and `make release` the full set.
 
 | step             | CI (`bash .ci/run`)                                                        | release (`make release`)                        |
