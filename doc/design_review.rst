@@ -370,8 +370,8 @@ The findings and their state are listed in the table below.
      - The Liberty waveform's times start at zero and rise strictly, every log reader fails on
        that warning, and the path-deck test checks the port's source times and its simulated
        20-80 slew.
-     - ``path_spice-waveform-*`` and ``path_spice-rewrite-*`` in ``tests/path_spice.test`` and ``measure-log-2.6`` in
-       ``tests/measure.test``. Built.
+     - ``path_spice-waveform-*`` and ``path_spice-rewrite-*`` in ``tests/path_spice.test``, and
+       ``measure-log-2.6`` in ``tests/measure.test``. Built.
    * - Sixth review, finding 32: sky130's typical index is too short for the long_wire ring
      - The shipped typical inv_1 index of sky130_fd_sc_hd stops at 1.5 ns and 181 fF, while
        3 mm of met2 is 2.68 kohm and 234 fF, so the inv_1 stage and the o21ai_1 after it would
