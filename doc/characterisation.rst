@@ -221,21 +221,26 @@ index. The edge's times are written into every deck, so a new edge gives new dec
 session is reused for it. The chain length of each corner and the edge's times at five of its
 shares, in spans from share 0.005, are listed in the table below.
 
-================ ====== ======= ======= ======= ======= =======
-corner           stages 0.05    0.2     0.5     0.8     0.95
-================ ====== ======= ======= ======= ======= =======
-typ_1p20V_m40C
-typ_1p20V_25C
-typ_1p20V_125C
-fast_1p32V_m40C
-fast_1p32V_25C
-fast_1p32V_125C
-slow_1p08V_m40C
-slow_1p08V_25C
-slow_1p08V_125C
-================ ====== ======= ======= ======= ======= =======
+================ ====== ======= ======= ======= ======= ======= ===========
+corner           stages 0.05    0.2     0.5     0.8     0.95    0.99 - 0.5
+================ ====== ======= ======= ======= ======= ======= ===========
+typ_1p20V_m40C   5      0.08445 0.3155  0.7209  1.316   2.271   2.118
+typ_1p20V_25C    6      0.08499 0.3116  0.7073  1.312   2.185   2.040
+typ_1p20V_125C   6      0.08891 0.3124  0.6975  1.312   2.091   1.948
+fast_1p32V_m40C  6      0.08178 0.2949  0.6705  1.295   2.058   1.933
+fast_1p32V_25C   6      0.08385 0.2946  0.6632  1.295   2.001   1.881
+fast_1p32V_125C  6      0.09059 0.3022  0.6636  1.302   1.948   1.824
+slow_1p08V_m40C  5      0.08695 0.3354  0.7695  1.335   2.504   2.312
+slow_1p08V_25C   5      0.08735 0.3321  0.7585  1.332   2.42    2.240
+slow_1p08V_125C  5      0.08973 0.3298  0.7443  1.33    2.303   2.130
+================ ====== ======= ======= ======= ======= ======= ===========
 
-figures to be written from the release run
+The table comes from the ``irpec waveform`` runs of ``make release`` on commit f712e61
+(2026-12-21), which gave the files whose hashes ``lib/irpec/grids.tcl`` holds at the three shipped
+corners. The last column is the time from the delay threshold to 99% of the swing. The slow corners
+keep the longest upper tail (2.31 spans at slow_1p08V_m40C against 2.04 at typ_1p20V_25C), which is
+why each corner has its own edge. A chain of five stages settles at the slow corners and at
+typ_1p20V_m40C, and six elsewhere.
 
 6. Step and stop
 ================

@@ -88,8 +88,8 @@ of the ring table (o21ai_1 A1 with A2 low and B1 high, xnor2_1 A with B low).
 ===============
 
 The study drives the full ladder of each study net with the driver of each rule in ngspice, and the
-transistor cell with the characterisation ramp into the same ladder, and compares the near-end delay
-and slew of both edges. Each driver is looked up at the net's Ceff (section 7), which its own Rd
+transistor cell under the characterisation's gate edge into the same ladder, and compares the
+near-end delay and slew of both edges. Each driver is looked up at the net's Ceff (section 7), which its own Rd
 sets. Every load pin is a linear capacitor of its Liberty capacitance of the edge, in the cell's
 deck and in the drivers' alike, so the study sees the driver and not the receivers. Errors are given
 in percent of the larger of the cell's figure and 40 ps. ``tclsh bin/irpec study driver -corner
@@ -273,7 +273,7 @@ of its loads, so it takes ``-receivers none``, its capacitances as written.
 The ceff bench, ``irpec bench ceff``, is a ``[[bench]]`` of every sign-off configuration, so at the
 six corners of the CI sample it judges the held-out nets whose driver and receivers are inv_1 and
 buf_8. Its references drive the full ladder of each held-out net with the transistor cell under the
-characterisation's input ramp, and load every load pin with a real instance of the cell that the
+characterisation's gate edge, and load every load pin with a real instance of the cell that the
 net names. The side inputs of each receiver are tied at the levels of the ring table, so that it
 switches, and its output drives a fixed capacitor of 5 fF. For both edges of every net the bench
 finds, by the secant method on the transistor cell's own ngspice runs, the lumped load that gives

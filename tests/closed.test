@@ -308,7 +308,7 @@ proc hand_stage {} {
     set stage [lindex [dict get $run stages] 1]
     set attributes [dict get $::typ attributes]
     set vdd [dict get $::typ vdd]
-    set waveform [irpec::waveform::get typ_1p20V_25C]
+    set waveform [irpec::waveform::read [irpec::waveform::path typ_1p20V_25C] typ_1p20V_25C]
     set falling [irpec::waveform::edge $waveform [irpec::waveform::span $attributes [dict get $stage edges rise slew]]]
     set rising [irpec::waveform::edge $waveform [irpec::waveform::span $attributes [dict get $stage edges fall slew]]]
     set first 0.1e-9
@@ -327,8 +327,9 @@ proc hand_stage {} {
 }
 
 # The irpec architecture's hand check asks for the inv_1 stage within 2%.
-# signoff/pending holds the difference that a straight ramp gave, so the
-# comparison runs only once that row is gone. closed-hand-1.1 prints it.
+# signoff/pending holds the difference that the gate edge gives, so the
+# comparison runs only once that row is gone. It reads the corner's measured
+# gate edge, which irpec waveform writes before any session.
 set hand_listed [expr {[lsearch -index 0 [irpec::pending::rows [file join $root signoff pending]] irpec-test:closed_hand_check] >= 0}]
 testConstraint closedHandMet [expr {!$hand_listed}]
 
@@ -341,7 +342,6 @@ test closed-hand-1.0 {the bare ring's inv_1 stage against a separate deck driven
 # of the gate edge: an ideal source replays n1_n1 from a closed run
 test closed-hand-1.1 {the bare ring's inv_1 stage against the same stage driven by its recorded input waveform, within 0.5%} -body {
     set run [bare_run]
-    puts "closed-hand-1.1: bare s2 inv_1, ring against the gate edge at the ring's slew: [hand_stage]"
     set folder [file join $::closed_scratch record]
     file mkdir $folder
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]

@@ -19,7 +19,7 @@ set receiver_tolerance 0.01
 # pin capacitance is measured, the kit's smallest and a slow one
 set least_slew         6e-12
 set fast_slew          18.6e-12
-set slow_slew          251.7e-12
+set slow_slew          329.4e-12
 
 # Written capacitance of pin B in farads
 proc written_capacitance {text edge scale} {
@@ -84,9 +84,9 @@ proc edge_length {} {
 # (a step of 0.6 V) and to its later slew threshold at 149.49 ps (0.96 V
 # rising, 0.24 V falling, a step of 0.96 V).
 #
-# The slow deck's edges span 251.7 ps and last 1087.8 ps. They give the
-# receiver charges to the 50% crossing at 643.87 ps and to the later slew
-# threshold at 769.72 ps.
+# The slow deck's edges span 329.4 ps and last 1423.6 ps. They give the
+# receiver charges to the 50% crossing at 811.77 ps and to the later slew
+# threshold at 976.47 ps.
 set separate_start 100e-12
 
 # Values of a PWL source for the test edge from one level to another
@@ -185,7 +185,7 @@ proc separate_run {} {
                 to=[separate_crossing $::slow_slew $share]"
         }
     }
-    set slow [separate_deck slow $::slow_slew 0.5e-12 1.5e-9 $measures]
+    set slow [separate_deck slow $::slow_slew 0.5e-12 2e-9 $measures]
     dict with fast {}
     dict with slow {}
 
@@ -343,7 +343,7 @@ test pincap-slow-1.0 {the slow edge is the test edge at an index slew of nand2_2
     list $slow_index [format %.6g [expr {[lindex $slews $slow_index] * 1e12}]] \
         [format %.6g [expr {[irpec::waveform::length [irpec::characterise::input_edge $corner $slow_slew]] * 1e12}]] \
         [format %.6g [expr {[edge_length] * $slow_slew * 1e12}]]
-} -result {7 251.7 1087.8 1087.8}
+} -result {6 329.4 1423.6 1423.6}
 
 proc slow_comparison {edge} {
     set session [lindex [dict get $::result receivers B $edge delay] $::slow_index]
@@ -386,6 +386,6 @@ test pincap-slow-3.0 {every charge of pin B grows from the first to the last ind
         }
     }
     return $found
-} -result {rise first 15 grows rise delay 15 grows rise slew 15 grows fall first 15 grows fall delay 15 grows fall slew 15 grows}
+} -result {rise first 13 grows rise delay 13 grows rise slew 13 grows fall first 13 grows fall delay 13 grows fall slew 13 grows}
 
 cleanupTests
