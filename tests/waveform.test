@@ -11,6 +11,10 @@ package require irpec
 set waveform_scratch [file join $root build test waveform]
 file delete -force $waveform_scratch
 file mkdir $waveform_scratch
+
+# Scratch cache, so that every chain run of this file runs in ngspice
+set waveform_cache_body [info body irpec::cache::folder]
+proc irpec::cache::folder {} [list return [file join $waveform_scratch cache]]
 set waveform_cases [file join $root tests cases waveform]
 set typ [irpec::kit::corner typ_1p20V_25C]
 set header_thresholds {lower 0.2 upper 0.8 delay 0.5}
@@ -262,6 +266,22 @@ test waveform-chain-1.0 {at typ_1p20V_25C six stages give edges within 0.02 span
     return $found
 } -result {rise 17 1 0.000000 1.000000 fall 17 1 0.000000 1.000000}
 
+test waveform-cache-1.0 {the same chain again comes from the cache, with the same edges and no new log} -body {
+    set folder [file join $waveform_scratch chain]
+    set first [irpec::waveform::chain $typ 6 $folder]
+    file delete [file join $folder chain_6.log]
+    set again [irpec::waveform::chain $typ 6 $folder]
+    list [expr {$again eq $first}] [file exists [file join $folder chain_6.log]]
+} -result {1 0}
+
+test waveform-cache-1.1 {a cache entry short of a share or of an edge fails with its path} -body {
+    set times [lrepeat 17 0.5]
+    set whole [dict create steep [dict create rise $times fall $times] shallow [dict create rise $times fall $times]]
+    list [expr {[irpec::waveform::cached_edges $whole entry.meas] eq $whole}] \
+        [catch {irpec::waveform::cached_edges [dict set whole shallow fall [lrange $times 1 end]] entry.meas} one] $one \
+        [catch {irpec::waveform::cached_edges [dict remove $whole steep] entry.meas} two] $two
+} -result {1 1 {waveform: the cache entry entry.meas holds no fall times of the 1 ns chain} 1 {waveform: the cache entry entry.meas holds no rise times of the 10 ps chain}}
+
 test waveform-chain-1.1 {a corner that gives up at two stages fails naming the corner, the edge and the share} -body {
     irpec::waveform::measure typ_1p20V_25C [file join $waveform_scratch give_up] 2 2
 } -returnCodes error -match glob -result {waveform: at typ_1p20V_25C the *ing edge of 2 stages still moves * spans at share 0.* between the 10 ps and the 1 ns source ramp, not less than 0.02}
@@ -320,4 +340,5 @@ test waveform-summary-1.0 {a corner's line holds its stages, seconds and the tim
     irpec::waveform::summary [dict create corner typ_1p20V_25C stages 6 seconds 77.04 times [dict get $good times]]
 } -result {typ_1p20V_25C    6 stages   77.0 s  0.05:0.03338 0.2:0.1573 0.5:0.4964 0.8:1.157 0.95:2.157}
 
+proc irpec::cache::folder {} $waveform_cache_body
 cleanupTests

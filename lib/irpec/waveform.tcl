@@ -470,6 +470,22 @@ proc irpec::waveform::check_log {deck_path log_path} {
     }
 }
 
+# Normalised edges of a cached chain run, each chain's rising and falling
+# times at every share. A garbled entry fails with its path.
+proc irpec::waveform::cached_edges {text path} {
+    variable ramps
+    variable shares
+    foreach chain [dict keys $ramps] {
+        foreach edge {rise fall} {
+            if {[catch {dict get $text $chain $edge} times] || [llength $times] != [llength $shares]
+                    || [llength [lmap time $times {expr {[string is double -strict $time] ? $time : [continue]}}]] != [llength $shares]} {
+                error "waveform: the cache entry $path holds no $edge times of the [source_label $chain] chain"
+            }
+        }
+    }
+    return $text
+}
+
 # One ngspice run of both chains at a length: per chain the normalised times
 # of its rising and its falling edge, a dict chain -> edge -> times
 proc irpec::waveform::chain {corner stages folder} {
@@ -482,7 +498,15 @@ proc irpec::waveform::chain {corner stages folder} {
     file mkdir $folder
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
     file delete [file join $folder $waves]
-    irpec::write_file $deck_path [deck $corner $stages $waves]
+    set text [deck $corner $stages $waves]
+    irpec::write_file $deck_path $text
+
+    # A chain run already made from the same deck and models
+    set key [irpec::cache::key $text $folder [irpec::characterise::extra_files]]
+    set cached [irpec::cache::get $key]
+    if {$cached ne ""} {
+        return [cached_edges $cached [file join [irpec::cache::folder] $key.meas]]
+    }
 
     set ::env(OMP_NUM_THREADS) 1
     set ::env(PDK) $irpec::kit::name
@@ -515,6 +539,7 @@ proc irpec::waveform::chain {corner stages folder} {
             dict set found $chain $edge [normalise $sampled $volts $low $high [thresholds $attributes $edge] $what]
         }
     }
+    irpec::cache::put $key $found
     return $found
 }
 
