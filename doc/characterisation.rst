@@ -218,7 +218,7 @@ inserted.
 Nothing measured is committed. ``irpec characterise`` deletes each corner's waveform file and
 measures the edge again before its sessions, and only the hashes of the files are committed with the
 index. A chain run is cached under the key of its deck and model files, as a session is, so a
-second measurement of the same corner reads the normalised edges from ``build/cache``. The edge's times are written into every deck, so a new edge gives new decks and no cached
+second measurement of the same corner reads the normalised edges from ``build/cache/KEY.edge``. The edge's times are written into every deck, so a new edge gives new decks and no cached
 session is reused for it. The chain length of each corner and the edge's times at five of its
 shares, in spans from share 0.005, are listed in the table below.
 

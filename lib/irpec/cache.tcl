@@ -45,15 +45,15 @@ proc irpec::cache::key {deck folder {extra {}}} {
     hash $sums
 }
 
-proc irpec::cache::get {key} {
-    set path [file join [folder] $key.meas]
+proc irpec::cache::get {key {extension meas}} {
+    set path [file join [folder] $key.$extension]
     if {![file exists $path]} {
         return ""
     }
     irpec::read_file $path
 }
 
-proc irpec::cache::put {key text} {
+proc irpec::cache::put {key text {extension meas}} {
     file mkdir [folder]
-    irpec::write_file [file join [folder] $key.meas] $text
+    irpec::write_file [file join [folder] $key.$extension] $text
 }

@@ -503,9 +503,9 @@ proc irpec::waveform::chain {corner stages folder} {
 
     # A chain run already made from the same deck and models
     set key [irpec::cache::key $text $folder [irpec::characterise::extra_files]]
-    set cached [irpec::cache::get $key]
+    set cached [irpec::cache::get $key edge]
     if {$cached ne ""} {
-        return [cached_edges $cached [file join [irpec::cache::folder] $key.meas]]
+        return [cached_edges $cached [file join [irpec::cache::folder] $key.edge]]
     }
 
     set ::env(OMP_NUM_THREADS) 1
@@ -539,7 +539,7 @@ proc irpec::waveform::chain {corner stages folder} {
             dict set found $chain $edge [normalise $sampled $volts $low $high [thresholds $attributes $edge] $what]
         }
     }
-    irpec::cache::put $key $found
+    irpec::cache::put $key $found edge
     return $found
 }
 

@@ -160,6 +160,7 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/path_spice/`            | `cells.sp`, `CORNER/models.sp` and the decks and logs of `irpec path_spice`  |
 | `build/bench/`, `build/study/` | decks and logs of the benches and the studies, and the studies' tables        |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
+| `build/cache/KEY.edge`         | normalised edges of a finished chain run of `irpec waveform`                 |
 | `build/waveform/CORNER.toml`   | input edge of a corner, which its sign-off variants include                  |
 | `build/signoff/VARIANT/`       | sign-off report and tool logs of one variant, such as `irpec-typ_1p20V_25C` |
 | `build/signoff-VARIANT.txt`    | what `signoff run` printed for one CI variant                                |
