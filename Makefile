@@ -26,8 +26,7 @@ SAMPLE_DIR   ?= build/sample
 RINGS        := bare long_wire fanout
 RING_CORNERS ?= $(SHIPPED)
 
-# Sign-off configuration whose variants at the three shipped corners the kit
-# histograms read, and their folder
+# Sign-off run and folder of the kit histograms
 CONFIG       ?= irpec
 OUT          ?= build/doc
 
@@ -69,39 +68,24 @@ rings:
 test:
 	tclsh tests/all.tcl
 
-# One sign-off variant per corner, since [models] waveform is one input edge
-# for a whole configuration. Every variant runs, and any that fails fails
-# the target.
 signoff:
-	status=0; \
-	for corner in $(SHIPPED); do \
-	    signoff run signoff/irpec.toml -D corner=$$corner || status=1; \
-	done; \
-	for corner in $(UNSHIPPED); do \
-	    signoff run signoff/irpec-corners.toml -D corner=$$corner || status=1; \
-	done; \
-	exit $$status
+	signoff run signoff/irpec.toml
+	signoff run signoff/irpec-corners.toml
 
 histograms:
 	tclsh bin/irpec histogram -config $(CONFIG) -out $(OUT)
 
-# Characterisation measures each corner's waveform before its sessions. The
-# nine variants of irpec-release then run with --release, which fails on any
-# open row keyed irpec-release or irpec-release-CORNER; signoff reads no
-# irpec-plan row. The six corners then get the CI sample and its driver models
-# back from the cache, because a library may hold only the cells of the
-# configuration that judges it.
+# --release fails on any open row keyed irpec-release; signoff reads no irpec-plan
+# row. The six corners then get the CI sample and its driver models back from
+# the cache, because a library may hold only the cells of the configuration
+# that judges it.
 release:
 	$(MAKE) liberty CORNERS="$(SHIPPED) $(UNSHIPPED)"
 	$(MAKE) sample
 	$(MAKE) driver
 	$(MAKE) map MAPPED="$(SHIPPED) $(UNSHIPPED)"
 	$(MAKE) rings RING_CORNERS="$(SHIPPED) $(UNSHIPPED)"
-	status=0; \
-	for corner in $(SHIPPED) $(UNSHIPPED); do \
-	    signoff run signoff/irpec-release.toml -D corner=$$corner --release || status=1; \
-	done; \
-	exit $$status
+	signoff run signoff/irpec-release.toml --release
 	$(MAKE) corners
 	$(MAKE) driver
 

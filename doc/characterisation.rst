@@ -8,31 +8,27 @@ irpec characterisation
 Each cell is characterised at each corner by one job, ``irpec session CELL CORNER``, which runs in
 its own folder ``build/run/CELL/CORNER`` as one ngspice process with one thread. The job fills
 ``templates/arc.sp`` with the kit's transistor netlist, the MOS section and temperature of the
-corner, two transients per side state, input slew and load, the step check, two transients per input
-pin for its capacitance and two per input pin at every other index slew for its receiver charges
-(``doc/driver.rst``, section 6), and writes the result as ``session.sp``. Each input edge has a
+corner, two transients per side state, input slew and load, the step check, two transients per
+input pin for its capacitance and two per input pin at every other index slew for its receiver
+charges (``doc/driver.rst``, section 6), and writes the result as ``session.sp``. Each input edge has a
 transient of its own that starts from the operating point, with the switching pin at the edge's
-first level, so no edge sees the history of another. Every input of the cell is a PWL source of 20
-points. The switching pin's source takes the corner's gate edge (section 5) at the point's slew, and
-the side pins' sources hold their levels at the same times. The side pins and the load of a point,
-and the switching source for each of its edges, are changed in place by ``alter``, so no point needs
-a ``reset``, which would read the deck again with its model cards. The finished session's
+first level, so no edge sees the history of another. The side pins and the load of a point, and the
+switching source for each of its edges, are changed in place by ``alter``, so no point needs a
+``reset``, which would read the deck again with its model cards. The finished session's
 measurements are kept under ``build/cache`` by the SHA-256 of the deck and of every file that it
 includes, one entry per cell and corner, so an unchanged deck is never simulated twice. The session
 line gives the number of ngspice processes that the job started, which is 1 for a fresh run and 0
 for a cached one, and a session that would start more fails.
 
-``irpec characterise`` first measures the gate edge of every corner through
-``build/jobs/waveform.jobs``, one ``irpec waveform`` job a corner, and a corner without an edge
-fails the run before any session starts. It then writes the jobs into
-``build/jobs/characterise.jobs``, the cells with more side states first so that the longest sessions
-start early, runs both lists with ``xargs -P N`` or GNU parallel and writes
-``build/liberty/CORNER.lib`` from their results. A job whose ngspice run fails, reports an error or
-lacks a measure stops with the paths of its deck and log and caches nothing. Its cell is left out of
-that corner's library, and the run fails unless ``signoff/pending`` holds the row
-``irpec:liberty:CELL/CORNER/present`` with the measured error. The same row leaves out a cell whose
-tables miss in sign-off, and ``irpec:liberty:CORNER/present`` leaves out a whole corner. These paths
-are run by ``tests/jobs.test`` on a copy of the project whose nand2_2 deck is broken on purpose.
+``irpec characterise`` writes the jobs into ``build/jobs/characterise.jobs``, the cells with more
+side states first so that the longest sessions start early, runs them with ``xargs -P N`` or GNU
+parallel and writes ``build/liberty/CORNER.lib`` from their results. A job whose ngspice run fails,
+reports an error or lacks a measure stops with the paths of its deck and log and caches nothing.
+Its cell is left out of that corner's library, and the run fails unless ``signoff/pending`` holds
+the row ``irpec:liberty:CELL/CORNER/present`` with the measured error. The same row leaves out a cell
+whose tables miss in sign-off, and ``irpec:liberty:CORNER/present`` leaves out a whole corner. These
+paths are run by ``tests/jobs.test`` on a copy of the project whose nand2_2 deck is broken on
+purpose.
 
 2. Arcs and timing groups
 =========================
@@ -98,11 +94,11 @@ has gained fewer than 9 points over its base, which allows 16 on the kit's 7 and
 that start at 6 ps. Refinement stops after three rounds or when nothing is inserted, and a
 last round measures the midpoints of the final index. Each round runs only the points that no
 earlier round simulated, as one ngspice process per cell and corner (``irpec points``), and the
-union of the three corners' insertions is used at all nine. The line of section 8 is refined in
+union of the three corners' insertions is used at all nine. The line of section 7 is refined in
 the same run, on its slew and ``connect_delay`` axes.
 
 ``tclsh bin/irpec grid -jobs 7`` (2026-12-20) took 22 minutes and 6436 core seconds on the 8-core
-machine of section 9 and gave the index in the table below, then without the 6 ps slew.
+machine of section 8 and gave the index in the table below, then without the 6 ps slew.
 ``tclsh bin/irpec grid -jobs 6`` (2026-12-21, with the 6 ps slew) took about 14 minutes on six
 cores and inserted nothing into the new interval. It gave every cell the same index as before with
 6 ps in front, and the line the same index. The worst midpoint error is given on
@@ -120,7 +116,7 @@ sg13g2_buf_8   12    8     96     4.09%        1.38%       cell_fall at 18.6 ps,
 line           14    13    182    6.50%        1.42%       fall degradation at 485.1 ps, 299.4 ps, typ_1p20V_25C
 ============== ===== ===== ====== ============ =========== ======================================================
 
-That run came before a repeated point kept the step floor of its slew (section 6), so any 6 ps
+That run came before a repeated point kept the step floor of its slew (section 5), so any 6 ps
 point of it that repeated ran at a 1 ps step. ``irpec grid interval`` reads the last run's points
 and gives the worst midpoint of the interval
 from 6 ps to 18.6 ps (12.3 ps) per cell and corner, listed in the table below as a share of the
@@ -145,110 +141,13 @@ of them stay under the 5% or 2 ps of sign-off's arcs check. The slew axis gains 
 to 174 ps, where the output of the two-stage cells follows the input ramp closely. The 13 by 15 grid
 of the first runs had 195 points a cell, and the refined index has 96 to 192.
 
-5. Gate edge
-============
-
-Every deck drives a cell input with the gate edge of its corner, the edge that an inverter of the
-kit passes to the next one, scaled to the point's slew. ``irpec waveform`` measures it at each corner
-and writes it to ``build/waveform/CORNER.tcl`` for the decks and the Liberty writer and to
-``build/waveform/CORNER.toml`` for sign-off.
-
-Each ngspice run at the corner holds two chains of sg13g2_inv_1 of the same length, in which each
-inverter drives only the next. One chain is driven by a source ramp that crosses the full swing in
-10 ps and the other by one that takes 1 ns. Both sources rise at 20 ps and fall 0.25 ns after the
-rising 1 ns ramp has ended, and the run ends 0.25 ns after the falling one has ended. The edge is
-recorded at the input of the last inverter, where a gate drives it and a gate loads it. The
-transient runs with a largest step and a print step of 0.1 ps, and the recorded nodes are written
-with 12 digits. An edge whose window starts or ends more than 0.1% of the swing off its rail has not
-settled, and the run fails.
-
-Each recorded edge is taken as shares of the transition that it makes, so that a falling edge runs
-from share 0 to share 1 as a rising one does, with its thresholds mirrored. Its times at 17 shares
-(0.005, 0.01, 0.02, 0.05, 0.1 to 0.9 in steps of 0.1, 0.95, 0.98, 0.99 and 0.995) are taken linear
-between samples, measured from its crossing of the delay threshold and expressed in spans, a span
-being the time between its crossings of the two slew thresholds. The chain's edge first moves a
-part of the swing the wrong way, so a low share can be crossed more than once before the delay
-threshold. A share below the delay threshold is therefore taken at its last crossing before the
-delay crossing and a share above it at its first crossing after, which is where the edge passes
-that level for good. Times that do not rise strictly from share to share fail the run.
-
-A chain is long enough when no time of its rising or falling edge moves by 0.02 spans or more
-between the 10 ps and the 1 ns source ramp, so that the edge no longer depends on the source. The
-search starts at five stages and takes one stage off while the shorter chain still passes, down to
-two, or adds one until a chain passes, up to eight. A corner whose chain of eight stages still
-fails has no edge, and its run fails with the edge, the share and the move. The edges behind the
-10 ps ramp of the shortest chain that passed are kept.
-
-The rising and the falling edge are averaged share by share into one edge, which is shifted so
-that share 0.005 lies at zero. One edge serves both senses because sign-off's ``[models] waveform``
-is one input edge for a whole configuration. The Liberty's driver waveform and the decks take the
-same edge, so the tables, the library and sign-off all drive a cell alike. The times are written to
-four significant digits, and they must still rise strictly. A waveform file is read only when it
-holds exactly the keys corner, cell, stages, shares and times, the 17 shares above, times that start
-at zero and rise strictly and a chain of two stages or more, and any other file fails the read.
-
-The edge of an index slew is the normalised edge with its times multiplied by the span, which is
-the slew times ``slew_derate_from_library``. The kit's derate is 1 and its slew thresholds are 20%
-and 80%, so the edge at the 18.6 ps index slew crosses 20% and 80% of the supply 18.6 ps apart. The
-rails lie one interval before the first share and one after the last, on the lines through the two
-outer points, so the edge leaves and reaches its rails with its own slope. The edge thus has 19
-points, and each PWL source has 20 with the point at zero that holds the first level until the
-edge starts at 10 ps.
-
-Every deck that drives a cell input takes the corner's edge. These are the arc, step check, pin
-capacitance and receiver transients of every session, the points of ``irpec grid`` and the near end
-of the line (section 8). The library carries the edge as the ``normalized_driver_waveform``
-``irpec_gate_edge`` on a template of ``input_net_transition`` and ``normalized_voltage``. Its 19
-voltages are the 17 shares and the two rails, and it has one row per index slew of the library's
-cells, which holds the times of the decks' edge at that slew in the library's time unit. Every input
-pin names it as its ``driver_waveform_rise`` and ``driver_waveform_fall``. A row whose times as
-printed do not rise fails the writer, because OpenSTA reads such a row without a warning. Sign-off
-includes ``build/waveform/CORNER.toml``, which holds the same edge in spans with the rails added as
-in the decks, as its ``[models] waveform``. As a configuration takes one input edge, each sign-off
-configuration runs once per corner, as one variant.
-
-The index of section 4 was refined under the gate edges of the corners at which ``irpec grid`` ran.
-The grid writes the SHA-256 of each of their files ``build/waveform/CORNER.tcl`` into
-``lib/irpec/grids.tcl``, and it fails when one of them changes during its run. A session at one of
-those corners fails when the corner's file is missing or its SHA-256 differs from the recorded one,
-and a session at any corner fails when ``lib/irpec/grids.tcl`` holds no such hashes. A session at a
-corner outside the grid's run is not checked, because it uses the union of the points that the run
-inserted.
-
-Nothing measured is committed. ``irpec characterise`` deletes each corner's waveform file and
-measures the edge again before its sessions, and only the hashes of the files are committed with the
-index. A chain run is cached under the key of its deck and model files, as a session is, so a
-second measurement of the same corner reads the normalised edges from ``build/cache/KEY.edge``. The edge's times are written into every deck, so a new edge gives new decks and no cached
-session is reused for it. The chain length of each corner and the edge's times at five of its
-shares, in spans from share 0.005, are listed in the table below.
-
-================ ====== ======= ======= ======= ======= ======= ===========
-corner           stages 0.05    0.2     0.5     0.8     0.95    0.99 - 0.5
-================ ====== ======= ======= ======= ======= ======= ===========
-typ_1p20V_m40C   5      0.08445 0.3155  0.7209  1.316   2.271   2.118
-typ_1p20V_25C    6      0.08499 0.3116  0.7073  1.312   2.185   2.040
-typ_1p20V_125C   6      0.08891 0.3124  0.6975  1.312   2.091   1.948
-fast_1p32V_m40C  6      0.08178 0.2949  0.6705  1.295   2.058   1.933
-fast_1p32V_25C   6      0.08385 0.2946  0.6632  1.295   2.001   1.881
-fast_1p32V_125C  6      0.09059 0.3022  0.6636  1.302   1.948   1.824
-slow_1p08V_m40C  5      0.08695 0.3354  0.7695  1.335   2.504   2.312
-slow_1p08V_25C   5      0.08735 0.3321  0.7585  1.332   2.42    2.240
-slow_1p08V_125C  5      0.08973 0.3298  0.7443  1.33    2.303   2.130
-================ ====== ======= ======= ======= ======= ======= ===========
-
-The table comes from the ``irpec waveform`` runs of ``make release`` on commit f712e61
-(2026-12-21), which gave the files whose hashes ``lib/irpec/grids.tcl`` holds at the three shipped
-corners. The last column is the time from the delay threshold to 99% of the swing. The slow corners
-keep the longest upper tail (2.31 spans at slow_1p08V_m40C against 2.04 at typ_1p20V_25C), which is
-why each corner has its own edge. A chain of five stages settles at the slow corners and at
-typ_1p20V_m40C, and six elsewhere.
-
-6. Step and stop
+5. Step and stop
 ================
 
-The input of every arc is the corner's gate edge of section 5, whose span between the slew
-thresholds is the table slew times ``slew_derate_from_library``. Delay runs from the input's to the
-output's threshold crossing, and slew is the time between the slew thresholds divided by the derate.
+The input is a straight ramp whose full swing lasts the table slew times
+``slew_derate_from_library`` over the span of the slew thresholds (31 ps for the 18.6 ps index).
+Delay runs from the input's to the output's threshold crossing, and slew is the time between the
+slew thresholds divided by the derate.
 
 The largest internal step of ngspice is the print step, one fiftieth of a first estimate of the
 output slew and at least 1 ps, or at least 0.25 ps at the 6 ps index slew. There the output edge
@@ -261,7 +160,7 @@ estimate and eight estimated slews. Both estimates are given for the slow corner
 table, and the typical and fast corners take 0.65 and 0.45 of them. A point whose measured slew is
 more than twice its estimate runs again with the measured slew as its estimate, so with at least
 half the step. The decision and the repeat are written into the deck in ngspice's control language
-(``let``, ``if`` and ``alter``), so a repeat costs no second process. The log marks a repeated
+(``let``, ``if`` and ``alterparam``), so a repeat costs no second process. The log marks a repeated
 point, and its second set of measures replaces the first. At the middle point of the first side
 state every session also runs with a step four times finer, and both delays must move by less than
 0.3%. So must both delays and both slews of the point of the smallest slew and load. The finer runs
@@ -278,34 +177,28 @@ all`` would remove the saves too, so each breakpoint is deleted after its transi
 which the control script counts in ``irpec_break``. A transient whose output never reaches the
 level runs to its stop time, and a crossing that is still missing repeats the point or fails the
 session as before. The pin capacitance and receiver transients keep their stop time, because their
-integrals run until the output's far slew threshold or the end of the input edge, and no stop
-condition on one node comes after both.
+integrals run until the output's far slew threshold or the end of the ramp, and no stop condition
+on one node comes after both.
 
-Every input source of a deck has the 20 points of an input edge, and ``alter`` sets their values in
-place. A side source holds its level at the 20 point times of the switching edge, so its corners
-fall where the edge's do. Every corner of a source is a breakpoint of the transient, and a side
-source with corners of its own would add time steps. In the decks with a straight ramp, side
-sources with corners at 1 ps and 2 ps moved 93 of o21ai_1's values at typ_1p20V_25C by more than
-0.01% (up to 0.053%, a falling slew of 17.07 ps), and with the ramp's corners kept all 3532 values
-of its result came out the same as with ``alterparam`` and ``reset``.
+A side source that is altered in place keeps the corners of the rising ramp that its parameters
+gave it, at t1, at the end of the ramp and at 1 s, although its level stays put. Every corner of a
+source is a breakpoint of the transient, and side sources with corners at 1 ps and 2 ps moved 93 of
+o21ai_1's values at typ_1p20V_25C by more than 0.01% (up to 0.053%, a falling slew of 17.07 ps).
+With the corners kept, all 3532 values of its result came out the same as with ``alterparam`` and
+``reset``.
 
-7. Pin capacitance
+6. Pin capacitance
 ==================
 
-Each input is driven by the gate edge at the smallest index slew into the smallest index load, with
-the other inputs at the pin's first sensitising side state. ``rise_capacitance`` and
+Each input is driven by a ramp of the smallest index slew into the smallest index load, with the
+other inputs at the pin's first sensitising side state. ``rise_capacitance`` and
 ``fall_capacitance`` are the charge from the pin's source, divided by the swing, from the start of
-the edge to the later of the edge's end at its rail and the output's crossing of its far slew
-threshold. ``capacitance`` is the larger of the two. The window takes in the Miller charge that the
-output's swing draws, which a window that ended with a straight 31 ps ramp missed at the slow
-corner, and stops short of the settled state, where the rising and falling charges are equal.
+the edge to the later of the ramp's end and the output's crossing of its far slew threshold.
+``capacitance`` is the larger of the two. The window takes in the Miller charge that the output's
+swing draws, which the ramp alone misses at the slow corner, and stops short of the settled state,
+where the rising and falling charges are equal.
 
-The receiver charges of ``doc/driver.rst``, section 6, come from the same transients and from one
-pair at every other index slew. Each is the charge from the start of the edge to the time at which
-the scaled edge crosses the pin's first slew threshold, its delay threshold or its later slew
-threshold, divided by the step that the input has made there.
-
-8. Transition degradation
+7. Transition degradation
 =========================
 
 The library holds ``rise_transition_degradation`` and ``fall_transition_degradation`` tables at
@@ -317,15 +210,14 @@ and the edge capacitance of both edges). Each corner has one job, ``irpec line C
 ngspice process. The deck is cached like a cell session. A corner whose line result is missing gets
 no library, and the run fails.
 
-The near end of the line is driven by the corner's gate edge (section 5), scaled so that its span
-between the slew thresholds is each ``output_pin_transition`` of the index times the derate, and the
-far end is open. The near-end source holds zero at the times of the first edge until that edge is
-set. The segment values are set once per length by ``alter``, and each edge has a transient of its
-own. The far-end slew is the time between the slew thresholds divided by the derate.
-``connect_delay`` is the Elmore delay of the line, R·C/2, which a ladder of pi segments has exactly
-(23.95 ps for 1 mm), and each index value is reached by the length that gives it. The line is
-linear, the LEF gives no temperature coefficient and the three kit headers share their slew
-thresholds and derate, so the corners' tables differ only as their gate edges do.
+The near end of the line is driven by an ideal straight ramp that follows the rule of section 5, and
+the far end is open. The segment values are set once per length by ``alterparam`` and a ``reset``,
+and each edge has a transient of its own. The far-end slew is the time between the slew thresholds
+divided by the derate. ``connect_delay`` is the Elmore delay of the line, R·C/2, which a ladder of
+pi segments has exactly (23.95 ps for 1 mm), and each index value is reached by the length that
+gives it. The line is linear, the LEF gives no temperature coefficient and the three kit headers
+share their slew thresholds and derate, so every corner holds the same tables to within ngspice's
+tolerance.
 
 The index comes from ``irpec grid`` (section 4), which starts from the kit's 7 slews and the Elmore
 delays of 0.02, 0.5, 1, 2, 3, 4, 5 and 6 mm and applies the same rule as for the cells. The axes are
@@ -359,7 +251,7 @@ count on OpenSTA for it. The irpec architecture, section 4, calls the pair of va
 that OpenSTA accepts, which holds for reading only, and ``signoff/pending`` keeps the far-end slew
 through OpenSTA open.
 
-9. Cost
+8. Cost
 =======
 
 The six cells and the line were characterised at all nine corners on the refined index of section 4
@@ -412,7 +304,7 @@ sessions added up to 9647 s. With the charges at every index slew and up to all 
 they added up to 10315 s, 6.9% more. inv_1, whose arcs are fewest, grew most, from 13.7 s to 20.3 s
 at typ_1p20V_25C.
 
-The stop rule and the in-place values of section 6 were measured against the decks of commit
+The stop rule and the in-place values of section 5 were measured against the decks of commit
 0b391f5 in one run on the same machine (2026-12-20): a clean clone of 0b391f5 and one of commit
 51a309e each ran the CI sample (``make shipped`` and ``make corners``, then ``make driver``) with
 ``JOBS=4``, side by side on the 8 cores. The session seconds of both are listed in the table
@@ -476,10 +368,10 @@ minutes) there.
 cell's area, the pin capacitance of every input and its delays and slews at two reference points
 at every corner.
 
-10. Sign-off
-============
+9. Sign-off
+===========
 
-After the run of section 9, ``make sample``, ``make map`` at all nine corners (25 cells each, of
+After the run of section 8, ``make sample``, ``make map`` at all nine corners (25 cells each, of
 inv_1, nand2_2, o21ai_1 and xnor2_1) and ``signoff run signoff/irpec-release.toml --release`` were
 run (2026-12-20), the steps of ``make release``. Sign-off ended SIGNOFF PASS for the six cells at
 nine corners on the refined index. The figures of that run are listed in the table below.
@@ -500,7 +392,7 @@ worst arcs item                             inv_1 at fast_1p32V_m40C, A to Y ris
 =========================================== ==================================================
 
 With the 6 ps index slew, ``signoff run signoff/irpec-release.toml --release`` on the libraries of
-the run of section 9 (2026-12-21) gave kit medians of 2.67%, 3.07% and 2.23%, as before, because the
+the run of section 8 (2026-12-21) gave kit medians of 2.67%, 3.07% and 2.23%, as before, because the
 kit's points and their values are unchanged, with 198 of 198 liberty, 54 of 54 logic and 1908 of
 1908 arcs items passed and faults 4 of 4. It ended SIGNOFF FAIL on two benches. The path_spice bench
 stopped at slow_1p08V_25C on a deck of the bare ring that met a singular matrix, which the port links
@@ -542,3 +434,90 @@ are led by o21ai_1 B1 with A1 high and A2 low. The kit has no B1 group for that 
 compares ours with the kit's B1 group without ``when``, and cell_fall at the largest slew differs by
 up to 64%.
 
+
+10. Gate edge
+=============
+
+The irpec architecture, section 3.2, drives every deck with the kit's own gate edge in place of the
+straight ramp. ``irpec waveform`` measures that edge at each corner and writes it to
+``build/waveform/CORNER.tcl`` and, as ``[models] waveform`` for sign-off, to
+``build/waveform/CORNER.toml``. The characterisation does not use it. Driven by it, the tables came
+out slower than the closed rings by more than the ring bound allows, so the decks keep the ramp of
+section 5, and the parts of the design that take the edge stand in ``signoff/pending`` under
+``irpec-plan:edge/*``.
+
+Each ngspice run at the corner holds two chains of sg13g2_inv_1 of the same length, in which each
+inverter drives only the next. One chain is driven by a source ramp that crosses the full swing in
+10 ps and the other by one that takes 1 ns. Both sources rise at 20 ps and fall 0.25 ns after the
+rising 1 ns ramp has ended, and the run ends 0.25 ns after the falling one. The edge is recorded at
+the input of the last inverter. The transient runs with a largest step and a print step of 0.1 ps,
+and an edge whose window starts or ends more than 0.1% of the swing off its rail has not settled,
+and the run fails. A chain run is cached under the key of its deck and model files, as a session
+is, in ``build/cache/KEY.edge``.
+
+Each recorded edge is taken as shares of the transition that it makes, so that a falling edge runs
+from share 0 to share 1 as a rising one does. Its times at 17 shares (0.005, 0.01, 0.02, 0.05, 0.1 to
+0.9 in steps of 0.1, 0.95, 0.98, 0.99 and 0.995) are measured from its crossing of the delay
+threshold, in spans between its crossings of the two slew thresholds. The edge first moves a part of
+the swing the wrong way, so a share below the delay threshold is taken at its last crossing before
+the delay crossing and a share above it at its first crossing after. A chain is long enough when no
+time of its rising or falling edge moves by 0.02 spans or more between the two source ramps. The
+search starts at five stages, takes one off while the shorter chain still passes and adds one until
+a chain passes, between two and eight. The rising and falling edges behind the 10 ps ramp are
+averaged share by share into one edge, shifted so that share 0.005 lies at zero and written to four
+significant digits. Times that do not rise strictly fail the run.
+
+The chain length of each corner and the edge's times at five of its shares, in spans from share
+0.005, are listed in the table below with the time from the delay threshold to 99% of the swing. The
+figures come from the ``irpec waveform`` runs of ``make release`` on commit f712e61 (2026-12-21).
+
+================ ====== ======= ======= ======= ======= ======= ===========
+corner           stages 0.05    0.2     0.5     0.8     0.95    0.99 - 0.5
+================ ====== ======= ======= ======= ======= ======= ===========
+typ_1p20V_m40C   5      0.08445 0.3155  0.7209  1.316   2.271   2.118
+typ_1p20V_25C    6      0.08499 0.3116  0.7073  1.312   2.185   2.040
+typ_1p20V_125C   6      0.08891 0.3124  0.6975  1.312   2.091   1.948
+fast_1p32V_m40C  6      0.08178 0.2949  0.6705  1.295   2.058   1.933
+fast_1p32V_25C   6      0.08385 0.2946  0.6632  1.295   2.001   1.881
+fast_1p32V_125C  6      0.09059 0.3022  0.6636  1.302   1.948   1.824
+slow_1p08V_m40C  5      0.08695 0.3354  0.7695  1.335   2.504   2.312
+slow_1p08V_25C   5      0.08735 0.3321  0.7585  1.332   2.42    2.240
+slow_1p08V_125C  5      0.08973 0.3298  0.7443  1.33    2.303   2.130
+================ ====== ======= ======= ======= ======= ======= ===========
+
+Commit f712e61 drove every deck with this edge, scaled so that its span was the index slew, wrote it
+into each library as ``normalized_driver_waveform``, gave it to sign-off as one variant per corner,
+and refined the index under it. Sign-off's arcs check passed at typ_1p20V_25C and fast_1p32V_m40C
+(212 of 212 items each), and the kit medians there were 2.78% and 2.45%. The ring and stage benches
+on the nine libraries of that run are listed in the table below, with the error of each period
+against the closed bare ring and the count of the 42 stage edges whose delay missed 5%. The two
+CI corners come from the sign-off variants of ``make release``, the others from ``irpec bench ring``
+and ``irpec bench stage`` on the same libraries after that run was stopped.
+
+================ ============ ============== ============== ============= ============ ===========
+corner           bare ring ps OpenSTA, D_NET OpenSTA, R_NET irpec         edges over 5 worst edge %
+================ ============ ============== ============== ============= ============ ===========
+typ_1p20V_m40C   904.35       +13.15%        +13.56%        +7.58%        23           +17.78
+typ_1p20V_25C    925.38       +11.33%        +11.75%        +6.23%        18           +14.75
+typ_1p20V_125C   962.19       +9.11%         +9.47%         +4.46%        9            +10.40
+fast_1p32V_m40C  613.69       +9.59%         +10.02%        +4.77%        11           +10.54
+fast_1p32V_25C   637.75       +8.47%         +8.83%         +3.83%        6            +8.70
+fast_1p32V_125C  682.32       +6.98%         +7.25%         +2.63%        5            +6.45
+slow_1p08V_m40C  1454.26      +18.49%        +18.90%        +11.12%       27           +32.37
+slow_1p08V_25C   1463.55      +16.03%        +16.46%        +9.44%        26           +26.76
+slow_1p08V_125C  1466.75      +12.81%        +13.20%        +7.25%        22           +18.66
+================ ============ ============== ============== ============= ============ ===========
+
+Under the ramp the same rings were 0.4% to 8.3% short (``doc/rings.rst``, section 5). Under the
+edge every ring is long, and the bare ring misses the bound of 10% at six corners for OpenSTA and at
+slow_1p08V_m40C for irpec too. 27 of the 42 stage edges miss 5% at one corner or more, against 31
+under the ramp, but by up to 32.4% (long_wire s1 rise at slow_1p08V_m40C) against 19.0%. The inv_1
+stage s2 of the bare ring at typ_1p20V_25C, in a separate deck driven by the edge at the ring's own
+input slew (``closed-hand-1.0`` on that commit), took 35.03 and 28.05 ps to its rising and falling
+output, 5.5% and 2.9% more than in the ring. The chain's edge is steeper in its lower half and
+slower in its upper tail than the ring's own edges. At typ_1p20V_25C it reaches 50% 0.396 spans
+after its 20% crossing and 90% 1.17 spans after 50%, where the input of s2 in a closed run of the
+bare ring takes 0.445 and 0.89 spans. A working copy of commit 8cb1858 that gave the chain's last
+inverter one more inv_1 as its load, which was not committed, measured 0.442 and 1.03 spans. Under
+that edge s2 came to 3.2% and 1.2% long, but the bare ring's OpenSTA period at typ_1p20V_25C was
+still 11.3% long.

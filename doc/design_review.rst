@@ -166,7 +166,7 @@ The findings and their state are listed in the table below.
        ``signoff/irpec-corners.toml`` (inv_1 and buf_8 at the other six), each whole, and
        ``make release`` runs ``signoff/irpec-release.toml`` with every cell at every corner. The
        three share their corners, kit and faults through included files.
-     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 10.
+     - CI's two sign-off runs and the release run named in ``doc/characterisation.rst``, section 9.
        Built for inv_1 and nand2_2. buf_8 joins ``signoff/irpec-corners.toml`` with the six-cell
        characterisation.
    * - Third review, finding 15: the closed rings alone use up the bench budget
@@ -317,7 +317,7 @@ The findings and their state are listed in the table below.
      - low
      - The projections use 0.55, the stop rule's issue measures old and new side by side, and the
        breakpoint is deleted by its number.
-     - The side-by-side run of ``doc/characterisation.rst``, section 9, built: the CI sample's
+     - The side-by-side run of ``doc/characterisation.rst``, section 8, built: the CI sample's
        sessions took 4073.5 s with the decks of commit 0b391f5 and 2078.0 s with the stop rule and
        the in-place values, 1.96 times less, with every value of its Liberty and driver models the
        same. The two-core CI runs stand there too, and ``irpec-plan:budget/characterisation``
@@ -330,48 +330,50 @@ The findings and their state are listed in the table below.
        corners.
      - high
      - Every deck that drives a cell input takes the corner's gate edge from ``irpec waveform``,
-       scaled to its index slew, and each library carries it as ``normalized_driver_waveform``
-       and gives it to sign-off as ``[models] waveform`` (the irpec architecture, sections 3.2, 4
-       and 11.1).
-     - The stage and ring benches at the nine corners of ``make release`` (``doc/rings.rst``),
-       ``closed-hand-1.0``, the kit medians of ``doc/characterisation.rst``, and
-       ``gate_edge-point-*`` in ``tests/gate_edge.test``, an arc point against a plain PWL deck of
-       the same edge. Built.
+       scaled to its index slew, each library carries it as ``normalized_driver_waveform``, and
+       sign-off takes it as ``[models] waveform`` (the irpec architecture, sections 3.2, 4 and
+       11.1). Not built: the whole fix was built and run at the nine corners, and it misses the ring
+       bound (``doc/characterisation.rst``, section 10). The bare ring's OpenSTA period came out
+       18.9% long at slow_1p08V_m40C and 10.0% to 16.5% long at five other corners, and irpec's own
+       11.1% long there, so the decks keep the ramp and the design must choose another edge
+       (section 2, the inv_1 chain's edge).
+     - ``irpec waveform`` and ``waveform-*`` in ``tests/waveform.test`` measure the edge. The
+       stage and ring benches, ``closed-hand-1.0`` and the kit medians, not built yet.
    * - Sixth review, finding 29: one typical waveform misses the slow corner's tails
      - The mean edge reaches 99% of the swing 2.08 spans after the delay threshold at
        typ_1p20V_25C and 2.35 at slow_1p08V_m40C. inv_1 into 4 fF and one inv_1 at
        slow_1p08V_m40C took 60.45 ps under the typical mean and 64.98 ps under that corner's own
        rising edge (-7.0%).
      - high
-     - The edge is measured at each corner and used in that corner's decks and Liberty. Sign-off
-       runs one configuration per corner through the ``corner`` entry of ``[vars]``, which
-       includes that corner's ``[[corner]]`` entry and ``build/waveform/CORNER.toml``.
-     - The stage bench at the nine corners of ``make release``, and the waveform table of
-       ``doc/characterisation.rst``. Built.
+     - The edge is measured at each corner, and sign-off runs one configuration per corner. The
+       measurement is built (2.04 spans at typ_1p20V_25C and 2.31 at slow_1p08V_m40C) and the
+       rest is not, as for finding 28.
+     - The waveform table of ``doc/characterisation.rst``, section 10. The stage bench at the nine
+       corners under each corner's edge, not built yet.
    * - Sixth review, finding 30: the waveform generator could give two answers
      - The edge at the inv_1 input first moves 9.5% to 13.9% of the swing the wrong way, so the
        0.5% share is crossed three times and its first crossing puts a 2-span foot on the
        waveform. A two-stage chain gave the 99% point at 2.08 and 1.74 spans under 10 ps and
        300 ps sources.
      - medium
-     - The chain grows until its edge moves less than 0.02 spans between 10 ps and 1 ns sources.
-       Shares below one half are taken at their last crossing before the delay threshold and the
-       others at their first crossing after it. ``lib/irpec/grids.tcl`` holds the SHA-256 of the
-       waveform files that it was refined on, and a session at one of those corners fails on
-       another.
-     - ``waveform-*`` in ``tests/waveform.test`` (a non-monotone synthetic edge and the chain under
-       both sources at typ_1p20V_25C), and ``grid-waveform-*`` in ``tests/grid.test``. Built.
+     - The chain grows until its edge moves less than 0.02 spans between 10 ps and 1 ns sources,
+       and shares below one half are taken at their last crossing before the delay threshold and
+       the others at their first crossing after it. The grid's waveform hashes are not built, as
+       for finding 28.
+     - ``waveform-normalise-*`` (a non-monotone synthetic edge) and ``waveform-chain-1.0`` (the
+       chain under both sources at typ_1p20V_25C) in ``tests/waveform.test``. The hash check, not
+       built yet.
    * - Sixth review, finding 31: negative waveform times break OpenSTA's path decks with only a
        warning
      - With time zero at the delay threshold, sta 3.1.0 writes the points below one half after its
        own ``0 0`` point, ngspice 45 prints "non-increasing PWL time points" and steps the port,
        and the path delay came out 2.9% long.
      - medium
-     - The Liberty waveform's times start at zero and rise strictly, every log reader fails on
-       that warning, and the path-deck test checks the port's source times and its simulated
-       20-80 slew.
-     - ``path_spice-waveform-*`` and ``path_spice-rewrite-*`` in ``tests/path_spice.test``, and
-       ``measure-log-2.6`` in ``tests/measure.test``. Built.
+     - The log reader of every deck fails on that warning. The waveform of ``irpec waveform``
+       starts at zero and rises strictly. The Liberty waveform and the path-deck test are not
+       built, as for finding 28.
+     - ``measure-log-2.6`` in ``tests/measure.test`` and ``waveform-rounded-*`` in
+       ``tests/waveform.test``. The path-deck test, not built yet.
    * - Sixth review, finding 32: sky130's typical index is too short for the long_wire ring
      - The shipped typical inv_1 index of sky130_fd_sc_hd stops at 1.5 ns and 181 fF, while
        3 mm of met2 is 2.68 kohm and 234 fF, so the inv_1 stage and the o21ai_1 after it would
@@ -396,7 +398,7 @@ Four faults of the plan showed up in the first characterisation runs, a fifth in
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
 transition degradation tables brought three more, the driver and ceff stages two, the
 receiver charges two, the far end one, the closed rings three, the path decks two, the 6 ps
-index slew four and the error split one. Each changed the method of the irpec
+index slew four, the error split one and the gate edge one. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -635,7 +637,7 @@ below in the same form.
        gave it (t1, the ramp's end and 1 s). All 3532 values then came out the same, and so did
        inv_1's 672 and the line's 405.
      - ``stop-alter-1.0`` in ``tests/stop.test`` and ``irpec compare`` of the CI sample against
-       the decks of commit 0b391f5 (``doc/characterisation.rst``, section 9). Built.
+       the decks of commit 0b391f5 (``doc/characterisation.rst``, section 8). Built.
    * - Stage rows hold to their measured error
      - The inv_1 on 3 mm of the long_wire ring misses the stage bound by itself (-14.80% at
        slow_1p08V_125C), so its row in ``signoff/pending`` would excuse the stage by name, and the
@@ -754,3 +756,24 @@ below in the same form.
        section 9 of the irpec architecture reads six.
      - ``sta-sdf-1.1`` (two units fail) and ``sta-sdf-1.4`` (one unit passes) in ``tests/sta.test``.
        Built.
+   * - The inv_1 chain's edge over-corrects the tables
+     - Every deck was driven by the mean edge of the converged inv_1 chain of the irpec
+       architecture, section 3.2, at the nine corners (commit f712e61). The tables came out slower
+       than the closed rings. The bare ring's OpenSTA period was 10.0% to 18.9% long at six of the
+       nine corners and irpec's own 11.1% (bare) and 10.3% (fanout) long at slow_1p08V_m40C, against
+       the bound of 10%, and 27
+       of the 42 stage edges missed 5% at one corner or more, 32.4% long at worst (long_wire s1
+       rise, slow_1p08V_m40C), where the ramp had missed 31 edges, 19.0% short at worst. The
+       separate deck of ``closed-hand-1.0`` under the edge took inv_1 s2 5.5% and 2.9% longer than
+       the ring. At typ_1p20V_25C the chain's edge reaches 50% 0.396 spans after its 20% crossing
+       and 90% 1.17 spans after 50%, where the ring's own input at s2 takes 0.445 and 0.89 spans.
+       The chain's last inverter drives nothing, and with one more inv_1 as its load the edge took
+       0.442 and 1.03 spans and s2 came to 3.2% and 1.2% long, but the bare ring's OpenSTA period
+       at typ_1p20V_25C was still 11.3% long.
+     - high
+     - The decks keep the straight ramp, and none of the libraries, sign-off configurations or
+       indexes takes the edge, because an accuracy bound may not move and a ring period may not
+       stand in ``signoff/pending``. ``irpec waveform`` stays as the measurement, and the rows
+       ``irpec-plan:edge/*`` hold the parts of the design that wait for another edge.
+     - ``irpec bench ring`` and ``irpec bench stage`` at the nine corners on the libraries of that
+       commit, ``doc/characterisation.rst``, section 10.

@@ -88,8 +88,8 @@ of the ring table (o21ai_1 A1 with A2 low and B1 high, xnor2_1 A with B low).
 ===============
 
 The study drives the full ladder of each study net with the driver of each rule in ngspice, and the
-transistor cell under the characterisation's gate edge into the same ladder, and compares the
-near-end delay and slew of both edges. Each driver is looked up at the net's Ceff (section 7), which its own Rd
+transistor cell with the characterisation ramp into the same ladder, and compares the near-end delay
+and slew of both edges. Each driver is looked up at the net's Ceff (section 7), which its own Rd
 sets. Every load pin is a linear capacitor of its Liberty capacitance of the edge, in the cell's
 deck and in the drivers' alike, so the study sees the driver and not the receivers. Errors are given
 in percent of the larger of the cell's figure and 40 ps. ``tclsh bin/irpec study driver -corner
@@ -273,7 +273,7 @@ of its loads, so it takes ``-receivers none``, its capacitances as written.
 The ceff bench, ``irpec bench ceff``, is a ``[[bench]]`` of every sign-off configuration, so at the
 six corners of the CI sample it judges the held-out nets whose driver and receivers are inv_1 and
 buf_8. Its references drive the full ladder of each held-out net with the transistor cell under the
-characterisation's gate edge, and load every load pin with a real instance of the cell that the
+characterisation's input ramp, and load every load pin with a real instance of the cell that the
 net names. The side inputs of each receiver are tied at the levels of the ring table, so that it
 switches, and its output drives a fixed capacitor of 5 fF. For both edges of every net the bench
 finds, by the secant method on the transistor cell's own ngspice runs, the lumped load that gives
@@ -458,7 +458,7 @@ cores) signoff ran the three benches side by side, so the far_end bench ran its 
 took 23.6 to 23.8 s at the shipped corners, beside 75 to 76 s for the driver bench and 93 to 95 s
 for the ceff bench, and 2.9 to 3.7 s at the six corners of the CI sample. In the two-core run of
 commit 51a309e, whose reference decks end at the stop level of ``doc/characterisation.rst``,
-section 6, the far_end bench ran after the ceff bench and took 5.4 to 5.6 s at the shipped corners
+section 5, the far_end bench ran after the ceff bench and took 5.4 to 5.6 s at the shipped corners
 and 2.1 to 2.2 s at the others, beside 43 to 46 s for the driver bench and 72 to 75 s for the ceff
 bench. The three benches together stay under 200 of the 240 core seconds that the irpec
 architecture, section 12, gives all benches at a CI corner.

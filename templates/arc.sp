@@ -9,7 +9,8 @@
 * ------------------------------------------------------------------------------
 * Stimulus and load
 * ------------------------------------------------------------------------------
-.param vdd=@VDD@ cload=1f
+.param vdd=@VDD@ t1=10p t2=1n ramp1=10p ramp2=10p cload=1f
+@LEVELS@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 @SOURCES@

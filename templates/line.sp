@@ -1,10 +1,10 @@
 * irpec line deck: @SEGMENTS@ segments of @LAYER@ at @CORNER@
 * ------------------------------------------------------------------------------
-* Near-end source and line
+* Ramp and line
 * ------------------------------------------------------------------------------
 .temp @TEMP@
-.param rseg=1 cseg=1f chalf=0.5f
-vnear n0 0 pwl(@NEAR@)
+.param vdd=@VDD@ rseg=1 cseg=1f chalf=0.5f
+vnear n0 0 pwl(0 0 10p 0 20p {vdd})
 @LADDER@
 
 .option @OPTIONS@

@@ -245,111 +245,53 @@ test closed-run-1.1 {the bare ring settles, the period is the sum of its stage d
     list [near $sum [dict get $run period] 1e-3] [expr {[dict get $run apart] <= 0.001}] [llength [dict get $run stages]]
 } -result {near 1 7}
 
-# ------------------------------------------------------------------------------
-# Hand check of the bare ring's inv_1
-# ------------------------------------------------------------------------------
-# The bare ring at typ_1p20V_25C with s2's input cut from n1_n1 and driven
-# by an ideal source of PWL values, s2's net and o21ai_1 receiver and the
-# rest of the ring as they are. Returns the crossings of drv and n2_n1.
-proc cut_ring {name values stop} {
-    set folder [file join $::closed_scratch $name]
-    file mkdir $folder
-    file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
-    set text [irpec::read_file [irpec::closed::netlist bare]]
-    set cut [string map {"xs2 n2_n0 n1_n1 vdd vss sg13g2_inv_1" "xs2 n2_n0 drv vdd vss sg13g2_inv_1"} $text]
-    if {$cut eq $text} {
-        error "the bare ring's s2 is not where the test expects it"
-    }
-    irpec::write_file [file join $folder cut.sp] $cut
-    set corner $::typ
-    irpec::write_file [file join $folder $name.sp] [join [list "* bare ring's s2 driven by an ideal source, $name" \
-        ".lib \"[irpec::kit::path models]\" [dict get $corner section]" ".include \"[irpec::kit::path netlist]\"" \
-        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" "vvdd vdd 0 {vdd}" "vvss vss 0 0" \
-        "ven en 0 {vdd}" ".include \"[file join $folder cut.sp]\"" "vdrv drv 0 pwl([join $values])" \
-        ".option $irpec::deck::options" ".control" "set num_threads=1" \
-        [format "tran %.6g %.6g" $irpec::closed::step $stop] \
-        "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "wrdata $name.txt v(drv) v(n2_n1)" "quit" ".endc" ".end"] \n]\n
-    exec env PDK=$irpec::kit::name OMP_NUM_THREADS=1 sh -c {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name
-    irpec::closed::read_waves [file join $folder $name.txt] {drv pin n2_n1 pin} $::typ
-}
-
-# Delay of each output edge of n2_n1 from the drv crossing before it: the
-# input edge at the index given, and the first output crossing after it
-proc cut_delays {waves index} {
-    set delays {}
-    foreach edge {rise fall} in_edge {fall rise} {
-        set in [lindex [dict get $waves drv $in_edge mid] $index]
-        if {$in eq ""} {
-            error "the cut ring's input has no $in_edge edge $index"
-        }
-        set out ""
-        foreach t [dict get $waves n2_n1 $edge mid] {
-            if {$t > $in} {
-                set out $t
-                break
-            }
-        }
-        if {$out eq ""} {
-            error "the cut ring has no $edge edge of n2_n1 after its input's $in_edge edge $index"
-        }
-        lappend delays $edge [expr {$out - $in}]
-    }
-    return $delays
-}
-
-# s2 of the bare ring and its edges against the separate deck driven by the
-# corner's gate edge, scaled for each input edge to the slew that the ring
-# measured there: slew = 20-80 time / derate, span = slew * derate. The
-# falling input edge comes first and the rising one 0.5 ns after its end.
-# Returns per output edge the ring's delay, the deck's and their difference
-# in percent of the deck's.
-proc hand_stage {} {
+# One stage of the bare ring and its edges against a separate deck: the
+# transistor cell at the input slew that the ring measured, as a straight
+# ramp, into the same net and receiver. Returns per output edge the ring's
+# delay, the deck's and their difference in percent of the deck's.
+proc hand_stage {index} {
     set run [bare_run]
-    set stage [lindex [dict get $run stages] 1]
-    set attributes [dict get $::typ attributes]
-    set vdd [dict get $::typ vdd]
-    set waveform [irpec::waveform::read [irpec::waveform::path typ_1p20V_25C] typ_1p20V_25C]
-    set falling [irpec::waveform::edge $waveform [irpec::waveform::span $attributes [dict get $stage edges rise slew]]]
-    set rising [irpec::waveform::edge $waveform [irpec::waveform::span $attributes [dict get $stage edges fall slew]]]
-    set first 0.1e-9
-    set second [expr {$first + [irpec::waveform::length $falling] + 0.5e-9}]
-    set values [concat [irpec::waveform::pwl $falling $first $vdd 0] \
-        [lrange [irpec::waveform::pwl $rising $second 0 $vdd] 2 end]]
-    set stop [expr {$second + [irpec::waveform::length $rising] + 0.5e-9}]
-    set alone [cut_delays [cut_ring gate_edge $values $stop] 0]
+    set stage [lindex [dict get $run stages] $index-1]
+    set net [lindex [irpec::rings::nets bare] $index-1]
     set found {}
     foreach edge {rise fall} {
-        set ring [dict get $stage edges $edge delay]
-        lappend found $edge [ps $ring] [ps [dict get $alone $edge]] \
-            [format %+.2f [expr {100.0 * ($ring - [dict get $alone $edge]) / [dict get $alone $edge]}]]
+        set ring [dict get $stage edges $edge]
+        set deck [irpec::reference::cell typ_1p20V_25C [dict replace $net slew [dict get $ring slew]] \
+            [file join $::closed_scratch hand_s${index}_$edge] "" real]
+        set alone [dict get $deck $edge far_delay]
+        lappend found $edge [ps [dict get $ring delay]] [ps $alone] \
+            [format %+.2f [expr {100.0 * ([dict get $ring delay] - $alone) / $alone}]]
     }
     return $found
 }
 
 # The irpec architecture's hand check asks for the inv_1 stage within 2%.
-# signoff/pending holds the difference that the gate edge gives, so the
-# comparison runs only once that row is gone. It reads the corner's measured
-# gate edge, which irpec waveform writes before any session.
+# The ring's own input waveform, not a ramp, makes the inv_1 slower than
+# the deck does; signoff/pending holds the measured difference, so the
+# comparison runs only once that row is gone. closed-hand-1.1 prints it.
 set hand_listed [expr {[lsearch -index 0 [irpec::pending::rows [file join $root signoff pending]] irpec-test:closed_hand_check] >= 0}]
 testConstraint closedHandMet [expr {!$hand_listed}]
 
-test closed-hand-1.0 {the bare ring's inv_1 stage against a separate deck driven by the gate edge at the measured slew, within 2%} -constraints closedHandMet -body {
-    set found [hand_stage]
+test closed-hand-1.0 {the bare ring's inv_1 stage against a separate deck at the measured slew, within 2%} -constraints closedHandMet -body {
+    set found [hand_stage 2]
     lmap {edge ring alone share} $found {expr {abs($share) <= 2.0}}
 } -result {1 1}
 
-# The same stage driven by the ring's own recorded input waveform in place
-# of the gate edge: an ideal source replays n1_n1 from a closed run
+# The separate deck driven by the ring's own recorded input waveform in
+# place of the ramp: the ring with s2's input cut from n1 and driven by an
+# ideal source that replays n1_n1 from a closed run
 test closed-hand-1.1 {the bare ring's inv_1 stage against the same stage driven by its recorded input waveform, within 0.5%} -body {
     set run [bare_run]
-    set folder [file join $::closed_scratch record]
+    puts "closed-hand-1.1: bare s2 inv_1, ring against a ramp deck at the ring's slew: [hand_stage 2]"
+    set folder [file join $::closed_scratch replay]
     file mkdir $folder
     file copy -force [irpec::kit::path spiceinit] [file join $folder .spiceinit]
 
     # n1_n1 of the closed ring over its last two periods
     set deck [irpec::closed::deck bare $::typ 0.9e-9 {n7_n1 n1_n1} record.txt]
     irpec::write_file [file join $folder record.sp] $deck
-    exec env PDK=$irpec::kit::name OMP_NUM_THREADS=1 sh -c {cd "$1" && ngspice -b record.sp > record.log 2>&1} sh $folder
+    set ::env(PDK) $irpec::kit::name
+    exec sh -c {cd "$1" && ngspice -b record.sp > record.log 2>&1} sh $folder
     set lines [lrange [split [string trim [irpec::read_file [file join $folder record.txt]]] \n] 1 end]
     set stop [lindex [regexp -all -inline {\S+} [lindex $lines end]] 0]
     set start [expr {$stop - 2.2 * [dict get $run period]}]
@@ -362,16 +304,43 @@ test closed-hand-1.1 {the bare ring's inv_1 stage against the same stage driven 
     }
     set points [concat [list "0 [lindex $points 0 1]"] $points]
 
-    # The second input edge of each direction, whole inside the replay
-    set replayed [cut_delays [cut_ring replay [join $points] [expr {[lindex $points end 0] + 0.1e-9}]] 1]
+    # The ring cut at s2's input, which a source replays for two periods
+    set text [irpec::read_file [irpec::closed::netlist bare]]
+    set cut [string map {"xs2 n2_n0 n1_n1 vdd vss sg13g2_inv_1" "xs2 n2_n0 drv vdd vss sg13g2_inv_1"} $text]
+    if {$cut eq $text} {
+        error "the bare ring's s2 is not where the test expects it"
+    }
+    irpec::write_file [file join $folder cut.sp] $cut
+    set corner $::typ
+    irpec::write_file [file join $folder replay.sp] [join [list "* replayed input of the bare ring's s2" \
+        ".lib \"[irpec::kit::path models]\" [dict get $corner section]" ".include \"[irpec::kit::path netlist]\"" \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" "vvdd vdd 0 {vdd}" "vvss vss 0 0" \
+        "ven en 0 {vdd}" ".include \"[file join $folder cut.sp]\"" "vdrv drv 0 pwl([join $points])" \
+        ".option $irpec::deck::options" ".control" "set num_threads=1" \
+        "tran 2e-12 [format %.6g [expr {[lindex $points end 0] + 0.1e-9}]]" \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt=12" "wrdata replay.txt v(drv) v(n2_n1)" "quit" ".endc" ".end"] \n]\n
+    exec sh -c {cd "$1" && ngspice -b replay.sp > replay.log 2>&1} sh $folder
+    set waves [irpec::closed::read_waves [file join $folder replay.txt] {drv pin n2_n1 pin} $::typ]
+
+    # Each output edge of n2_n1 against the drv crossing before it
     set ring [lindex [dict get $run stages] 1]
     set found {}
-    foreach edge {rise fall} {
+    foreach edge {rise fall} in_edge {fall rise} {
+        # the second input edge of the replay, whole inside it, and the
+        # output edge that follows it
+        set in [lindex [dict get $waves drv $in_edge mid] 1]
+        set out ""
+        foreach t [dict get $waves n2_n1 $edge mid] {
+            if {$t > $in} {
+                set out $t
+                break
+            }
+        }
+        set replayed [expr {$out - $in}]
         set measured [dict get $ring edges $edge delay]
-        set replay [dict get $replayed $edge]
         puts [format "closed-hand-1.1: %s ring %.3f ps, replayed %.3f ps, %+.3f%%" $edge \
-            [expr {$measured * 1e12}] [expr {$replay * 1e12}] [expr {100.0 * ($measured - $replay) / $replay}]]
-        lappend found [expr {abs($measured - $replay) <= 0.005 * $replay}]
+            [expr {$measured * 1e12}] [expr {$replayed * 1e12}] [expr {100.0 * ($measured - $replayed) / $replayed}]]
+        lappend found [expr {abs($measured - $replayed) <= 0.005 * $replayed}]
     }
     return $found
 } -result {1 1}

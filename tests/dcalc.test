@@ -7,7 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
 
 set dcalc_folder [file join $root build test dcalc]
 file delete -force $dcalc_folder
@@ -98,7 +97,7 @@ test dcalc-wire-1.1 {a net kept as *D_NET is not asked for a wire, every other o
 set hand_corner [irpec::kit::corner typ_1p20V_25C]
 set hand_result [string trim [regsub -all -line {^#.*$} [irpec::read_file [file join $root tests cases driver_inv_1_typ.tcl]] {}]]
 set hand_liberty [irpec::write_file [file join $dcalc_folder inv_1.lib] \
-    [irpec::liberty::library_text $hand_corner [list $hand_result] [use_test_edge] "" "irpec dcalc tests"]\n]
+    [irpec::liberty::library_text $hand_corner [list $hand_result] "" "irpec dcalc tests"]\n]
 set hand_attributes [dict get $hand_corner attributes]
 set hand_model [dict create corner typ_1p20V_25C rule dmp scale 1.0 \
     attributes [dict filter $hand_attributes key *threshold* slew_derate*] \

@@ -9,12 +9,8 @@ lappend auto_path [file join $root lib irpec]
 package require irpec
 
 set degradation_folder [file join $root build test degradation]
+set degradation_corner [irpec::kit::corner typ_1p20V_25C]
 set cases [file join $root tests cases]
-
-# The corner carries the gate edge of the test case, so no waveform file of
-# build/waveform is needed.
-set degradation_waveform [irpec::waveform::read [file join $cases gate_edge.tcl] typ_1p20V_25C]
-set degradation_corner [dict replace [irpec::kit::corner typ_1p20V_25C] waveform $degradation_waveform]
 file delete -force $degradation_folder
 file mkdir $degradation_folder
 
@@ -37,28 +33,21 @@ proc picoseconds {values} {
 # ------------------------------------------------------------------------------
 # The line is written from the hand calculation of 1 mm of Metal2 at 0.20 um
 # (515 ohm and 93.02 fF) and integrated with the trapezoidal rule, where the
-# session has its own ladder and gear. Its near end is a plain PWL source of
-# the points of the gate edge at the slew, where the session alters a source
-# in place.
+# session has its own ladder and gear.
 proc forty_segments {edge slew length} {
     set attributes [dict get $::degradation_corner attributes]
     set vdd [dict get $::degradation_corner vdd]
     set lower [expr {[dict get $attributes slew_lower_threshold_pct_$edge] / 100.0}]
     set upper [expr {[dict get $attributes slew_upper_threshold_pct_$edge] / 100.0}]
     set derate [dict get $attributes slew_derate_from_library]
-    set points [irpec::waveform::edge $::degradation_waveform [expr {$slew * $derate}]]
+    set ramp [expr {$slew * $derate / ($upper - $lower)}]
     set resistance [expr {515.0 * $length / 1e-3}]
     set capacitance [expr {93.02e-15 * $length / 1e-3}]
     set elmore [expr {$resistance * $capacitance / 2}]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd $lower $upper] : [list $vdd 0 $upper $lower]}] from to first second
 
-    set source [list 0 $from]
-    foreach point $points {
-        lassign $point time share
-        lappend source [format %.10g [expr {10e-12 + $time}]] [format %.6g [expr {$from + $share * ($to - $from)}]]
-    }
     set lines [list "* forty segments of Metal2, $edge" \
-        "vnear n0 0 pwl([join $source])" \
+        [format "vnear n0 0 pwl(0 %s 10p %s %.6g %s)" $from $from [expr {10e-12 + $ramp}] $to] \
         [format "c0 n0 0 %.6g" [expr {$capacitance / 80}]]]
     for {set k 1} {$k <= 40} {incr k} {
         lappend lines [format "r$k n[expr {$k - 1}] n$k %.6g" [expr {$resistance / 40}]]
@@ -66,7 +55,7 @@ proc forty_segments {edge slew length} {
     }
     set step [expr {($slew + 2 * $elmore) / 400}]
     lappend lines ".option reltol=1e-4" ".control" "set num_threads=1" \
-        [format "tran %.6g %.6g 0 %.6g" $step [expr {10e-12 + [lindex $points end 0] + 5 * $elmore}] $step] \
+        [format "tran %.6g %.6g 0 %.6g" $step [expr {10e-12 + $ramp + 5 * $elmore}] $step] \
         [format "meas tran first when v(n40)=%.6g %s=1" [expr {$first * $vdd}] $edge] \
         [format "meas tran second when v(n40)=%.6g %s=1" [expr {$second * $vdd}] $edge] \
         quit .endc .end
@@ -89,38 +78,6 @@ proc forty_segments {edge slew length} {
     }
     expr {abs($second - $first) / $derate}
 }
-
-# ------------------------------------------------------------------------------
-# Deck
-# ------------------------------------------------------------------------------
-# Values of the near-end source in the template line and in each alter
-proc near_counts {text} {
-    set counts {}
-    foreach line [split $text \n] {
-        if {[regexp {^vnear n0 0 pwl\((.*)\)$} $line -> values] || [regexp {^alter @vnear\[pwl\] = \[(.*)\]$} $line -> values]} {
-            lappend counts [llength $values]
-        }
-    }
-    return $counts
-}
-
-test degradation-deck-1.0 {the near-end source and every alter hold the 20 points of the gate edge} -body {
-    set points [list [list a 18.6e-12 1e-3] [list b 2507.4e-12 1e-3]]
-    set counts [near_counts [lindex [irpec::degradation::deck $degradation_corner $points 20] 0]]
-    list [llength $counts] [lsort -unique $counts]
-} -result {5 40}
-
-test degradation-deck-1.1 {an edge ends its transient the gate edge's length and four Elmore delays after it starts} -body {
-    set times [irpec::degradation::times $degradation_corner 100e-12 20e-12]
-    set edge [irpec::waveform::edge $degradation_waveform 100e-12]
-    format %.4f [expr {([dict get $times stop] - [dict get $times t1] - 20 * [dict get $times step]
-        - [lindex $edge end 0]) * 1e12}]
-} -result 80.0000
-
-test degradation-deck-1.2 {a corner without a waveform file is refused} -body {
-    irpec::degradation::deck [dict replace [dict remove $degradation_corner waveform] name nokit] \
-        [list [list a 18.6e-12 1e-3]] 20
-} -returnCodes error -match glob -result {waveform: cannot read *nokit.tcl; run irpec waveform}
 
 # ------------------------------------------------------------------------------
 # Session
@@ -266,7 +223,7 @@ set sta_elmore 0.2
 
 proc sta_library {name line} {
     irpec::write_file [file join $::degradation_folder $name.lib] \
-        [irpec::liberty::library_text $::degradation_corner [list [sta_inverter]] $::degradation_waveform $line]\n
+        [irpec::liberty::library_text $::degradation_corner [list [sta_inverter]] $line]\n
 }
 
 # Slews in ns by calculator: driver and load, rising then falling

@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 set derate_attributes [irpec::kit::read_header [file join $root tests cases header_derate.lib]]
 
@@ -56,41 +54,17 @@ proc derate_library {attributes} {
         tables [irpec::characterise::tables $points $values $arcs $grid $attributes] \
         pincap {A {rise 3e-15 fall 3e-15}}]
     set corner [dict create name derate_case temp 25 vdd 1.2 attributes $attributes]
-    irpec::liberty::library_text $corner [list $result] [dict replace [use_test_edge] corner derate_case]
+    irpec::liberty::library_text $corner [list $result]
 }
 
 # ------------------------------------------------------------------------------
-# Input edge
+# Input ramp
 # ------------------------------------------------------------------------------
-# Times of the switching source of one point at its 20% and 80% levels,
-# read back from the alter line and interpolated between its PWL points
-proc source_span {attributes slew edge} {
-    set corner [dict create name typ_1p20V_25C vdd 1.2 attributes $attributes waveform [use_test_edge]]
-    set arc [lindex [irpec::cells::arcs sg13g2_inv_1] 0]
-    set point [dict create arc $arc times [irpec::characterise::times $corner $slew 20e-12 40e-12]]
-    set values [lrange [split [irpec::characterise::edge_source $corner $point $edge]] 4 end-1]
-    set crossings {}
-    foreach level {0.24 0.96} {
-        foreach {t0 v0} [lrange $values 0 end-2] {t1 v1} [lrange $values 2 end] {
-            if {$t1 eq ""} {
-                break
-            }
-            if {($v0 - $level) * ($v1 - $level) <= 0 && $v0 != $v1} {
-                lappend crossings [expr {$t0 + ($level - $v0) / ($v1 - $v0) * ($t1 - $t0)}]
-                break
-            }
-        }
-    }
-    format %.4g [expr {abs([lindex $crossings 1] - [lindex $crossings 0])}]
-}
-
-# A table slew of 0.1 ns is a 20-80 span of 0.1 * 0.6 = 60 ps under the
-# derate of 0.6, and of 100 ps under the derate of 1 of the kit's header.
-test derate-edge-span {the input edge's 20-80 span is the table slew times the derate} -body {
-    set kit_attributes [dict get [irpec::kit::corner typ_1p20V_25C] attributes]
-    list [source_span $derate_attributes 0.1e-9 rise] [source_span $derate_attributes 0.1e-9 fall] \
-         [source_span $kit_attributes 0.1e-9 rise] [source_span $kit_attributes 0.1e-9 fall]
-} -result {6e-11 6e-11 1e-10 1e-10}
+# A table slew of 0.1 ns is 0.1 * 0.6 / (0.8 - 0.2) = 0.1 ns of full swing.
+test derate-ramp-swing {a table slew of 0.1 ns gives a full-swing ramp of 0.1 ns} -body {
+    list [format %.6g [irpec::characterise::ramp $derate_attributes 0.1e-9 rise]] \
+         [format %.6g [irpec::characterise::ramp $derate_attributes 0.1e-9 fall]]
+} -result {1e-10 1e-10}
 
 # ------------------------------------------------------------------------------
 # Measured slew and delay

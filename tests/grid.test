@@ -155,104 +155,4 @@ test grid-refine-3.0 {a table that needs a fourth round stops after three} -body
         [dict get $last round] [expr {[dict get $last worst pct] > 1.5}]
 } -result {10 4 4 1}
 
-# ------------------------------------------------------------------------------
-# Waveform hashes
-# ------------------------------------------------------------------------------
-# Waveform files of a scratch folder in place of build/waveform
-set grid_scratch [file join $root build test grid]
-file delete -force $grid_scratch
-file mkdir [file join $grid_scratch waveform]
-set grid_case [file join $root tests cases gate_edge.tcl]
-file copy $grid_case [file join $grid_scratch waveform typ_1p20V_25C.tcl]
-set grid_folder_body [info body irpec::waveform::folder]
-proc irpec::waveform::folder {} [list return [file join $grid_scratch waveform]]
-
-# SHA-256 of the test case's waveform file, from sha256sum
-set case_hash 666fe86b7b87312066720820fb542085a69d7ec0192ed8f588643fcb55b13ff2
-
-proc with_waveforms {table body} {
-    set kept [info exists ::irpec::grids::waveforms]
-    if {$kept} {
-        set previous $::irpec::grids::waveforms
-    }
-    set ::irpec::grids::waveforms $table
-    set code [catch {uplevel 1 $body} result]
-    if {$kept} {
-        set ::irpec::grids::waveforms $previous
-    } else {
-        unset -nocomplain ::irpec::grids::waveforms
-    }
-    return -code $code $result
-}
-
-test grid-waveform-1.0 {a corner whose waveform file has the recorded hash passes} -body {
-    with_waveforms [list typ_1p20V_25C $case_hash slow_1p08V_125C $case_hash] {
-        irpec::grid::check_waveform typ_1p20V_25C
-    }
-} -result $case_hash
-
-# The test case with one time a ten-thousandth of a span longer
-set edited [irpec::write_file [file join $grid_scratch waveform fast_1p32V_m40C.tcl] \
-    [string map {1.763 1.7631} [irpec::read_file $grid_case]]]
-set edited_hash [lindex [exec sha256sum $edited] 0]
-
-test grid-waveform-1.1 {a waveform file one digit apart from the recorded one fails with both hashes} -body {
-    with_waveforms [list fast_1p32V_m40C $case_hash] {
-        irpec::grid::check_waveform fast_1p32V_m40C
-    }
-} -returnCodes error -match glob -result "grid: the waveform file */fast_1p32V_m40C.tcl of fast_1p32V_m40C has SHA-256 $edited_hash, where lib/irpec/grids.tcl was refined with $case_hash; run irpec grid"
-
-test grid-waveform-1.2 {a corner of the table without its waveform file fails with the file named} -body {
-    with_waveforms [list slow_1p08V_125C $case_hash] {
-        irpec::grid::check_waveform slow_1p08V_125C
-    }
-} -returnCodes error -match glob -result "grid: no waveform file */build/test/grid/waveform/slow_1p08V_125C.tcl at slow_1p08V_125C, whose index in lib/irpec/grids.tcl was refined with SHA-256 $case_hash; run irpec waveform"
-
-test grid-waveform-1.3 {a corner outside the table passes, with no waveform file} -body {
-    with_waveforms [list typ_1p20V_25C $case_hash] {
-        list [irpec::grid::check_waveform typ_1p20V_m40C] [file exists [irpec::waveform::path typ_1p20V_m40C]]
-    }
-} -result {{} 0}
-
-test grid-waveform-1.4 {lib/irpec/grids.tcl without a table fails} -body {
-    with_waveforms {} {
-        unset ::irpec::grids::waveforms
-        irpec::grid::check_waveform typ_1p20V_25C
-    }
-} -returnCodes error -result {grid: lib/irpec/grids.tcl holds no waveform hashes; run irpec grid}
-
-test grid-waveform-1.5 {a recorded hash one digit short fails} -body {
-    with_waveforms [list typ_1p20V_25C [string range $case_hash 1 end]] {
-        irpec::grid::check_waveform typ_1p20V_25C
-    }
-} -returnCodes error -match glob -result {grid: lib/irpec/grids.tcl holds "66fe86b7*" as the waveform hash of typ_1p20V_25C, not a SHA-256; run irpec grid}
-
-test grid-waveform-1.6 {a table that is no dictionary fails} -body {
-    with_waveforms [list typ_1p20V_25C $case_hash slow_1p08V_125C] {
-        irpec::grid::check_waveform typ_1p20V_25C
-    }
-} -returnCodes error -result {grid: the waveform hashes of lib/irpec/grids.tcl are garbled (not a dictionary); run irpec grid}
-
-# ------------------------------------------------------------------------------
-# Written index
-# ------------------------------------------------------------------------------
-test grid-write-1.0 {the written file holds the hashes of the run's corners, which the check then passes} -body {
-    set hashes [irpec::grid::waveform_hashes {typ_1p20V_25C fast_1p32V_m40C}]
-    set path [irpec::grid::write_grids [dict create line {slews {18.6e-12 57.6e-12} loads {1e-12 10e-12}}] \
-        {typ_1p20V_25C fast_1p32V_m40C} $hashes [file join $grid_scratch grids.tcl]]
-    set child [interp create]
-    $child eval [list source $path]
-    set written [$child eval {set irpec::grids::waveforms}]
-    set line [$child eval {dict get $irpec::grids::index line}]
-    interp delete $child
-    list [dict keys $written] [dict get $written typ_1p20V_25C] [dict get $written fast_1p32V_m40C] \
-        [dict get $line slews_ps] [dict get $line delays_ps] \
-        [with_waveforms $written {irpec::grid::check_waveform typ_1p20V_25C}]
-} -result [list {typ_1p20V_25C fast_1p32V_m40C} $case_hash $edited_hash {18.6 57.6} {1 10} $case_hash]
-
-test grid-write-1.1 {a corner of the run without its waveform file fails before any round} -body {
-    irpec::grid::waveform_hashes {typ_1p20V_25C slow_1p08V_125C}
-} -returnCodes error -match glob -result {waveform: cannot read */build/test/grid/waveform/slow_1p08V_125C.tcl; run irpec waveform}
-
-proc irpec::waveform::folder {} $grid_folder_body
 cleanupTests

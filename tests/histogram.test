@@ -27,18 +27,15 @@ proc filled {summary class} {
     return $filled
 }
 
-# Sign-off folders of the irpec variants, each with the case CSV at its corner
-# and the report under its variant's name
+# A sign-off folder of the case CSV at every shipped corner
 proc signoff_folder {name report} {
-    set signoff [file join $::histogram_folder $name]
+    set folder [file join $::histogram_folder $name]
+    file mkdir [file join $folder models]
     foreach corner [irpec::histogram::corners] {
-        set folder [irpec::histogram::folder $signoff irpec $corner]
-        file mkdir [file join $folder models]
         file copy -force [case counts.csv] [file join $folder models reference.$corner.csv]
-        irpec::write_file [file join $folder report.json] \
-            [string map [list {"name": "irpec"} "\"name\": \"irpec-$corner\""] $report]
     }
-    return $signoff
+    irpec::write_file [file join $folder report.json] $report
+    return $folder
 }
 
 # ------------------------------------------------------------------------------
@@ -199,10 +196,6 @@ test histogram-report-1.4 {a report without a verdict is refused} -body {
     irpec::histogram::run_report [case report_no_verdict.json] irpec
 } -returnCodes error -result "histogram: [case report_no_verdict.json] has no verdict"
 
-test histogram-report-1.5 {the report of a whole configuration is no variant's} -body {
-    irpec::histogram::run_report [case report.json] irpec-typ_1p20V_25C
-} -returnCodes error -result "histogram: [case report.json] is the report of irpec, not of irpec-typ_1p20V_25C"
-
 test histogram-figure-1.0 {a corner without a kit median is refused} -body {
     irpec::histogram::kit_figure {figures {kit_median_error_typ_1p20V_25C_constraints_pct 13.8}} typ_1p20V_25C
 } -returnCodes error -match glob -result {histogram: the sign-off report has no kit_median_error_typ_1p20V_25C_plain_pct*}
@@ -222,9 +215,9 @@ test histogram-agrees-1.0 {the median agrees within the rounding of the CSV, in 
 # Report and plot
 # ------------------------------------------------------------------------------
 # The one test that runs gnuplot, which fails when gnuplot is missing
-test histogram-write-1.0 {text and PNG from the sign-off folders of the case} -body {
-    set signoff [signoff_folder signoff [irpec::read_file [case report.json]]]
-    lassign [irpec::histogram::write irpec $signoff [file join $histogram_folder doc] \
+test histogram-write-1.0 {text and PNG from a sign-off folder of the case} -body {
+    set folder [signoff_folder signoff/irpec [irpec::read_file [case report.json]]]
+    lassign [irpec::histogram::write irpec $folder [file join $histogram_folder doc] \
         [file join $histogram_folder plot]] text png
     set lines [split [irpec::read_file $text] \n]
     set stream [open $png rb]
@@ -237,44 +230,14 @@ test histogram-write-1.0 {text and PNG from the sign-off folders of the case} -b
 
 test histogram-write-1.1 {a median that differs from sign-off's figure fails} -body {
     set report [string map {"_plain_pct\": 3.9995" "_plain_pct\": 3.9985"} [irpec::read_file [case report.json]]]
-    set signoff [signoff_folder off $report]
-    irpec::histogram::write irpec $signoff [file join $histogram_folder off_doc] [file join $histogram_folder off_plot]
+    set folder [signoff_folder off/irpec $report]
+    irpec::histogram::write irpec $folder [file join $histogram_folder off_doc] [file join $histogram_folder off_plot]
 } -returnCodes error -match glob -result {histogram: the median |error| at slow_1p08V_125C is 4.0000% in *, against 3.9985% for kit_median_error_slow_1p08V_125C_plain_pct}
 
 test histogram-write-1.2 {a missing corner CSV fails} -body {
-    set signoff [signoff_folder missing [irpec::read_file [case report.json]]]
-    file delete [file join $signoff irpec-fast_1p32V_m40C models reference.fast_1p32V_m40C.csv]
-    irpec::histogram::write irpec $signoff [file join $histogram_folder missing_doc] [file join $histogram_folder missing_plot]
-} -returnCodes error -match glob -result {histogram: cannot read */irpec-fast_1p32V_m40C/models/reference.fast_1p32V_m40C.csv}
-
-test histogram-write-1.3 {each corner is read from its own variant's folder} -body {
-    set signoff [signoff_folder variants [irpec::read_file [case report.json]]]
-    set lines [split [irpec::histogram::text irpec [irpec::histogram::blocks irpec $signoff]] \n]
-    lmap corner [irpec::histogram::corners] {
-        llength [lsearch -all -glob $lines "$corner *variants/irpec-$corner, signoff 1.0, verdict PASS"]
-    }
-} -result {1 1 1}
-
-test histogram-write-1.4 {a missing variant fails} -body {
-    set signoff [signoff_folder absent [irpec::read_file [case report.json]]]
-    file delete -force [file join $signoff irpec-slow_1p08V_125C]
-    irpec::histogram::write irpec $signoff [file join $histogram_folder absent_doc] [file join $histogram_folder absent_plot]
-} -returnCodes error -match glob -result {histogram: cannot read */irpec-slow_1p08V_125C/report.json}
-
-test histogram-write-1.5 {another variant's report in a variant's folder fails} -body {
-    set signoff [signoff_folder swapped [irpec::read_file [case report.json]]]
-    file copy -force [file join $signoff irpec-typ_1p20V_25C report.json] [file join $signoff irpec-fast_1p32V_m40C report.json]
-    irpec::histogram::write irpec $signoff [file join $histogram_folder swapped_doc] [file join $histogram_folder swapped_plot]
-} -returnCodes error -match glob -result {histogram: */irpec-fast_1p32V_m40C/report.json is the report of irpec-typ_1p20V_25C, not of irpec-fast_1p32V_m40C}
-
-test histogram-write-1.6 {the report of the whole configuration in a variant's folder fails} -body {
-    set signoff [signoff_folder whole [irpec::read_file [case report.json]]]
-    file copy -force [case report.json] [file join $signoff irpec-slow_1p08V_125C report.json]
-    irpec::histogram::write irpec $signoff [file join $histogram_folder whole_doc] [file join $histogram_folder whole_plot]
-} -returnCodes error -match glob -result {histogram: */irpec-slow_1p08V_125C/report.json is the report of irpec, not of irpec-slow_1p08V_125C}
-
-test histogram-folder-1.0 {a variant's folder is named NAME-CORNER} -body {
-    irpec::histogram::folder build/signoff irpec-release slow_1p08V_125C
-} -result build/signoff/irpec-release-slow_1p08V_125C
+    set folder [signoff_folder missing/irpec [irpec::read_file [case report.json]]]
+    file delete [file join $folder models reference.fast_1p32V_m40C.csv]
+    irpec::histogram::write irpec $folder [file join $histogram_folder missing_doc] [file join $histogram_folder missing_plot]
+} -returnCodes error -match glob -result {histogram: cannot read */reference.fast_1p32V_m40C.csv}
 
 cleanupTests

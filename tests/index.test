@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 set index_scratch [file join $root build test index]
 file delete -force $index_scratch
@@ -159,7 +157,7 @@ proc least_point {refine} {
     set arc [lindex [irpec::cells::arcs sg13g2_inv_1] 0]
     set point [lindex [irpec::characterise::arc_points $cell $corner [list $arc] {{least 6e-12 1e-15}}] 0]
     dict set point repeat 0
-    dict set point times [irpec::characterise::times $corner 6e-12 [dict get $point estimate] \
+    dict set point times [irpec::characterise::times [dict get $corner attributes] 6e-12 [dict get $point estimate] \
         [dict get $cell intrinsic] $refine]
     set values [irpec::deck::circuit $cell $corner]
     dict set values RUNS [join [concat [list [irpec::characterise::stop_start]] \

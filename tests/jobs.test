@@ -69,7 +69,7 @@ test jobs-failed-1.0 {the run fails and names the deck, the log and the missing 
     set folder [file join $copy build run sg13g2_nand2_2 $jobs_corner]
     list $code \
         [expr {[string first "deck [file join $folder session.sp], log [file join $folder session.log]" $output] >= 0}] \
-        [string match "*no row in signoff/pending, for irpec-$jobs_corner:liberty:sg13g2_nand2_2/$jobs_corner/present*" $output]
+        [string match "*no row in signoff/pending, for irpec:liberty:sg13g2_nand2_2/$jobs_corner/present*" $output]
 } -result {1 1 1}
 
 test jobs-failed-1.1 {the library is written without the failed cell} -body {
@@ -83,7 +83,7 @@ test jobs-failed-1.2 {nothing of the failed session is cached, only inv_1 and th
 test jobs-failed-1.3 {a row in signoff/pending leaves the cell out and the run passes} -setup {
     set pending [file join $copy signoff pending]
     set saved_pending [irpec::read_file $pending]
-    irpec::write_file $pending "$saved_pending\nirpec-$jobs_corner:liberty:sg13g2_nand2_2/$jobs_corner/present  its session fails in ngspice\n"
+    irpec::write_file $pending "$saved_pending\nirpec:liberty:sg13g2_nand2_2/$jobs_corner/present  its session fails in ngspice\n"
 } -body {
     lassign [characterise_copy -runner parallel] code output
     list $code [string match "*left out sg13g2_nand2_2 at $jobs_corner: its session fails in ngspice*" $output] \
@@ -93,7 +93,7 @@ test jobs-failed-1.3 {a row in signoff/pending leaves the cell out and the run p
 } -result {0 1 {{cell (sg13g2_inv_1)} sg13g2_inv_1} 2}
 
 test jobs-failed-1.4 {a row for the whole corner writes no library} -setup {
-    irpec::write_file $pending "$saved_pending\nirpec-$jobs_corner:liberty:$jobs_corner/present  the corner is left out here\n"
+    irpec::write_file $pending "$saved_pending\nirpec:liberty:$jobs_corner/present  the corner is left out here\n"
 } -body {
     lassign [characterise_copy] code output
     list $code [string match "*liberty $jobs_corner not written*" $output] [copy_library]

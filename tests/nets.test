@@ -294,10 +294,10 @@ test nets-grid-1.4 {just inside the last load, 299 fF lies within 3% of 300 fF} 
 } -result {2.99e-13 is within 3.0% of 3e-13}
 
 test nets-grid-1.5 {the slew axis follows the same rule} -body {
-    lmap value {38.1e-12 47.85e-12 43.0e-12} {
+    lmap value {28.35e-12 33.225e-12 30.0e-12} {
         irpec::nets::off_grid [dict get $inv_1_axes slews] $value
     }
-} -result {{3.81e-11 is within 3.0% of 3.81e-11} {4.785e-11 is within 3.0% of 4.785e-11} {}}
+} -result {{2.835e-11 is within 3.0% of 2.835e-11} {3.3225e-11 is within 3.0% of 3.3225e-11} {}}
 
 test nets-grid-1.6 {a cell without a refined index is refused} -body {
     irpec::nets::axes sg13g2_nor9_1

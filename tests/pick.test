@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 # Two states, each larger at one entry
 set first_state  {{10 40} {20 80}}
@@ -311,25 +309,23 @@ test pick-repeat-2.0 {a crossing that was never set makes ngspice report an erro
 # ------------------------------------------------------------------------------
 # Pin capacitance window
 # ------------------------------------------------------------------------------
-# Each input edge starts at 10 ps in its own transient. The test edge at a
-# span of 10 ps lasts 0.2518 + 3.818 + 0.252 = 4.3218 spans, 43.218 ps, so
-# both edges end at 53.218 ps. The charge runs to the output's far threshold
-# when that comes later, else to the end of the edge.
-set pincap_times [dict create t1 10e-12 length 43.218e-12 \
-    edge [irpec::waveform::edge [irpec::waveform::get typ_1p20V_25C] 10e-12]]
+# Each input edge starts at 10 ps in its own transient, and the rising ramp
+# ends at 41 ps, the falling one at 36 ps. The charge runs to the output's
+# far threshold when that comes later, else to the end of the ramp.
+set pincap_times {t1 10e-12 ramp_rise 31e-12 ramp_fall 26e-12}
 
 proc pincap_values {tout_rise tout_fall} {
-    dict create tout_rise $tout_rise qinput_rise -2.4e-15 qout_rise -3.6e-15 \
-        tout_fall $tout_fall qinput_fall 2.3e-15 qout_fall 3.3e-15
+    dict create tout_rise $tout_rise qramp_rise -2.4e-15 qout_rise -3.6e-15 \
+        tout_fall $tout_fall qramp_fall 2.3e-15 qout_fall 3.3e-15
 }
 
-test pick-pincap-1.0 {the output crossing after the edge ends the charge} -body {
-    set values [pincap_values 53.3e-12 53.3e-12]
+test pick-pincap-1.0 {the output crossing after the ramp ends the charge} -body {
+    set values [pincap_values 41.1e-12 36.1e-12]
     lmap edge {rise fall} {format %.4g [irpec::characterise::pin_capacitance $values $edge $pincap_times 1.2]}
 } -result {3e-15 2.75e-15}
 
-test pick-pincap-1.1 {the edge's end closes the charge when the output crosses first} -body {
-    set values [pincap_values 53.1e-12 53.1e-12]
+test pick-pincap-1.1 {the ramp's end closes the charge when the output crosses first} -body {
+    set values [pincap_values 40.9e-12 35.9e-12]
     lmap edge {rise fall} {format %.4g [irpec::characterise::pin_capacitance $values $edge $pincap_times 1.2]}
 } -result {2e-15 1.917e-15}
 
@@ -357,15 +353,10 @@ test pick-grid-2.0 {a cell that the grids do not hold is refused} -body {
     irpec::characterise::grid [dict get [irpec::kit::corner typ_1p20V_25C] attributes] sg13g2_nokit_1
 } -returnCodes error -match glob -result {*holds no index for sg13g2_nokit_1*}
 
-# A 0.1 ns slew under a derate of 0.6 is a span of 60 ps. The test edge
-# reaches its rails 0.2518 spans before its first share and 0.252 spans after
-# its last at 3.818, so it lasts 4.3218 spans or 259.3 ps, and each edge
-# stops at 10 + 259.3 + 2 * 50 + 8 * 20 = 529.3 ps.
-test pick-times-1.0 {each edge waits twice the intrinsic delay and eight estimates after the input edge} -body {
+test pick-times-1.0 {each edge waits twice the intrinsic delay and eight estimates} -body {
     set attributes [irpec::kit::read_header [file join $root tests cases header_derate.lib]]
-    set corner [dict create name typ_1p20V_25C attributes $attributes waveform [use_test_edge]]
-    set times [irpec::characterise::times $corner 0.1e-9 20e-12 50e-12]
-    lmap key {t1 stop_rise stop_fall step length} {format %.4g [expr {[dict get $times $key] * 1e12}]}
-} -result {10 529.3 529.3 1 259.3}
+    set times [irpec::characterise::times $attributes 0.1e-9 20e-12 50e-12]
+    lmap key {t1 stop_rise stop_fall step ramp_rise} {format %.4g [expr {[dict get $times $key] * 1e12}]}
+} -result {10 370 370 1 100}
 
 cleanupTests

@@ -7,19 +7,17 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-set test_edge [use_test_edge]
 
 set pincap_corner      typ_1p20V_25C
 set pincap_folder      [file join $root build test pincap]
 set pincap_tolerance   0.005
 set receiver_tolerance 0.01
 
-# Index slews of the separate decks' edges (s): the smallest, at which the
+# Index slews of the separate deck's ramps (s): the smallest, at which the
 # pin capacitance is measured, the kit's smallest and a slow one
 set least_slew         6e-12
 set fast_slew          18.6e-12
-set slow_slew          329.4e-12
+set slow_slew          251.7e-12
 
 # Written capacitance of pin B in farads
 proc written_capacitance {text edge scale} {
@@ -31,164 +29,117 @@ proc written_capacitance {text edge scale} {
 }
 
 # ------------------------------------------------------------------------------
-# Test edge in spans
-# ------------------------------------------------------------------------------
-# Points of the test edge as times in spans from its start and shares of the
-# swing. The rails lie one interval before the first share and one after the
-# last, so the edge starts at share 0 and reaches share 1 at 0.2518 + 3.818 +
-# 0.252 = 4.3218 spans.
-proc edge_points {waveform} {
-    set times [dict get $waveform times]
-    set lead [expr {[lindex $times 1] - [lindex $times 0]}]
-    set tail [expr {[lindex $times end] - [lindex $times end-1]}]
-    set points [list [list 0.0 0.0]]
-    foreach time $times share [dict get $waveform shares] {
-        lappend points [list [expr {$lead + $time}] $share]
-    }
-    lappend points [list [expr {$lead + [lindex $times end] + $tail}] 1.0]
-}
-
-# Time in spans at which the edge has made a share of its swing. The
-# thresholds used here are shares of the waveform, so no interpolation is
-# needed: 0.2 at 1.6608 spans, 0.5 at 2.1608 and 0.8 at 2.6608.
-proc edge_crossing {share} {
-    foreach point [edge_points $::test_edge] {
-        lassign $point time listed
-        if {abs($listed - $share) < 1e-12} {
-            return $time
-        }
-    }
-    error "share $share is no point of the test edge"
-}
-
-proc edge_length {} {
-    lindex [edge_points $::test_edge] end 0
-}
-
-# ------------------------------------------------------------------------------
 # Separate simulation
 # ------------------------------------------------------------------------------
-# Each deck holds two copies of nand2_2 with A held high, one driven by a
-# rising and one by a falling edge at pin B, each through a 0 V source used
-# as an ammeter. The edges are plain PWL sources of the test edge's points
-# at a span of an index slew, starting at 100 ps from the operating point.
-#
-# The least deck's edges span 6 ps and last 25.93 ps. They give the pin
-# capacitance: the charge from 100 ps to the output's far slew threshold
-# (0.24 V falling, 0.96 V rising) or the edge's end at 125.93 ps, whichever
-# is later. It runs at a step of 0.05 ps at most, as the edges are short.
-#
-# The fast deck's edges span 18.6 ps. The receiver charges run from the
-# start of the edge to the input's first slew threshold at 130.89 ps (0.24 V
-# rising, 0.96 V falling, a step of 0.24 V), to its 50% crossing at 140.19 ps
-# (a step of 0.6 V) and to its later slew threshold at 149.49 ps (0.96 V
-# rising, 0.24 V falling, a step of 0.96 V).
-#
-# The slow deck's edges span 329.4 ps and last 1423.6 ps. They give the
-# receiver charges to the 50% crossing at 811.77 ps and to the later slew
-# threshold at 976.47 ps.
-set separate_start 100e-12
+# The source reaches pin B through a 0 V source used as an ammeter, with A
+# held high. The first pair of transients ramps over 10 ps, the full swing of
+# the smallest index slew of 6 ps, and gives the pin capacitance: the charge
+# from the start of the ramp to the output's far slew threshold (0.24 V
+# falling, 0.96 V rising) or the ramp's end, whichever is later. It runs at a
+# step of 0.05 ps at most, because the ramp lasts 10 ps.
+# In the second pair the ramp is 18.6 ps between 20% and 80%, so 31 ps over
+# the full swing of 1.2 V. Every edge starts at 100 ps from the operating
+# point in a transient of its own. The receiver charges run from the start of
+# the ramp to the input's first slew threshold at 106.2 ps (0.24 V rising,
+# 0.96 V falling, a step of 0.24 V), to its 50% crossing at 115.5 ps (a step
+# of 0.6 V) and to its later slew threshold at 124.8 ps (0.96 V rising,
+# 0.24 V falling, a step of 0.96 V).
+# A third pair of transients ramps over 419.5 ps, the full swing of the index
+# slew 251.7 ps, and gives the receiver charges to the 50% crossing at
+# 309.75 ps and to the later slew threshold at 435.6 ps.
+set pincap_deck {* nand2_2 pin B charge over each input edge
+.lib "@MODELS@" mos_tt
+.include "@NETLIST@"
+.temp 25
 
-# Values of a PWL source for the test edge from one level to another
-proc separate_source {span from to} {
-    set values [list 0 $from]
-    foreach point [edge_points $::test_edge] {
-        lassign $point time share
-        lappend values [format %.10g [expr {$::separate_start + $time * $span}]] \
-            [format %.6g [expr {$from + $share * ($to - $from)}]]
-    }
-    return $values
+vvdd vdd 0 1.2
+vvss vss 0 0
+va a 0 1.2
+.param first=0 second=1.2 ramp_end=131p
+vramp drive 0 pwl(0 {first} 100p {first} {ramp_end} {second})
+vsense drive b 0
+xdut y a b vdd vss sg13g2_nand2_2
+cload y 0 1f
+
+.control
+set num_threads=1
+alterparam ramp_end=110p
+reset
+tran 0.01p 1n 0 0.05p
+meas tran yfall when v(y)=0.24 fall=1 td=100p
+meas tran qramprise integ i(vsense) from=100p to=110p
+meas tran qoutrise integ i(vsense) from=100p to=$&yfall
+alterparam first=1.2
+alterparam second=0
+reset
+tran 0.01p 1n 0 0.05p
+meas tran yrise when v(y)=0.96 rise=1 td=100p
+meas tran qrampfall integ i(vsense) from=100p to=110p
+meas tran qoutfall integ i(vsense) from=100p to=$&yrise
+alterparam first=0
+alterparam second=1.2
+alterparam ramp_end=131p
+reset
+tran 0.1p 1n 0 0.5p
+meas tran qfirstrise integ i(vsense) from=100p to=106.2p
+meas tran qdelayrise integ i(vsense) from=100p to=115.5p
+meas tran qslewrise integ i(vsense) from=100p to=124.8p
+alterparam first=1.2
+alterparam second=0
+reset
+tran 0.1p 1n 0 0.5p
+meas tran qfirstfall integ i(vsense) from=100p to=106.2p
+meas tran qdelayfall integ i(vsense) from=100p to=115.5p
+meas tran qslewfall integ i(vsense) from=100p to=124.8p
+alterparam first=0
+alterparam second=1.2
+alterparam ramp_end=519.5p
+reset
+tran 0.1p 1n 0 0.5p
+meas tran qslowdelayrise integ i(vsense) from=100p to=309.75p
+meas tran qslowslewrise integ i(vsense) from=100p to=435.6p
+alterparam first=1.2
+alterparam second=0
+reset
+tran 0.1p 1n 0 0.5p
+meas tran qslowdelayfall integ i(vsense) from=100p to=309.75p
+meas tran qslowslewfall integ i(vsense) from=100p to=435.6p
+quit
+.endc
+.end
 }
 
-# Time at which the separate deck's edge has made a share of its swing
-proc separate_crossing {span share} {
-    format %.10g [expr {$::separate_start + [edge_crossing $share] * $span}]
-}
-
-# One deck of both edges at a span, run in a folder of its own. Its measures
-# name the copy's nodes: drive_rise, y_rise, vsense_rise and the like.
-proc separate_deck {name span step stop measures} {
+# Pin capacitance and receiver charges of pin B in farads, positive on both
+# edges, the charges at the fast and at the slow ramp
+proc separate_run {} {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-    set lines [list "* nand2_2 pin B charge over a rising and a falling edge" \
-        ".lib \"[file join $kit libs.tech ngspice models cornerMOSlv.lib]\" mos_tt" \
-        ".include \"[file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]\"" \
-        ".temp 25" "" "vvdd vdd 0 1.2" "vvss vss 0 0" "va a 0 1.2"]
-    foreach edge {rise fall} from {0 1.2} to {1.2 0} {
-        lappend lines "vinput_$edge drive_$edge 0 pwl([join [separate_source $span $from $to]])" \
-            "vsense_$edge drive_$edge b_$edge 0" \
-            "xdut_$edge y_$edge a b_$edge vdd vss sg13g2_nand2_2" \
-            "cload_$edge y_$edge 0 1f"
-    }
-    lappend lines "" ".control" "set num_threads=1" [format "tran %.6g %.6g 0 %.6g" [expr {$step / 5}] $stop $step] {*}$measures quit .endc .end
-
-    set folder [file join $::pincap_folder $name]
-    file mkdir $folder
-    file copy -force [file join $kit libs.tech ngspice .spiceinit] $folder
-    set stream [open [file join $folder $name.sp] w]
-    puts $stream [join $lines \n]
+    file delete -force $::pincap_folder
+    file mkdir $::pincap_folder
+    file copy [file join $kit libs.tech ngspice .spiceinit] $::pincap_folder
+    set stream [open [file join $::pincap_folder pincap.sp] w]
+    puts -nonewline $stream [string map [list \
+        @MODELS@  [file join $kit libs.tech ngspice models cornerMOSlv.lib] \
+        @NETLIST@ [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] $::pincap_deck]
     close $stream
+
     exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
-        sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $name
-    set log [file join $folder $name.log]
+        sh -c {cd "$1" && exec ngspice -b pincap.sp > pincap.log 2>&1} sh $::pincap_folder
+    set log [file join $::pincap_folder pincap.log]
     set stream [open $log]
     set text [read $stream]
     close $stream
     if {[regexp -line -nocase {^.*(error|failed).*$} $text line]} {
         error "ngspice reports \"$line\" in $log"
     }
-    set values [dict create]
-    foreach line $measures {
-        set measure [lindex $line 2]
-        if {![regexp -line "^$measure\\s+=\\s+(\\S+)" $text -> value]} {
-            error "no $measure in $log"
+    foreach name {yfall yrise qramprise qrampfall qoutrise qoutfall qfirstrise qfirstfall qdelayrise qdelayfall
+                  qslewrise qslewfall qslowdelayrise qslowdelayfall qslowslewrise qslowslewfall} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value]} {
+            error "no $name in $log"
         }
-        dict set values $measure $value
+        set $name $value
     }
-    return $values
-}
-
-# Pin capacitance and receiver charges of pin B in farads, positive on both
-# edges, the charges at the fast and at the slow edge
-proc separate_run {} {
-    file delete -force $::pincap_folder
-    file mkdir $::pincap_folder
-    set start $::separate_start
-
-    # Pin capacitance
-    set end [format %.10g [expr {$start + [edge_length] * $::least_slew}]]
-    set least [separate_deck least $::least_slew 0.05e-12 1e-9 [list \
-        "meas tran yfall when v(y_rise)=0.24 fall=1 td=$start" \
-        "meas tran qinputrise integ i(vsense_rise) from=$start to=$end" \
-        "meas tran qoutrise integ i(vsense_rise) from=$start to=\$&yfall" \
-        "meas tran yrise when v(y_fall)=0.96 rise=1 td=$start" \
-        "meas tran qinputfall integ i(vsense_fall) from=$start to=$end" \
-        "meas tran qoutfall integ i(vsense_fall) from=$start to=\$&yrise"]]
-    dict with least {}
-    set rise [expr {$yfall > $end ? $qoutrise : $qinputrise}]
-    set fall [expr {$yrise > $end ? $qoutfall : $qinputfall}]
-
-    # Receiver charges at the fast edge
-    set measures {}
-    foreach edge {rise fall} {
-        foreach kind {first delay slew} share {0.2 0.5 0.8} {
-            lappend measures "meas tran q$kind$edge integ i(vsense_$edge) from=$start\
-                to=[separate_crossing $::fast_slew $share]"
-        }
-    }
-    set fast [separate_deck fast $::fast_slew 0.5e-12 1e-9 $measures]
-
-    # Receiver charges at the slow edge
-    set measures {}
-    foreach edge {rise fall} {
-        foreach kind {delay slew} share {0.5 0.8} {
-            lappend measures "meas tran qslow$kind$edge integ i(vsense_$edge) from=$start\
-                to=[separate_crossing $::slow_slew $share]"
-        }
-    }
-    set slow [separate_deck slow $::slow_slew 0.5e-12 2e-9 $measures]
-    dict with fast {}
-    dict with slow {}
-
+    set rise [expr {$yfall > 110e-12 ? $qoutrise : $qramprise}]
+    set fall [expr {$yrise > 110e-12 ? $qoutfall : $qrampfall}]
     dict create \
         capacitance [dict create rise [expr {$rise / 1.2}] fall [expr {-$fall / 1.2}]] \
         receivers   [dict create \
@@ -217,7 +168,7 @@ proc outside {value reference tolerance} {
 # Written and separate values
 # ------------------------------------------------------------------------------
 test pincap-written-1.0 {the session measures pin B at 6 ps and 1 fF, and its receiver charges at 18.6 ps next} -body {
-    edge_session sg13g2_nand2_2 $pincap_corner
+    irpec::characterise::session sg13g2_nand2_2 $pincap_corner
     set result [irpec::liberty::read_result sg13g2_nand2_2 $pincap_corner]
     set corner [irpec::kit::corner $pincap_corner]
     set scale [dict get $corner attributes capacitance_scale]
@@ -318,7 +269,7 @@ test pincap-receiver-2.3 {at 18.6 ps pin B charges more per volt to each later t
 } -result {rise growing fall growing}
 
 test pincap-receiver-3.0 {every pin of inv_1 charges less to the delay threshold than over the whole edge} -body {
-    edge_session sg13g2_inv_1 $pincap_corner
+    irpec::characterise::session sg13g2_inv_1 $pincap_corner
     set inverter [irpec::liberty::read_result sg13g2_inv_1 $pincap_corner]
     set found {}
     foreach pin [dict get [irpec::cells::cell sg13g2_inv_1] inputs] {
@@ -334,16 +285,16 @@ test pincap-receiver-3.0 {every pin of inv_1 charges less to the delay threshold
 } -result {A rise below A fall below}
 
 # ------------------------------------------------------------------------------
-# Receiver charges at a slower edge
+# Receiver charges at a slower ramp
 # ------------------------------------------------------------------------------
-test pincap-slow-1.0 {the slow edge is the test edge at an index slew of nand2_2, as long as the separate deck's} -body {
+test pincap-slow-1.0 {the slow ramp is the full swing of an index slew of nand2_2} -body {
     set slews [dict get $result grid slews]
     set slow_index [lsearch -exact [lmap slew $slews {expr {abs($slew / $slow_slew - 1) < 1e-9}}] 1]
-    set corner [irpec::kit::corner $pincap_corner]
+    set attributes [dict get [irpec::kit::corner $pincap_corner] attributes]
     list $slow_index [format %.6g [expr {[lindex $slews $slow_index] * 1e12}]] \
-        [format %.6g [expr {[irpec::waveform::length [irpec::characterise::input_edge $corner $slow_slew]] * 1e12}]] \
-        [format %.6g [expr {[edge_length] * $slow_slew * 1e12}]]
-} -result {6 329.4 1423.6 1423.6}
+        [format %.6g [expr {[irpec::characterise::ramp $attributes $slow_slew rise] * 1e12}]] \
+        [format %.6g [expr {[irpec::characterise::ramp $attributes $slow_slew fall] * 1e12}]]
+} -result {7 251.7 419.5 419.5}
 
 proc slow_comparison {edge} {
     set session [lindex [dict get $::result receivers B $edge delay] $::slow_index]
@@ -354,15 +305,15 @@ proc slow_comparison {edge} {
     within $session $separate $::receiver_tolerance
 }
 
-test pincap-slow-1.1 {rise charge of pin B to the delay threshold at the slow edge within 1% of the separate run} -body {
+test pincap-slow-1.1 {rise charge of pin B to the delay threshold at the slow ramp within 1% of the separate run} -body {
     slow_comparison rise
 } -result within
 
-test pincap-slow-1.2 {fall charge of pin B to the delay threshold at the slow edge within 1% of the separate run} -body {
+test pincap-slow-1.2 {fall charge of pin B to the delay threshold at the slow ramp within 1% of the separate run} -body {
     slow_comparison fall
 } -result within
 
-test pincap-slow-2.0 {at the slow edge rise and fall lie over 2% apart, and each misses the other edge and the fast edge} -body {
+test pincap-slow-2.0 {at the slow ramp rise and fall lie over 2% apart, and each misses the other edge and the fast ramp} -body {
     set session [dict map {edge kinds} [dict get $result receivers B] {
         lindex [dict get $kinds delay] $slow_index
     }]
@@ -386,6 +337,6 @@ test pincap-slow-3.0 {every charge of pin B grows from the first to the last ind
         }
     }
     return $found
-} -result {rise first 13 grows rise delay 13 grows rise slew 13 grows fall first 13 grows fall delay 13 grows fall slew 13 grows}
+} -result {rise first 15 grows rise delay 15 grows rise slew 15 grows fall first 15 grows fall delay 15 grows fall slew 15 grows}
 
 cleanupTests

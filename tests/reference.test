@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 set cases [file join $root tests cases]
 set reference_folder [file join $root build test reference]
@@ -317,7 +315,7 @@ test reference-lumped-1.1 {the ramp deck sets the Liberty value of each edge bef
 # own tables must land within 5% or 2 ps of the cell with linear receivers.
 test reference-net-1.0 {inv_1 into 200 um: the kept rule's driver is within 5% of the cell} -body {
     set net [irpec::nets::read [file join $cases inv_1_200um.net]]
-    edge_session sg13g2_inv_1 typ_1p20V_25C
+    irpec::characterise::session sg13g2_inv_1 typ_1p20V_25C
     set result [irpec::liberty::read_result sg13g2_inv_1 typ_1p20V_25C]
     set folder [file join $reference_folder inv_1_200um]
     set model [cell_driver $irpec::driver::rule 1.0 $result]

@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 set session_folder    [file join $root build test session]
 set session_corner    [irpec::kit::corner typ_1p20V_25C]
@@ -177,10 +175,8 @@ test session-failure-1.0 {a failed repeat measure names the deck and log and lea
 # mux2_1 A0 falling with A1 and S low, at 951.9 ps and 1 fF at the fast
 # corner. With the falling edge 1.1 ns after a rising one in the same
 # transient, an internal node had not settled and the slew read 43.06 ps.
-# The separate deck starts the edge from its operating point at 10 ps: the
-# points of the test edge at a span of 951.9 ps between 1.056 V and 0.264 V,
-# written out as a plain PWL source. The edge reaches 0 V after 0.2518 +
-# 3.818 + 0.252 = 4.3218 spans, 4113.9 ps, and the transient runs past it.
+# The separate deck starts the edge from its operating point: a 1586.5 ps
+# ramp, the 20-80 slew between 1.056 V and 0.264 V.
 set settle_deck {* mux2_1 A0 falling edge from the operating point
 .lib "@MODELS@" mos_ff
 .include "@NETLIST@"
@@ -190,13 +186,13 @@ vvdd vdd 0 1.32
 vvss vss 0 0
 va1 a1 0 0
 vs s 0 0
-va0 a0 0 pwl(@EDGE@)
+va0 a0 0 pwl(0 1.32 10p 1.32 1596.5p 0)
 xdut x a0 a1 s vdd vss sg13g2_mux2_1
 cload x 0 1f
 
 .control
 set num_threads=1
-tran 1p 4.5n 0 1p
+tran 1p 3n 0 1p
 meas tran input when v(a0)=0.66 fall=1
 meas tran middle when v(x)=0.66 fall=1
 meas tran upper when v(x)=1.056 fall=1
@@ -206,33 +202,12 @@ quit
 .end
 }
 
-# Values of a PWL source falling from 1.32 V along the test edge from 10 ps.
-# The rails lie one interval of the waveform before its first share and one
-# after its last.
-proc settle_source {waveform span} {
-    set times [dict get $waveform times]
-    set lead [expr {[lindex $times 1] - [lindex $times 0]}]
-    set tail [expr {[lindex $times end] - [lindex $times end-1]}]
-    set points [list {0.0 0.0}]
-    foreach time $times share [dict get $waveform shares] {
-        lappend points [list [expr {$lead + $time}] $share]
-    }
-    lappend points [list [expr {$lead + [lindex $times end] + $tail}] 1.0]
-    set values {0 1.32}
-    foreach point $points {
-        lassign $point time share
-        lappend values [format %.10g [expr {10e-12 + $time * $span}]] [format %.6g [expr {1.32 * (1.0 - $share)}]]
-    }
-    return $values
-}
-
 proc settle_separate {} {
     set folder [file join $::session_folder settle_separate]
     file mkdir $folder
     file copy -force [irpec::kit::path spiceinit] $folder
-    set edge [settle_source [irpec::waveform::get fast_1p32V_m40C] 951.9e-12]
     irpec::write_file [file join $folder settle.sp] [string map [list \
-        @MODELS@ [irpec::kit::path models] @NETLIST@ [irpec::kit::path netlist] @EDGE@ [join $edge]] $::settle_deck]
+        @MODELS@ [irpec::kit::path models] @NETLIST@ [irpec::kit::path netlist]] $::settle_deck]
     exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
         sh -c {cd "$1" && exec ngspice -b settle.sp > settle.log 2>&1} sh $folder
     set log [file join $folder settle.log]

@@ -7,8 +7,6 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib irpec]
 package require irpec
-source [file join $root tests edge.tcl]
-use_test_edge
 
 set stop_folder [file join $root build test stop]
 file delete -force $stop_folder
@@ -27,7 +25,7 @@ proc point_of {cell_name corner slew load {estimate ""}} {
     if {$estimate eq ""} {
         set estimate [irpec::characterise::estimate $cell $slew $load]
     }
-    set times [irpec::characterise::times $corner $slew $estimate [dict get $cell intrinsic]]
+    set times [irpec::characterise::times [dict get $corner attributes] $slew $estimate [dict get $cell intrinsic]]
     list $cell [dict create id p0 state 0 tag p0 arc $arc slew $slew load $load estimate $estimate repeat 1 times $times]
 }
 
@@ -95,10 +93,9 @@ test stop-alter-1.0 {a point sets its load and side pins by alter, with no reset
     set lines [irpec::characterise::arc_point $cell $typical $point]
     list [llength [lsearch -all -exact $lines reset]] [llength [lsearch -all -glob $lines alterparam*]] \
         [lmap line [lsearch -all -inline -regexp $lines {^alter (@va2|@vb1|cload)}] {
-            set values [lrange [split $line] 4 end-1]
-            list [lindex [split $line] 1] [llength $values] [lsort -unique [lmap {time level} $values {set level}]]
+            regsub -all {[0-9.]+e-1[01]} $line T
         }]
-} -result {0 0 {{{@va2[pwl]} 40 0} {{@vb1[pwl]} 40 1.2} {cload 0 {}}}}
+} -result {0 0 {{alter @va2[pwl] = [ 0 0 T 0 T 0 1 0 1.00000000016667 0 ]} {alter @vb1[pwl] = [ 0 1.2 T 1.2 T 1.2 1 1.2 1.00000000016667 1.2 ]} {alter cload = 1e-14}}}
 
 test stop-alter-2.0 {an alter of an element that the netlist lacks fails the session with the element named} -body {
     lassign [point_of sg13g2_inv_1 $typical 100e-12 10e-15] cell point

@@ -4,7 +4,7 @@
 namespace eval irpec::characterise {
     variable arc_names    {in1 mid1 low1 high1 in2 mid2 low2 high2}
     variable receiver_names {qfirst_rise qdelay_rise qslew_rise qfirst_fall qdelay_fall qslew_fall}
-    variable pincap_names   [concat {tout_rise qinput_rise qout_rise tout_fall qinput_fall qout_fall} $receiver_names]
+    variable pincap_names   [concat {tout_rise qramp_rise qout_rise tout_fall qramp_fall qout_fall} $receiver_names]
     variable ln4          1.3862943611198906
     variable fine_limit   0.003
     variable settle       8
@@ -15,6 +15,9 @@ namespace eval irpec::characterise {
 
     # ngspice processes started by the current session
     variable processes    0
+
+    # Second edge time of a transient that holds one edge, past any stop (s)
+    variable never        1.0
 }
 
 # ------------------------------------------------------------------------------
@@ -69,18 +72,11 @@ proc irpec::characterise::at_corner {cell corner} {
     dict set cell intrinsic [expr {$share * [dict get $cell intrinsic]}]
 }
 
-# Input edge of a table slew: the corner's gate edge with its times scaled so
-# that its span between the slew thresholds is the slew times the derate. A
-# corner dict may carry its waveform, as the tests' corners do.
-proc irpec::characterise::waveform {corner} {
-    if {[dict exists $corner waveform]} {
-        return [dict get $corner waveform]
-    }
-    irpec::waveform::get [dict get $corner name]
-}
-
-proc irpec::characterise::input_edge {corner slew} {
-    irpec::waveform::edge [waveform $corner] [irpec::waveform::span [dict get $corner attributes] $slew]
+# Full-swing ramp of a table slew, from the slew thresholds and derate
+proc irpec::characterise::ramp {attributes slew edge} {
+    set span [expr {[fraction $attributes slew_upper_threshold_pct_$edge]
+                    - [fraction $attributes slew_lower_threshold_pct_$edge]}]
+    expr {$slew * [dict get $attributes slew_derate_from_library] / $span}
 }
 
 # Least print step. At the 6 ps index slew the output edge into 1 fF lasts a
@@ -100,23 +96,16 @@ proc irpec::characterise::step_floor {slew} {
 }
 
 # Each edge starts at t1 in a transient of its own and is followed by twice
-# the intrinsic delay and eight expected output slews after the input has
-# reached its rail.
-proc irpec::characterise::times {corner slew estimate intrinsic {refine 1}} {
+# the intrinsic delay and eight expected output slews.
+proc irpec::characterise::times {attributes slew estimate intrinsic {refine 1}} {
     variable settle
     set step [expr {max([step_floor $slew], $estimate / 50.0) / $refine}]
-    set edge [input_edge $corner $slew]
-    set length [irpec::waveform::length $edge]
+    set rise [ramp $attributes $slew rise]
+    set fall [ramp $attributes $slew fall]
     set wait [expr {2 * $intrinsic + $settle * $estimate}]
     set t1 10e-12
-    dict create t1 $t1 edge $edge length $length step $step \
-        stop_rise [expr {$t1 + $length + $wait}] stop_fall [expr {$t1 + $length + $wait}]
-}
-
-# Time from the start of an input edge at which it has made a share of its
-# swing
-proc irpec::characterise::crossing {times share} {
-    irpec::waveform::at [dict get $times edge] $share
+    dict create t1 $t1 ramp_rise $rise ramp_fall $fall step $step \
+        stop_rise [expr {$t1 + $rise + $wait}] stop_fall [expr {$t1 + $fall + $wait}]
 }
 
 # ------------------------------------------------------------------------------
@@ -150,15 +139,20 @@ proc irpec::characterise::arc_measures {cell corner arc edge start} {
 # point's side pins and load are altered in place, and so is the switching
 # source for each edge.
 proc irpec::characterise::point_stimulus {cell corner point} {
+    variable never
     irpec::deck::stimulus $cell $corner [dict get $point arc side] [dict get $point arc pin] [dict get $point load] \
-        [dict get $point times t1] [dict get $point times edge]
+        [dict get $point times t1] [dict get $point times ramp_rise] $never
 }
 
 proc irpec::characterise::edge_source {corner point edge} {
+    variable never
     set vdd [dict get $corner vdd]
+    set t1 [dict get $point times t1]
+    set ramp [dict get $point times ramp_$edge]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-    format "alter @v%s\[pwl\] = \[ %s \]" [irpec::deck::node [dict get $point arc pin]] \
-        [irpec::waveform::pwl [dict get $point times edge] [dict get $point times t1] $from $to]
+    format "alter @v%s\[pwl\] = \[ 0 %s %.6g %s %.6g %s %.15g %s %.15g %s \]" \
+        [irpec::deck::node [dict get $point arc pin]] $from $t1 $from [expr {$t1 + $ramp}] $to \
+        $never $to [expr {$never + $ramp}] $from
 }
 
 proc irpec::characterise::tran_line {step stop} {
@@ -273,7 +267,7 @@ proc irpec::characterise::repeat_branch {cell corner point} {
         "let irpec_step = irpec_slew / [expr {50 * $refine}]" "if irpec_step lt $floor" "let irpec_step = $floor" "end"]
     foreach edge {rise fall} {
         lappend body [format "let irpec_stop_$edge = %.6g + irpec_wait" \
-            [expr {[dict get $times t1] + [dict get $times length]}]]
+            [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]]
     }
     lappend body {set irpec_step = "$&irpec_step"} \
         {set irpec_stop_rise = "$&irpec_stop_rise"} {set irpec_stop_fall = "$&irpec_stop_fall"}
@@ -300,7 +294,7 @@ proc irpec::characterise::arc_points {cell corner arcs pairs} {
             set estimate [estimate $cell $slew $load]
             lappend points [dict create id s${state}_$tag state $state tag $tag arc $arc \
                 slew $slew load $load estimate $estimate repeat 1 \
-                times [times $corner $slew $estimate [dict get $cell intrinsic]]]
+                times [times $attributes $slew $estimate [dict get $cell intrinsic]]]
         }
         incr state
     }
@@ -327,14 +321,14 @@ proc irpec::characterise::points {cell corner grid arcs} {
 # A point of the first state again, at a step four times finer: the middle
 # point, or with least the point of the smallest slew and load. It repeats
 # as the point does, at a step four times finer than the repeat's.
-proc irpec::characterise::fine_point {cell corner points grid {least 0}} {
+proc irpec::characterise::fine_point {cell points grid attributes {least 0}} {
     set middle [expr {$least ? 0 : [llength [dict get $grid slews]] / 2}]
     set column [expr {$least ? 0 : [llength [dict get $grid loads]] / 2}]
     foreach point $points {
         if {[dict get $point state] == 0 && [dict get $point i] == $middle && [dict get $point j] == $column} {
             dict set point id [expr {$least ? "fine_least" : "fine"}]
             dict set point refine 4
-            dict set point times [times $corner [dict get $point slew] [dict get $point estimate] [dict get $cell intrinsic] 4]
+            dict set point times [times $attributes [dict get $point slew] [dict get $point estimate] [dict get $cell intrinsic] 4]
             return $point
         }
     }
@@ -394,7 +388,6 @@ proc irpec::characterise::folder {cell corner} {
 
 proc irpec::characterise::session {cell_name corner_name} {
     set corner [irpec::kit::corner $corner_name]
-    irpec::grid::check_waveform $corner_name
     simulate [irpec::cells::cell $cell_name] $corner [grid [dict get $corner attributes] $cell_name] \
         [folder $cell_name $corner_name]
 }
@@ -422,8 +415,8 @@ proc irpec::characterise::simulate {cell corner grid folder} {
 
     # Deck
     set points [points $cell $corner $grid $arcs]
-    set fine [fine_point $cell $corner $points $grid]
-    set fine_least [fine_point $cell $corner $points $grid 1]
+    set fine [fine_point $cell $points $grid $attributes]
+    set fine_least [fine_point $cell $points $grid $attributes 1]
     set pincap_times [pincap_times $cell $corner $grid]
     set runs [list [stop_start]]
     set expected [dict create]
@@ -632,9 +625,9 @@ proc irpec::characterise::point_session {cell_name corner_name pairs folder {sta
 # ------------------------------------------------------------------------------
 # Pin capacitance and receiver charges
 # ------------------------------------------------------------------------------
-# Charge from the start of each input edge until the later of the edge's end
+# Charge from the start of each input edge until the later of the ramp's end
 # and the output's far slew threshold, at the smallest slew and load, in the
-# first side state that sensitises the pin. Over the input edge alone the Miller
+# first side state that sensitises the pin. Over the ramp alone the Miller
 # charge of a slow corner is missed, and over the whole settled edge rise and
 # fall carry the same charge. The same transient gives the receiver charges,
 # from the start of the edge to each of the input's slew thresholds and to
@@ -652,8 +645,8 @@ proc irpec::characterise::pincap_measures {cell corner pin arc edge times} {
     set level [expr {$vdd * [fraction $attributes $far]}]
     concat [list \
         [format "meas tran tout_$edge when v(%s)=%.6g %s=1 td=%.6g" $output $level $out_edge $from] \
-        [format "meas tran qinput_$edge integ i(%s) from=%.6g to=%.6g" \
-            $source $from [expr {$from + [dict get $times length]}]] \
+        [format "meas tran qramp_$edge integ i(%s) from=%.6g to=%.6g" \
+            $source $from [expr {$from + [dict get $times ramp_$edge]}]] \
         [format "meas tran qout_$edge integ i(%s) from=%.6g to=\$&tout_$edge" $source $from]] \
         [receiver_measures $corner $pin $edge $times]
 }
@@ -666,7 +659,7 @@ proc irpec::characterise::receiver_measures {corner pin edge times} {
     set lines {}
     dict for {threshold share} [receiver_shares [dict get $corner attributes] $edge] {
         lappend lines [format "meas tran q${threshold}_$edge integ i(%s) from=%.6g to=%.6g" \
-            $source $from [expr {$from + [crossing $times $share]}]]
+            $source $from [expr {$from + $share * [dict get $times ramp_$edge]}]]
     }
     return $lines
 }
@@ -698,8 +691,8 @@ proc irpec::characterise::charge_capacitance {charge edge step} {
 
 # Capacitance of one edge from its measures, charge over swing
 proc irpec::characterise::pin_capacitance {values edge times vdd} {
-    set edge_end [expr {[dict get $times t1] + [dict get $times length]}]
-    set charge [dict get $values [expr {[dict get $values tout_$edge] > $edge_end ? "qout_$edge" : "qinput_$edge"}]]
+    set ramp_end [expr {[dict get $times t1] + [dict get $times ramp_$edge]}]
+    set charge [dict get $values [expr {[dict get $values tout_$edge] > $ramp_end ? "qout_$edge" : "qramp_$edge"}]]
     charge_capacitance $charge $edge $vdd
 }
 
@@ -718,7 +711,7 @@ proc irpec::characterise::receiver_charges {values edge attributes vdd} {
 proc irpec::characterise::pincap_times {cell corner grid {slew_index 0}} {
     set slew [lindex [dict get $grid slews] $slew_index]
     set load [lindex [dict get $grid loads] 0]
-    times $corner $slew [estimate $cell $slew $load] [dict get $cell intrinsic]
+    times [dict get $corner attributes] $slew [estimate $cell $slew $load] [dict get $cell intrinsic]
 }
 
 proc irpec::characterise::pincap_point {cell corner pin times load {slew_index 0}} {
@@ -777,8 +770,6 @@ proc irpec::characterise::job_list {cells corners} {
     }
     set folder [file join $irpec::root build jobs]
     file mkdir $folder
-    set edges [lmap corner $corners {format "cd '%s' && tclsh bin/irpec waveform -corners %s" $irpec::root $corner}]
-    irpec::write_file [file join $folder waveform.jobs] [join $edges \n]\n
     set lines {}
     foreach pair [lsort -integer -decreasing -index 1 $order] {
         foreach corner $corners {
@@ -814,14 +805,6 @@ proc irpec::characterise::run {cells corners jobs {runner xargs}} {
             file delete -force [file join [folder $cell $corner] result.tcl]
         }
         file delete -force [file join [irpec::degradation::folder $corner] result.tcl]
-        file delete -force [irpec::waveform::path $corner]
-    }
-
-    # Gate edge of every corner first, then the sessions
-    catch {exec {*}$command < [file join [file dirname $path] waveform.jobs] >@ stdout 2>@ stderr}
-    set missing [lmap corner $corners {expr {[file exists [irpec::waveform::path $corner]] ? [continue] : $corner}}]
-    if {[llength $missing]} {
-        error "characterise: no gate edge at [join $missing {, }]; see irpec waveform"
     }
     catch {exec {*}$command < $path >@ stdout 2>@ stderr}
     write_libraries $cells $corners
@@ -856,7 +839,7 @@ proc irpec::characterise::write_libraries {cells corners} {
             } elseif {[file exists [file join [folder $cell $corner] result.tcl]]} {
                 lappend present $cell
             } else {
-                lappend unlisted "irpec-$corner:liberty:$cell/$corner/present"
+                lappend unlisted "irpec:liberty:$cell/$corner/present"
             }
         }
         set written [expr {[left_out_reason $left_out "" $corner] eq "" && [llength $present]}]

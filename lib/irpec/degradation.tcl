@@ -80,27 +80,28 @@ proc irpec::degradation::far {segments} {
     return n$segments
 }
 
-# Near-end edge, step and stop of one slew. The near end is driven by the
-# corner's gate edge, and the far-end slew is estimated as the table slew
-# plus two Elmore delays.
-proc irpec::degradation::times {corner slew elmore} {
+# Ramp, step and stop of one edge. The far-end slew is estimated as the
+# table slew plus two Elmore delays.
+proc irpec::degradation::times {attributes slew elmore edge} {
     variable settle
-    set edge [irpec::characterise::input_edge $corner $slew]
+    set ramp [irpec::characterise::ramp $attributes $slew $edge]
     set step [expr {max(0.1e-12, ($slew + 2 * $elmore) / 200.0)}]
     set t1 10e-12
-    dict create t1 $t1 edge $edge step $step \
-        stop [expr {$t1 + [irpec::waveform::length $edge] + $settle * $elmore + 20 * $step}]
+    dict create t1 $t1 ramp $ramp step $step \
+        stop [expr {$t1 + $ramp + $settle * $elmore + 20 * $step}]
 }
 
 # Transient of one edge at the near end and the far end's crossings of the
 # slew thresholds, first and second in time
-proc irpec::degradation::edge_lines {corner segments times edge} {
+proc irpec::degradation::edge_lines {corner segments slew elmore edge} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set k [expr {$edge eq "rise" ? 1 : 2}]
+    set times [times $attributes $slew $elmore $edge]
+    set t1 [dict get $times t1]
     lassign [expr {$edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}] from to
-    set lines [list [format "alter @vnear\[pwl\] = \[ %s \]" \
-        [irpec::waveform::pwl [dict get $times edge] [dict get $times t1] $from $to]]]
+    set lines [list [format "alter @vnear\[pwl\] = \[ 0 %s %.6g %s %.10g %s \]" \
+        $from $t1 $from [expr {$t1 + [dict get $times ramp]}] $to]]
     lappend lines [irpec::characterise::tran_line [irpec::characterise::number [dict get $times step]] \
         [irpec::characterise::number [dict get $times stop]]]
     set keys [list slew_lower_threshold_pct_$edge slew_upper_threshold_pct_$edge]
@@ -119,16 +120,13 @@ proc irpec::degradation::point_id {i j} {
 }
 
 # Deck text and the measures expected of each point, a list of id, slew and
-# length. The segment values are altered in place once per length, and the
-# near-end source once per edge. The source holds zero at the times of the
-# first edge until then, so that every alter keeps its count of points.
+# length. The segment values are altered in place once per length.
 proc irpec::degradation::deck {corner points segments} {
     variable names
     set per_metre [irpec::wire::per_metre]
     set runs {}
     set expected [dict create]
     set current ""
-    set held ""
     foreach point [lsort -real -index 2 $points] {
         lassign $point id slew length
         set line [irpec::wire::line $length $per_metre]
@@ -138,13 +136,9 @@ proc irpec::degradation::deck {corner points segments} {
             lappend runs {*}[segment_values $segments $rseg $cseg]
             set current $length
         }
-        set times [times $corner $slew [dict get $line elmore]]
-        if {$held eq ""} {
-            set held [irpec::waveform::pwl [dict get $times edge] [dict get $times t1] 0 0]
-        }
         lappend runs "echo irpec-point $id"
         foreach edge {rise fall} {
-            lappend runs {*}[edge_lines $corner $segments $times $edge]
+            lappend runs {*}[edge_lines $corner $segments $slew [dict get $line elmore] $edge]
         }
         lappend runs "destroy all"
         dict set expected $id $names
@@ -154,7 +148,7 @@ proc irpec::degradation::deck {corner points segments} {
         SEGMENTS $segments \
         CORNER   [dict get $corner name] \
         TEMP     [dict get $corner temp] \
-        NEAR     [join $held] \
+        VDD      [dict get $corner vdd] \
         LADDER   [ladder $segments] \
         OPTIONS  $irpec::deck::options \
         RUNS     [join $runs \n]]

@@ -285,16 +285,9 @@ proc irpec::grid::run {cells corners jobs runner} {
         dict set axes $cell [base $attributes $cell]
     }
     dict set axes line [base $attributes line]
-    set waveforms [waveform_hashes $corners]
     set ::irpec::grid::store [dict create]
     lassign [refine $axes [list irpec::grid::ngspice $corners $jobs $runner ::irpec::grid::store]] axes report
-    dict for {corner hash} [waveform_hashes $corners] {
-        if {$hash ne [dict get $waveforms $corner]} {
-            error "grid: the waveform file [irpec::waveform::path $corner] changed during the run\
-                ([dict get $waveforms $corner], then $hash); run irpec grid again"
-        }
-    }
-    set path [write_grids $axes $corners $waveforms]
+    set path [write_grids $axes $corners]
     puts "grid written to $path"
     puts [report_text $report $corners]
 }
@@ -302,13 +295,8 @@ proc irpec::grid::run {cells corners jobs runner} {
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
-# Cells that this run did not refine keep their index. The waveform hashes
-# are those of the run's corners alone, because every cell's index is the
-# union of the points that those corners needed.
-proc irpec::grid::write_grids {axes corners waveforms {path ""}} {
-    if {$path eq ""} {
-        set path [file join $irpec::library grids.tcl]
-    }
+# Cells that this run did not refine keep their index.
+proc irpec::grid::write_grids {axes corners} {
     set index [expr {[info exists ::irpec::grids::index] ? $::irpec::grids::index : {}}]
     dict for {cell cell_axes} $axes {
         set second [expr {$cell eq "line" ? {delays_ps 1e12} : {loads_ff 1e15}}]
@@ -326,12 +314,8 @@ proc irpec::grid::write_grids {axes corners waveforms {path ""}} {
         }
         lappend lines "        \}"
     }
-    lappend lines "    \}" "" "    # SHA-256 of the waveform file of each corner of the run" "    variable waveforms \{"
-    dict for {corner hash} $waveforms {
-        lappend lines [format "        %-16s %s" $corner $hash]
-    }
     lappend lines "    \}" "\}"
-    irpec::write_file $path [join $lines \n]\n
+    irpec::write_file [file join $irpec::library grids.tcl] [join $lines \n]\n
 }
 
 proc irpec::grid::report_text {report corners} {
@@ -351,47 +335,6 @@ proc irpec::grid::report_text {report corners} {
     set text [join $lines \n]
     irpec::write_file [file join $irpec::root build grid report.txt] $text\n
     return $text
-}
-
-# ------------------------------------------------------------------------------
-# Waveforms of the index
-# ------------------------------------------------------------------------------
-proc irpec::grid::waveform_hashes {corners} {
-    set hashes [dict create]
-    foreach corner $corners {
-        dict set hashes $corner [irpec::waveform::hash $corner]
-    }
-    return $hashes
-}
-
-# The index was refined under the gate edges of the corners in
-# lib/irpec/grids.tcl, so a session at one of them fails when its waveform
-# file has changed since. A corner outside them passes, as its sessions use
-# the same union of points.
-proc irpec::grid::check_waveform {corner} {
-    if {![info exists ::irpec::grids::waveforms]} {
-        error "grid: lib/irpec/grids.tcl holds no waveform hashes; run irpec grid"
-    }
-    set recorded $::irpec::grids::waveforms
-    if {[catch {dict size $recorded}]} {
-        error "grid: the waveform hashes of lib/irpec/grids.tcl are garbled (not a dictionary); run irpec grid"
-    }
-    if {![dict exists $recorded $corner]} {
-        return
-    }
-    set expected [dict get $recorded $corner]
-    if {![regexp {^[0-9a-f]{64}$} $expected]} {
-        error "grid: lib/irpec/grids.tcl holds \"$expected\" as the waveform hash of $corner, not a SHA-256; run irpec grid"
-    }
-    set path [irpec::waveform::path $corner]
-    if {![file readable $path]} {
-        error "grid: no waveform file $path at $corner, whose index in lib/irpec/grids.tcl was refined with SHA-256 $expected; run irpec waveform"
-    }
-    set found [irpec::waveform::hash $corner]
-    if {$found ne $expected} {
-        error "grid: the waveform file $path of $corner has SHA-256 $found, where lib/irpec/grids.tcl was refined with $expected; run irpec grid"
-    }
-    return $found
 }
 
 # ------------------------------------------------------------------------------

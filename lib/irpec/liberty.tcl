@@ -12,10 +12,6 @@ namespace eval irpec::liberty {
         slew_derate_from_library nom_voltage
     }
     variable quoted {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit}
-
-    # Gate edge of the library's corner
-    variable waveform_name     irpec_gate_edge
-    variable waveform_template irpec_driver_waveform
 }
 
 proc irpec::liberty::number {value} {
@@ -110,7 +106,6 @@ proc irpec::liberty::template_name {result} {
 }
 
 proc irpec::liberty::cell_text {result corner} {
-    variable waveform_name
     set attributes [dict get $corner attributes]
     set name [dict get $result cell]
     set cell [irpec::cells::cell $name]
@@ -133,8 +128,6 @@ proc irpec::liberty::cell_text {result corner} {
             "      rise_capacitance : [number [expr {$rise / $capacitance}]];" \
             "      fall_capacitance : [number [expr {$fall / $capacitance}]];" \
             "      max_transition : [number [expr {[lindex [dict get $grid slews] end] / $time}]];" \
-            "      driver_waveform_rise : \"$waveform_name\";" \
-            "      driver_waveform_fall : \"$waveform_name\";" \
             "    \}"
     }
 
@@ -180,72 +173,7 @@ proc irpec::liberty::degradation_text {line attributes} {
     join $lines \n
 }
 
-# ------------------------------------------------------------------------------
-# Gate edge
-# ------------------------------------------------------------------------------
-# Index slews of every cell of the library, in the library's time unit, as
-# they are written
-proc irpec::liberty::index_slews {results attributes} {
-    set time [dict get $attributes time_scale]
-    set slews {}
-    foreach result $results {
-        foreach slew [dict get $result grid slews] {
-            lappend slews [number [expr {$slew / $time}]]
-        }
-    }
-    lsort -real -unique $slews
-}
-
-# The corner's gate edge as a normalized driver waveform, one row per index
-# slew. Each row is the edge of the decks at that slew, so its 20-80 time is
-# the slew times the library's derate.
-proc irpec::liberty::waveform_text {waveform corner results} {
-    variable waveform_name
-    variable waveform_template
-    set attributes [dict get $corner attributes]
-    set time [dict get $attributes time_scale]
-    if {$waveform eq ""} {
-        error "liberty: no gate edge waveform for [dict get $corner name]; run irpec waveform"
-    }
-    if {[catch {dict keys $waveform} keys] || [lsort $keys] ne [lsort $irpec::waveform::keys]} {
-        error "liberty: the gate edge waveform for [dict get $corner name] is garbled"
-    }
-    if {[dict get $waveform corner] ne [dict get $corner name]} {
-        error "liberty: the gate edge waveform is of [dict get $waveform corner], not [dict get $corner name]"
-    }
-    set slews [index_slews $results $attributes]
-    if {![llength $slews]} {
-        error "liberty: no cell gives an index slew for the gate edge waveform"
-    }
-
-    # OpenSTA reads a row whose times fall back without a warning, and
-    # write_path_spice then writes them so, hence the check after printing.
-    set rows {}
-    foreach slew $slews {
-        set points [irpec::waveform::edge $waveform [irpec::waveform::span $attributes [expr {$slew * $time}]]]
-        set times [lmap point $points {number [expr {[lindex $point 0] / $time}]}]
-        foreach earlier [lrange $times 0 end-1] later [lrange $times 1 end] {
-            if {$later <= $earlier} {
-                error "liberty: the gate edge at a slew of $slew does not rise in time as written ($earlier then $later)"
-            }
-        }
-        lappend rows [format "      \"%s\"" [join $times ", "]]
-    }
-    set voltages [join [lmap point $points {number [lindex $point 1]}] ", "]
-    join [list \
-        "  lu_table_template ($waveform_template) \{" \
-        "    variable_1 : input_net_transition;" "    variable_2 : normalized_voltage;" \
-        "    index_1 (\"[join $slews ", "]\");" "    index_2 (\"$voltages\");" "  \}" \
-        "  normalized_driver_waveform ($waveform_template) \{" \
-        "    driver_waveform_name : \"$waveform_name\";" \
-        "    index_1 (\"[join $slews ", "]\");" "    index_2 (\"$voltages\");" \
-        "    values ( \\" "[join $rows ", \\\n"] \\" "    );" "  \}"] \n
-}
-
-# ------------------------------------------------------------------------------
-# Library
-# ------------------------------------------------------------------------------
-proc irpec::liberty::library_text {corner results waveform {line ""} {command "irpec characterise"}} {
+proc irpec::liberty::library_text {corner results {line ""} {command "irpec characterise"}} {
     variable header_keys
     variable quoted
     set attributes [dict get $corner attributes]
@@ -281,7 +209,6 @@ proc irpec::liberty::library_text {corner results waveform {line ""} {command "i
             "    index_1 (\"[index [dict get $grid slews] [dict get $attributes time_scale]]\");" \
             "    index_2 (\"[index [dict get $grid loads] [dict get $attributes capacitance_scale]]\");" "  \}"
     }
-    lappend lines [waveform_text $waveform $corner $results]
     if {$line ne ""} {
         lappend lines [degradation_text $line $attributes]
     }
@@ -310,12 +237,11 @@ proc irpec::liberty::read_line {corner} {
 
 proc irpec::liberty::write {corner_name cells {path ""} {command "irpec characterise"}} {
     set corner [irpec::kit::corner $corner_name]
-    set waveform [irpec::waveform::get $corner_name]
     set results [lmap cell $cells {read_result $cell $corner_name}]
     set line [read_line $corner_name]
     if {$path eq ""} {
         set path [file join $irpec::root build liberty $corner_name.lib]
     }
     file mkdir [file dirname $path]
-    irpec::write_file $path [library_text $corner $results $waveform $line $command]\n
+    irpec::write_file $path [library_text $corner $results $line $command]\n
 }

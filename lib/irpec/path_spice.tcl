@@ -204,53 +204,18 @@ proc irpec::path_spice::check_models {path corner_name} {
 # A deck as sta wrote it, with its .tran line at STEP and its .print line
 # replaced by the measures of the path: the port in crossing at its edge and
 # the port out at its own, both at the corner's input threshold, and any
-# more as {name node edge ?share?}, at a share of the supply where one is
-# given. An empty step keeps the written one. The transient ends once the
-# port out has passed the characterisation's stop level, because ngspice
-# ended some decks on a step too small at their stop time, after every
-# crossing. A deck without exactly one of each line fails.
-#
-# sta 3.1.0 writes its own point at zero ahead of a driver waveform's first
-# point, which is also at zero, and its own end point at the run's stop time
-# after the waveform's last, which can come before it. ngspice warns of a
-# PWL time that does not rise. A point at the level of the one before it
-# that does not come later adds nothing to the source and is dropped, and
-# any other time that does not rise fails.
+# more as {name node edge}. An empty step keeps the written one. The
+# transient ends once the port out has passed the characterisation's stop
+# level, because ngspice ended some decks on a step too small at their stop
+# time, after every crossing. A deck without exactly one of each line fails.
 proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
     set attributes [dict get $corner attributes]
     set vdd [dict get $corner vdd]
     set lines {}
     set trans 0
     set prints 0
-    set source ""
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
-
-        # Points of a PWL source
-        if {$source ne ""} {
-            if {[regexp {^\+\s*\)\s*$} $line]} {
-                set source ""
-            } elseif {[regexp {^\+\s*(\S+)\s+(\S+)\s*$} $line -> time level]
-                    && [string is double -strict $time] && [string is double -strict $level]} {
-                if {$previous ne "" && $time <= [lindex $previous 0] && $level == [lindex $previous 1]} {
-                    continue
-                }
-                if {$previous ne "" && $time <= [lindex $previous 0]} {
-                    error "path_spice: the deck's source $source does not rise in time from [lindex $previous 0] to $time s"
-                }
-                set previous [list $time $level]
-            } else {
-                error "path_spice: the deck's source $source holds a line that is no point: $line"
-            }
-            lappend lines $line
-            continue
-        }
-        if {[regexp -nocase {^(v\S*)\s+\S+\s+\S+\s+pwl\(\s*$} $line -> source]} {
-            set previous ""
-            lappend lines $line
-            continue
-        }
-
         switch -nocase -- [lindex $words 0] {
             .tran {
                 if {[llength $words] != 3 || ![string is double -strict [lindex $words 1]]
@@ -274,19 +239,14 @@ proc irpec::path_spice::rewrite {text step corner in_edge out_edge {more {}}} {
                     [format "meas tran path_in when v(in)=%.6g %s=1" $in_level $in_edge] \
                     [format "meas tran path_out when v(out)=%.6g %s=1" $out_level $out_edge]
                 foreach measure $more {
-                    lassign $measure name node edge share
-                    if {$share eq ""} {
-                        set share [irpec::characterise::fraction $attributes input_threshold_pct_$edge]
-                    }
-                    lappend lines [format "meas tran %s when v(%s)=%.6g %s=1" $name $node [expr {$vdd * $share}] $edge]
+                    lassign $measure name node edge
+                    lappend lines [format "meas tran %s when v(%s)=%.6g %s=1" $name $node \
+                        [expr {$vdd * [irpec::characterise::fraction $attributes input_threshold_pct_$edge]}] $edge]
                 }
                 lappend lines "quit" ".endc"
             }
         }
         lappend lines $line
-    }
-    if {$source ne ""} {
-        error "path_spice: the deck's source $source has no end"
     }
     if {$trans != 1 || $prints != 1} {
         error "path_spice: the deck has $trans .tran and $prints .print lines, not one of each"

@@ -227,7 +227,7 @@ proc irpec::reference::run {folder stem deck expected name} {
 # ------------------------------------------------------------------------------
 # Transistor cell into the net
 # ------------------------------------------------------------------------------
-# Deck of the driver's arc under the characterisation's input edge into the
+# Deck of the driver's arc under the characterisation's input ramp into the
 # net's wire and its receivers. Real receivers are cell instances. Linear
 # ones are the Liberty capacitances of the model, which follow the
 # receiver's input edge, so they are altered before each transient. The
@@ -252,7 +252,7 @@ proc irpec::reference::cell_deck {corner_name net model mode} {
     # Times
     set slew [dict get $net slew]
     set estimate [irpec::characterise::estimate $cell $slew [irpec::nets::total $net]]
-    set times [irpec::characterise::times $corner $slew $estimate [dict get $cell intrinsic]]
+    set times [irpec::characterise::times $attributes $slew $estimate [dict get $cell intrinsic]]
     set elmore [irpec::nets::elmore $net $far]
     foreach edge {rise fall} {
         dict set times stop_$edge [expr {[dict get $times stop_$edge] + $settle * $elmore}]

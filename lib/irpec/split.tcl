@@ -20,8 +20,8 @@ namespace eval irpec::split {
 # ------------------------------------------------------------------------------
 # References
 # ------------------------------------------------------------------------------
-# Delay to the driving point of a stage's transistor cell under the gate
-# edge into a lumped load, per {id slew load out_edge}, one ngspice session
+# Delay to the driving point of a stage's transistor cell under a straight
+# ramp into a lumped load, per {id slew load out_edge}, one ngspice session
 # for the stage as the characterisation runs its points
 proc irpec::split::lumped {corner_name net wanted folder} {
     set corner [irpec::kit::corner $corner_name]
@@ -56,7 +56,7 @@ proc irpec::split::lumped {corner_name net wanted folder} {
 }
 
 # Delay from the input to the next stage's pin, the net's first load, of a
-# stage's transistor cell under the gate edge into its full net, with
+# stage's transistor cell under a straight ramp into its full net, with
 # real receivers or the Liberty capacitance of the model
 proc irpec::split::alone {model corner_name net out_edge slew mode folder} {
     set figures [irpec::reference::cell $corner_name [dict replace $net slew $slew] $folder $model $mode]

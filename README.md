@@ -3,9 +3,7 @@
 irpec characterises IHP SG13G2 standard cells in ngspice and writes one Liberty library per corner.
 Later stages build driver models, reduce RC nets to pi models, compute effective capacitance, write
 SPEF and compare OpenSTA's ring-oscillator timing with ngspice. Every number in a model comes from
-the project's own ngspice runs. Each deck drives a cell input with the kit's own gate edge, measured
-at each corner on a chain of inv_1, which every library carries as `normalized_driver_waveform` and
-sign-off takes as its input edge.
+the project's own ngspice runs.
 
 ## 1. Fresh machine
 
@@ -22,9 +20,9 @@ The other targets characterise the corners of CI and of a release, and sign them
 | `make map`     | maps the adder of `tests/cases` with Yosys onto the Liberty of each corner in `MAPPED`                |
 | `make driver`  | writes the driver models of every written Liberty into `build/driver/CORNER.tcl`                      |
 | `make rings`   | writes the rings' SPEF and runs OpenSTA's reading check, irpec's stage timing, OpenSTA's beside it and the SDF check at `RING_CORNERS` (default the three shipped) |
-| `make signoff` | runs `signoff run` on `signoff/irpec.toml` at each shipped corner and on `signoff/irpec-corners.toml` at each of the six others, one variant per corner |
-| `make histograms` | writes the kit histograms of the variants of sign-off configuration `CONFIG` (default `irpec`) at the three shipped corners into `OUT` (default `build/doc`) |
-| `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` at each of them |
+| `make signoff` | runs `signoff run` whole on `signoff/irpec.toml` and `signoff/irpec-corners.toml`                     |
+| `make histograms` | writes the kit histograms of sign-off run `CONFIG` (default `irpec`) into `OUT` (default `build/doc`) |
+| `make release` | characterises `CELLS` at all nine corners and runs `signoff run signoff/irpec-release.toml --release` |
 
 ## 2. Tools
 
@@ -54,10 +52,10 @@ The `irpec` command has the subcommands listed in the table below.
 | command                                                    | action                                                   |
 |------------------------------------------------------------|----------------------------------------------------------|
 | `bin/irpec characterise -cells LIST -corners LIST -jobs N -runner R` | characterises the cells at the corners with N workers (default `nproc`) under `xargs` or `parallel` and writes one Liberty file per corner |
-| `bin/irpec waveform ?-corners LIST?`                       | measures the gate edge of each corner (default the three shipped) on a chain of inv_1 and writes `build/waveform/CORNER.tcl` for the decks and `build/waveform/CORNER.toml` for sign-off |
-| `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner, and fails when the corner's gate edge differs from the one that `lib/irpec/grids.tcl` was refined on |
+| `bin/irpec waveform ?-corners LIST?`                       | measures the gate edge of each corner (default the three shipped) on a chain of inv_1 and writes `build/waveform/CORNER.tcl` and, as `[models] waveform`, `build/waveform/CORNER.toml`; the decks do not take it yet (`doc/characterisation.rst`, section 10) |
+| `bin/irpec session CELL CORNER`                            | runs the ngspice session of one cell at one corner       |
 | `bin/irpec line CORNER`                                    | runs the ngspice session of the Metal2 line at one corner for the transition degradation tables |
-| `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) under their gate edges and writes `lib/irpec/grids.tcl` with the SHA-256 of each corner's `build/waveform/CORNER.tcl` |
+| `bin/irpec grid -cells LIST -corners LIST -jobs N -runner R` | refines the index of each cell and of the line at the corners (default the three shipped) and writes `lib/irpec/grids.tcl` |
 | `bin/irpec grid interval -cells LIST -corners LIST -index N` | prints the worst midpoint error of slew interval N (default 0, from 6 ps) of each cell's index per corner, from the points that the last `irpec grid` left in `build/grid` |
 | `bin/irpec points CELL\|line CORNER PAIRS RESULT`           | simulates one cell, or the line, at the slew and load pairs of a file, a job of `irpec grid` |
 | `bin/irpec sample CORNER CELLS PATH`                       | writes a Liberty file of the cells at the corner to PATH |
@@ -81,16 +79,12 @@ The `irpec` command has the subcommands listed in the table below.
 | `bin/irpec bench driver\|ceff\|far_end\|ring\|stage\|path_spice ?-corner CORNER? ?-bound PERCENT?` | the driver, ceff, far_end, ring, stage or path_spice bench that signoff runs at every corner (the corner from `SIGNOFF_CORNER`), and with `-bound` fails on a figure over it. The ceff and far_end benches judge irpec against the transistor cell with real receiver cells, and print each item against linear Liberty capacitors beside. The ring bench judges the periods of OpenSTA on both SPEF forms and of irpec against the closed rings, the stage bench irpec's stage delays, each split into input slew, cell and wire, and the path_spice bench OpenSTA's path delays against its own decks in ngspice |
 | `bin/irpec reduce NET.net\|NET.spef ?NAME?`                 | prints the pi model of a net and the first three transfer moments of its loads |
 | `bin/irpec ceff -corner C -cell CELL -pin PIN ?-when W? -slew S ?-net NAME? ?-receivers liberty\|charge\|none? NET.spef\|NET.net` | prints the receiver mode, the pi at the first slew, the delay and the later slew threshold and between the slew thresholds, and the Ceff, driving-point delay and slew, iteration count and converged flag of both output edges, marked `outside the table` where the driver lookup left its table and with each receiver whose charge was taken beyond its cell's slew index named, then one line per load and edge with its far-end delay and slew, marked `d2m` where the two-pole fit gave way to D2M. Each load pin of a `.net` file is taken by its receiver charge (`charge`, the default), its Liberty capacitance (`liberty`) or as written (`none`), and a SPEF net only as written (`-receivers none`) |
-| `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from `models/reference.CORNER.csv` of the sign-off variants NAME-CORNER at the three shipped corners (`build/signoff/NAME-CORNER/`), into `kit_histograms.txt` and `kit_histograms.png` |
+| `bin/irpec histogram -config NAME -out FOLDER`             | bins the relative error against the kit's tables per table from sign-off's `models/reference.CORNER.csv` of the three shipped corners, into `kit_histograms.txt` and `kit_histograms.png` |
 | `bin/irpec pending ?FILE?`                                 | prints the pending list and fails on a row that leaves an accuracy check open |
 | `bin/irpec compare OLD_BUILD NEW_BUILD`                    | compares every value of `liberty/*.lib` and `driver/*.tcl` of two build folders word by word, prints the count that differ and the largest relative difference per file, and fails on a move over 0.01% or any other difference |
 | `bin/irpec map ?-corners LIST?`                            | maps `tests/cases/adder4.v` with Yosys onto each written Liberty (default every one) in `build/map/CORNER` and fails on a warning, an error or a cell outside that Liberty |
 
-Every deck that drives a cell input takes the corner's gate edge, scaled so that its span between
-the slew thresholds is the index slew times `slew_derate_from_library`, as a PWL source of 20 points
-that is altered in place from point to point. `irpec characterise` first measures the gate edge of
-each of its corners (`build/jobs/waveform.jobs`, one `irpec waveform` a corner), so nothing measured
-is committed, then writes one line per cell and corner to `build/jobs/characterise.jobs`, the cells
+`irpec characterise` writes one line per cell and corner to `build/jobs/characterise.jobs`, the cells
 with more side states first, and runs that list with `xargs -P N` or, with `-runner parallel`, with
 GNU parallel. CI runs the six corners without shipped tables through GNU parallel. Across several
 machines GNU parallel takes the same list with `--sshloginfile`, which has not been run (it stands in
@@ -99,45 +93,34 @@ machines GNU parallel takes the same list with `--sshloginfile`, which has not b
 
 A session that fails leaves its cell out of that corner's library, and the run fails with the
 session's deck and log named, unless `signoff/pending` holds a row
-`irpec-CORNER:liberty:CELL/CORNER/present` with the measured error. Such a row also leaves out a cell
-whose tables miss in sign-off, and a row `irpec-CORNER:liberty:CORNER/present` leaves out the whole
-corner. The row is keyed by the variant that judges the corner, such as `irpec-slow_1p08V_125C` or
-`irpec-corners-fast_1p32V_25C`, because a row under a configuration's name stands in each of its
-variants, and signoff fails a row under which nothing fails.
+`irpec:liberty:CELL/CORNER/present` with the measured error. Such a row also leaves out a cell whose
+tables miss in sign-off, and a row `irpec:liberty:CORNER/present` leaves out the whole corner.
 
-The written libraries are judged by three sign-off configurations. signoff judges every cell of a
-configuration at every corner of it, and takes its `[models] waveform` as the input edge of the
-whole configuration, so each configuration runs once per corner.
-`signoff run signoff/irpec.toml -D corner=CORNER` runs the variant `irpec-CORNER`, whose report and
-logs go to `build/signoff/irpec-CORNER/`. A `signoff/pending` row under `irpec:` stands in every
-variant of `signoff/irpec.toml`, and one under `irpec-CORNER:` in that variant alone. The three
-configurations and their variants are listed in the table below.
+The written libraries are judged by the three sign-off configurations listed in the table below.
+signoff judges every cell of a configuration at every corner of it, so the corners without shipped
+tables have a configuration of their own. The parts that they share (kind and kit, cells, corners,
+and the planted faults with the later benches and specification rows) are written once, in
+`signoff/common-*.toml`, and taken in by signoff's `include`.
 
-| configuration                | variants                | cells           | corners           | judged beyond the libraries   | run by             |
-|------------------------------|-------------------------|-----------------|-------------------|-------------------------------|--------------------|
-| `signoff/irpec.toml`         | `irpec-CORNER`          | every cell      | the three shipped | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | CI, `make signoff` |
-| `signoff/irpec-corners.toml` | `irpec-corners-CORNER`  | inv_1 and buf_8 | the six others    | driver, ceff and far_end benches | CI, `make signoff` |
-| `signoff/irpec-release.toml` | `irpec-release-CORNER`  | every cell      | all nine          | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | `make release`     |
+| configuration                | cells                   | corners           | judged beyond the libraries   | run by             |
+|------------------------------|-------------------------|-------------------|-------------------------------|--------------------|
+| `signoff/irpec.toml`         | every cell              | the three shipped | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | CI, `make signoff` |
+| `signoff/irpec-corners.toml` | inv_1 and buf_8         | the six others    | driver, ceff and far_end benches | CI, `make signoff` |
+| `signoff/irpec-release.toml` | every cell              | all nine          | driver, ceff, far_end, ring, stage and path_spice benches, planted faults, Liberty sample | `make release`     |
 
-Each variant takes in, by signoff's `include`, the parts that the configurations share, written once
-in `signoff/common-*.toml`, then its corner's `[[corner]]` entry from `signoff/corners/CORNER.toml`
-and its corner's input edge from `build/waveform/CORNER.toml`, which `bin/irpec waveform` writes. The
-corner file of slow_1p08V_125C takes in the planted faults, and that of typ_1p20V_25C the Liberty
-sample, so each of these runs in one variant of a configuration. The included parts are listed in
-the table below.
+The included parts are listed in the table below.
 
 | file                                    | contents                                               | included by                      |
 |-----------------------------------------|--------------------------------------------------------|----------------------------------|
 | `signoff/common-kit.toml`               | `kind` and `kit`                                       | all three                        |
 | `signoff/common-cells.toml`             | `[library]` cells: every characterised cell            | `irpec`, `irpec-release`         |
+| `signoff/common-corners-shipped.toml`   | typ_1p20V_25C, fast_1p32V_m40C, slow_1p08V_125C        | `irpec`, `irpec-release`         |
+| `signoff/common-corners-unshipped.toml` | the six other corners of the architecture              | `irpec-corners`, `irpec-release` |
+| `signoff/common-checks.toml`            | `[[fault]]` and `[[rebuilt]]` entries                  | `irpec`, `irpec-release`         |
 | `signoff/common-bench-driver.toml`      | the driver `[[bench]]` and its four `[[spec]]` rows    | all three                        |
 | `signoff/common-bench-ceff.toml`        | the ceff `[[bench]]` and its three `[[spec]]` rows     | all three                        |
 | `signoff/common-bench-far_end.toml`     | the far_end `[[bench]]` and its two `[[spec]]` rows    | all three                        |
 | `signoff/common-bench-rings.toml`       | the ring, stage and path_spice `[[bench]]` entries and a `[[spec]]` row each, on the rings, which need every cell | `irpec`, `irpec-release` |
-| `signoff/corners/CORNER.toml`           | the `[[corner]]` entry of one of the nine corners      | the variants at that corner      |
-| `signoff/common-faults.toml`            | the `[[fault]]` entries                                | `signoff/corners/slow_1p08V_125C.toml` |
-| `signoff/common-sample.toml`            | the `[[rebuilt]]` entry of the Liberty sample          | `signoff/corners/typ_1p20V_25C.toml`   |
-| `build/waveform/CORNER.toml`            | `[models] waveform`, the corner's input edge           | the variants at that corner      |
 
 ## 4. Outputs
 
@@ -146,14 +129,12 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | path                           | contents                                                                     |
 |--------------------------------|------------------------------------------------------------------------------|
 | `build/liberty/CORNER.lib`     | Liberty library `irpec_sg13g2_CORNER`                                        |
-| `build/jobs/waveform.jobs`     | job list of the gate edges, one line per corner                              |
 | `build/jobs/characterise.jobs` | job list, one line per cell and corner and one per corner for the line       |
-| `build/waveform/CORNER.tcl`    | gate edge of a corner in spans at 17 shares of the swing, read by every deck and by the Liberty writer |
 | `build/run/CELL/CORNER/`       | working folder of one session (`session.sp`, `session.log`, `result.tcl`)    |
 | `build/run/line/CORNER/`       | working folder of the line session                                           |
 | `build/grid/`                  | job lists, point files and `report.txt` of `irpec grid`                      |
 | `build/sample/`                | Liberty sample that `[[rebuilt]]` compares with `doc/samples`                |
-| `build/doc/`                   | kit histograms of CI's `irpec` variants                                      |
+| `build/doc/`                   | kit histograms of CI's sign-off run                                          |
 | `build/driver/CORNER.tcl`      | driver models of a corner                                                    |
 | `build/rings/`                 | SPEF of each ring, logs of the reading check, `RING/CORNER/stages.txt` and the closed ring's deck and log with `closed.txt` |
 | `build/period/`                | `period.txt` and `period.csv` of `irpec period`, and the reference runs of the split |
@@ -161,9 +142,8 @@ Every output goes under `build/`, which git ignores. The main files are listed i
 | `build/bench/`, `build/study/` | decks and logs of the benches and the studies, and the studies' tables        |
 | `build/cache/KEY.meas`         | measurements of a finished session                                           |
 | `build/cache/KEY.edge`         | normalised edges of a finished chain run of `irpec waveform`                 |
-| `build/waveform/CORNER.toml`   | input edge of a corner, which its sign-off variants include                  |
-| `build/signoff/VARIANT/`       | sign-off report and tool logs of one variant, such as `irpec-typ_1p20V_25C` |
-| `build/signoff-VARIANT.txt`    | what `signoff run` printed for one CI variant                                |
+| `build/waveform/`              | gate edge of each corner, and the chain decks and logs of `irpec waveform`   |
+| `build/signoff/CONFIGURATION/` | sign-off report and tool logs of `irpec`, `irpec-corners` or `irpec-release` |
 
 ## 5. Pending list
 
@@ -176,7 +156,7 @@ spec or goals) open fails `bin/irpec pending`, and with it CI.
 
 CI characterises every cell at every corner while the measured projection for 2 cores stays under
 25 minutes (the irpec architecture, section 3.5). On the refined index the six cells at nine corners
-project at 57.5 minutes (`doc/characterisation.rst`, section 9), so CI characterises the sample
+project at 57.5 minutes (`doc/characterisation.rst`, section 8), so CI characterises the sample
 listed in the table below, and `make release` the full set.
 
 | step             | CI (`bash .ci/run`)                                                        | release (`make release`)                        |
@@ -184,17 +164,16 @@ listed in the table below, and `make release` the full set.
 | characterisation | every cell at the three shipped corners, inv_1 and buf_8 at the six others | every cell at all nine corners                  |
 | mapping          | `make map` at the three shipped corners                                    | `make map` at all nine corners                  |
 | rings            | `make rings` at the three shipped corners                                  | `make rings` at all nine corners                |
-| sign-off         | `signoff/irpec.toml` at the three shipped corners and `signoff/irpec-corners.toml` at the six others, a variant each | `signoff/irpec-release.toml` at all nine corners, a variant each, `--release` |
+| sign-off         | `signoff/irpec.toml` and `signoff/irpec-corners.toml`, each whole          | `signoff/irpec-release.toml` whole, `--release` |
 
 `bash .ci/run` installs its packages, checks the tools, runs the unit tests, characterises afresh
 (`make shipped`, `make sample`, and `make corners` under GNU parallel), maps the adder onto the three
 libraries of every cell (the six others hold inv_1 and buf_8, which cannot build it), writes the
 driver models of every written corner (`make driver`), writes the rings' SPEF, reads it in `sta` and
 times the rings with irpec's models at the three shipped corners (`make rings`), and runs
-`signoff run` on each of the nine CI variants, teed into `build/signoff-VARIANT.txt`, such as
-`build/signoff-irpec-typ_1p20V_25C.txt`. It runs every variant, then fails if any of them does not
-end with a last line of `SIGNOFF PASS`, or of `SIGNOFF OPEN` where every failure stands in
-`signoff/pending`, or exits with a status other than zero. It then writes the kit histograms of the
-three `irpec` variants into `build/doc` and prints that list. `irpec grid` is not part of CI, and
+`signoff run` whole on each CI configuration, teed into `build/signoff-irpec.txt` and
+`build/signoff-irpec-corners.txt`. It fails unless each ends with a last line of `SIGNOFF PASS`, or
+of `SIGNOFF OPEN` where every failure stands in `signoff/pending`. It then writes the kit histograms
+of the `irpec` run into `build/doc` and prints that list. `irpec grid` is not part of CI, and
 `lib/irpec/grids.tcl` is committed with the run that wrote it named in `doc/characterisation.rst`,
 section 4.
