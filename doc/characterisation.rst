@@ -521,3 +521,10 @@ bare ring takes 0.445 and 0.89 spans. A working copy of commit 8cb1858 that gave
 inverter one more inv_1 as its load, which was not committed, measured 0.442 and 1.03 spans. Under
 that edge s2 came to 3.2% and 1.2% long, but the bare ring's OpenSTA period at typ_1p20V_25C was
 still 11.3% long.
+
+The 63 sessions of that run took 5599.7 s on six cores beside a two-core CI run, against 4487 s for
+the sessions of ``make release`` under the ramp on six cores, three of them from the cache
+(section 9). The two runs were not made side by side and their indexes differ, so the ratio of 1.25
+is no measured cost of the edge.
+OpenSTA's path decks in the sign-off variants of that run missed their ngspice runs by 9.42% at
+typ_1p20V_25C and 7.85% at fast_1p32V_m40C, against the bound of 10%.
