@@ -398,7 +398,7 @@ Four faults of the plan showed up in the first characterisation runs, a fifth in
 that they left and a sixth with the cells that have internal nodes. Grid refinement and the
 transition degradation tables brought three more, the driver and ceff stages two, the
 receiver charges two, the far end one, the closed rings three, the path decks two, the 6 ps
-index slew four, the error split one and the gate edge one. Each changed the method of the irpec
+index slew four, the error split one and the gate edge two. Each changed the method of the irpec
 architecture, sections 3 and 4, or what it can be taken to promise, and is entered in the table
 below in the same form.
 
@@ -777,3 +777,13 @@ below in the same form.
        ``irpec-plan:edge/*`` hold the parts of the design that wait for another edge.
      - ``irpec bench ring`` and ``irpec bench stage`` at the nine corners on the libraries of that
        commit, ``doc/characterisation.rst``, section 10.
+   * - PWL times that fall back at 1 s
+     - Every source of a session deck holds a second edge at 1 s, after every stop, whose end was
+       printed to 10 digits, so every ramp under 0.5 ns after 1 s printed as 1 s again. ngspice 45
+       warned "non-increasing PWL time points" in every session, whose smallest slew is 6 ps, and the
+       log reader had no pattern for it. The warning changed no figure, because no transient reaches 1 s.
+     - low
+     - The log reader fails on the warning (the sixth review's finding 31), and the corners at 1 s
+       are printed to 15 digits.
+     - ``measure-log-2.6`` in ``tests/measure.test``, ``stop-alter-1.0`` in ``tests/stop.test``
+       (1.00000000016667 s after a 100 ps ramp), and every session of CI. Built.
